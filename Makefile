@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# Makefile  netlists, benches and tests of BEISAR
+# ------------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := cells/xschemrc
+PYTHON    ?= python3
+CONFIG    := signoff/beisar.toml
+CORNER    ?= tt_1v80_27C
+
+LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
+NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: all netlists main test signoff sweep-corners sweep-mismatch sweep-cmp clean
+
+all: netlists
+
+# ==============================================================================
+# Netlists
+# ==============================================================================
+
+netlists: $(NETLISTS)
+
+# Runs started together need the memory undo buffer and an existing ~/.xschem.
+build/netlists/%.spice: cells/%.sch $(wildcard cells/gates/*.sch cells/gates/*.sym cells/*.sym)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(dir $@) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+cells/sarreg.sch: cells/sarreg_sch.py
+	$(PYTHON) $< > $@
+
+cells/cdac.sch: cells/cdac_sch.py
+	$(PYTHON) $< > $@
+
+# ==============================================================================
+# Main job and tests
+# ==============================================================================
+
+main: netlists
+	signoff sim $(CONFIG) ramp5 --corner $(CORNER)
+	$(PYTHON) measure/plot_codes.py build/signoff/beisar.sim.ramp5/spec/ramp5/$(CORNER) doc/img/ramp5_codes.png
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ==============================================================================
+# Longer sweeps
+# ==============================================================================
+
+sweep-corners: netlists
+	signoff sim $(CONFIG) ramp5 ramp1 --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
+
+sweep-mismatch: netlists
+	signoff sim $(CONFIG) ramp5mm --corner ss_1v62_m40C
+
+sweep-cmp: netlists
+	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
+
+clean:
+	rm -rf build
