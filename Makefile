@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists main test signoff sweep-corners sweep-mismatch sweep-cmp clean
+.PHONY: all generated netlists main test signoff sweep-corners sweep-mismatch sweep-cmp clean
 
 all: netlists
 
@@ -22,12 +22,19 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# Schematics typed out by their generators
+generated: cells/sarreg.sch cells/cdac.sch cells/comppair.sch
+	cd cells/gates && $(PYTHON) gates.py
+
 # Runs started together need the memory undo buffer and an existing ~/.xschem.
 build/netlists/%.spice: cells/%.sch $(wildcard cells/gates/*.sch cells/gates/*.sym cells/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(dir $@) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+cells/comppair.sch: cells/comppair_sch.py
+	$(PYTHON) $< > $@
 
 cells/sarreg.sch: cells/sarreg_sch.py
 	$(PYTHON) $< > $@

@@ -85,6 +85,10 @@ C {lab_pin.sym} 190 360 0 0 {name=lst3 lab=pbias}
 C {lab_pin.sym} 190 440 0 0 {name=lst4 lab=nbias}
 C {lab_pin.sym} 210 360 0 1 {name=lst5 lab=vdd}
 C {lab_pin.sym} 210 440 0 1 {name=lst6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 500 0 0 {name=XSM[1:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 470 0 0 {name=lsmt lab=vss}
+C {lab_pin.sym} 260 530 0 0 {name=lsmb lab=st0}
+T {two units: the first clka waits about 2 ns, until the sampling switches are off} 260 540 0 0 0.15 0.15 {}
 C {gates/gate_inv.sym} 400 400 0 0 {name=XQ1}
 C {lab_pin.sym} 360 400 0 0 {name=lq11 lab=st0}
 C {lab_pin.sym} 440 400 0 1 {name=lq12 lab=st1}

@@ -87,8 +87,9 @@ def conversions(record, vdd, skip, count):
     if len(starts) != skip + count:
         raise Garbled(f"{len(starts)} complete conversions in the record, {skip + count} expected")
     eocs = crossings(time, signal(record, "eoc"), half, rising=True)
-    clkb = crossings(time, signal(record, "clkb"), half, rising=True)
-    written_falls = crossings(time, signal(record, "written"), half, rising=False)
+    # the settling read ends as clkb starts to rise, before the comparator kicks back onto the plates
+    clkb = crossings(time, signal(record, "clkb"), 0.1 * vdd, rising=True)
+    written_rises = crossings(time, signal(record, "written"), half, rising=True)
     plates = signal(record, "topp") - signal(record, "topn")
     found = []
     for start in starts[skip:]:
@@ -103,11 +104,30 @@ def conversions(record, vdd, skip, count):
                 raise MissedLoad(f"at the eoc of {eoc * 1e9:.2f} ns outreg holds {bits_text(q)} and sarreg {bits_text(d)}")
             entry["code"] = sum(bit << position for bit, position in zip(q, BITS))
         decide = first_after(clkb, start, next_sample)
-        settled = first_after(written_falls, decide, next_sample)
-        if not math.isnan(settled):
-            entry["settle"] = abs(value_at(time, plates, decide) - value_at(time, plates, settled)) / LSB
+        step = first_after(written_rises, start, decide)
+        entry["settle"] = settling_error(time, plates, step, decide) / LSB
         found.append(entry)
     return found
+
+
+def settling_error(time, plates, step, decide):
+    """What is left of the MSB step just before the bit-8 clock, extrapolated from two nanoseconds as one exponential.
+
+    The reads end 0.3 ns before clkb starts to rise, since the comparator's tail already pulls on the plates then.
+
+    The step starts with the bit-9 write; a window shorter than 2.6 ns leaves too little tail to read, and gives nan.
+    A last change under 50 uV is the simulator's interpolation noise, and is taken as it is.
+    """
+    if math.isnan(step) or math.isnan(decide) or decide - 2.3e-9 < step + 0.3e-9:
+        return math.nan
+    early, middle, late = (value_at(time, plates, decide - delay) for delay in (2.3e-9, 1.3e-9, 0.3e-9))
+    first, last = middle - early, late - middle
+    if abs(last) < 50e-6:
+        return abs(last)
+    ratio = last / first if first else 0.0
+    if not 0 < ratio < 0.9:
+        ratio = 0.9
+    return abs(last) * ratio / (1 - ratio)
 
 
 def bits_text(bits):

@@ -32,7 +32,7 @@ def write_record(path, inputs, codes, eoc_after=None, q_codes=None, settle=None,
     count = skip + len(inputs)
     eoc_after = eoc_after or [120e-9] * len(inputs)
     q_codes = q_codes or codes
-    settle = settle or [0.0] * len(inputs)
+    settle = settle or [(0.6, 5e-9, 0.4e-9)] * len(inputs)
     end = HOLD + PERIOD * count + HOLD + 5e-9
     time = np.arange(0, end, STEP)
     columns = {name: np.zeros_like(time) for name in
@@ -57,14 +57,15 @@ def write_record(path, inputs, codes, eoc_after=None, q_codes=None, settle=None,
                 level = VDD * ((all_q[index] >> bit) & 1)
                 columns[f"q{bit}"][(time >= rise - 1e-9) & (time < rise + PERIOD - 1e-9)] = level
                 columns[f"xdut.d{bit}"][(time >= sample + 10e-9) & (time < sample + HOLD)] = VDD * ((all_codes[index] >> bit) & 1)
-        decide, written = sample + 20e-9, sample + 25e-9
+        step, decide = sample + 2e-9, sample + 2e-9 + all_settle[index][1]
         columns["xdut.clkb"][(time >= decide) & (time < decide + 2e-9)] = VDD
-        columns["xdut.written"][(time >= sample + 15e-9) & (time < written)] = VDD
-        error = all_settle[index] * ramp.LSB
-        columns["xdut.topp"] = np.where((time >= sample) & (time < sample + HOLD),
-                                        np.where(time < decide + 1e-9, 0.9 + error / 2, 0.9), columns["xdut.topp"])
-        columns["xdut.topn"] = np.where((time >= sample) & (time < sample + HOLD),
-                                        np.where(time < decide + 1e-9, 0.9 - error / 2, 0.9), columns["xdut.topn"])
+        columns["xdut.written"][(time >= step) & (time < decide + 4e-9)] = VDD
+        inside = (time >= sample) & (time < sample + HOLD)
+        elapsed = np.clip(time - step, 0.0, None)
+        tail = all_settle[index][0] * np.exp(-elapsed / all_settle[index][2])
+        plates = np.where(time > step, 0.3 + tail, 0.3 + all_settle[index][0])
+        columns["xdut.topp"] = np.where(inside, 0.9 + plates / 2, columns["xdut.topp"])
+        columns["xdut.topn"] = np.where(inside, 0.9 - plates / 2, columns["xdut.topn"])
     names = ["time"] + [f"v({name})" for name in columns]
     rows = np.column_stack([time] + list(columns.values()))
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
@@ -136,13 +137,28 @@ def test_slack_takes_the_latest_eoc(tmp_path, capsys, late):
     assert values["slack_ns"] == pytest.approx(10.0, abs=0.2)
 
 
+def test_settling_known_exponential(tmp_path, capsys):
+    inputs = levels()
+    settle = [(0.6, 4e-9, 1e-9)] * 8
+    status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
+    assert values["settle_err_lsb"] == pytest.approx(0.6 * math.exp(-3.7) / ramp.LSB, rel=0.1)
+
+
 @pytest.mark.parametrize("worst", [0, 7])
 def test_settling_takes_the_largest_error(tmp_path, capsys, worst):
     inputs = levels()
-    settle = [0.1] * 8
-    settle[worst] = 0.8
+    settle = [(0.6, 6e-9, 0.5e-9)] * 8
+    settle[worst] = (0.6, 5e-9, 1e-9)
     status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
-    assert values["settle_err_lsb"] == pytest.approx(0.8, abs=0.02)
+    assert values["settle_err_lsb"] == pytest.approx(0.6 * math.exp(-4.7) / ramp.LSB, rel=0.1)
+
+
+def test_settling_window_too_short(tmp_path, capsys):
+    inputs = levels()
+    settle = [(0.6, 5e-9, 0.5e-9)] * 8
+    settle[2] = (0.6, 2.4e-9, 0.3e-9)
+    status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
+    assert math.isnan(values["settle_err_lsb"])
 
 
 # ==============================================================================

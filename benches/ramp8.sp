@@ -1,0 +1,11 @@
+BEISAR ramp, 32 conversions at 8 MS/s
+* ------------------------------------------------------------------------------
+* ramp8.sp  full-scale ramp, 32 conversions at 8 MS/s
+* ------------------------------------------------------------------------------
+
+.include ../cells/beisar_core.spice
+.include ../tests/cases/ramp8_input.spice
+.param vdd=1.8 vref=1.2 mode=0
+.include ramp_body.inc
+.include ramp_run.inc
+.end

@@ -1,0 +1,149 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=================================
+BEISAR design review
+=================================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reading and hand calculation, and again
+by a second reading of the plan and the specification. Each finding below is
+listed with the case that shows it, its severity, the fix taken and the run or
+test that covers it. A cover marked *pending* stands in ``signoff/pending``
+until the part that carries it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - A 128-unit half drawn as one scaled MIM is 107.7 units (97.3 at high
+       capacitance), about 5 to 8 LSB of code error after best fit.
+     - high
+     - Every weight is repeated unit instances (xschem vector instances,
+       typed out by ``cdac_sch.py``), each with its own mismatch draw.
+     - ``cdac`` bench (``cdac.ratio_err_pct``) at every corner,
+       ``ramp5_codes`` at three corners, ``model_sndr`` (pending).
+   * - DR2
+     - The top-plate parasitic scales the DAC step, so the range is
+       vref times 511/(512+Cp/Cu), below 1.2 V for any Cp.
+     - high
+     - Top-plate parasitic held near 1% of the array, ramps sample the
+       centres of 32 segments of +-1.18 V and print the fitted full scale, and
+       the datasheet states the shortfall.
+     - ``ramp5.full_scale_v`` at every corner; model sine 1 dB below it
+       (pending).
+   * - DR3
+     - Calibration with vip on both plates starts below threshold at
+       vip = 0.3 V and trims at the wrong common mode; the DAC moves during it.
+     - high
+     - Both switches track in cal, ``calshort`` joins the plates after they
+       open, ``clkgen`` waits ten starved stages more before ``clka``, and
+       ``sarreg`` holds the drivers.
+     - ``calshort`` bench (plate difference after 20 ns from +-1.2 V);
+       ``ramp5mm`` calibrates with +-1.1 V on the input in alternate steps.
+       The -1.2/0/+1.2 V trim agreement run is pending.
+   * - DR4
+     - A reversed trim polarity passes every row while the chip trims the
+       wrong way.
+     - high
+     - ``ramp5mm`` applies the calibration algorithm to the transistor
+       comparators; ``beisar_cal`` through ``d_cosim`` follows.
+     - ``ramp5_mismatch``; the planted reversal is pending with ``beisar_cal``.
+   * - DR5
+     - t_set started with the register write and did not follow the
+       capacitor corner, leaving the MSB step 1.3 to 1.9 LSB short.
+     - medium
+     - t_set starts from ``written`` and its starved stages are loaded by MIM
+       units.
+     - ``ramp5.settle_err_lsb`` (project row) at every corner; the crossing of
+       fast transistors with high capacitors is pending.
+   * - DR6
+     - ``done`` and ``d[0]`` come from the same write, so a flip-flop setup
+       of 0.35 ns can miss the last bit.
+     - medium
+     - ``outreg`` clocks 1 ns after ``done``.
+     - Every ramp run fails when ``q`` differs from ``d`` at an ``eoc``;
+       ``outreg`` bench (``q_ok``).
+   * - DR7
+     - A current trim's step follows gm/I and doubles from ss cold to ff hot.
+     - high
+     - Trim devices match the input pair in type and bias; step at most
+       1 mV at every corner; input pair of 2 um^2 or more.
+     - ``cmp.trim_step_mv`` at every corner, ``comparator_residual``; the
+       hold-trim run across temperature is pending.
+   * - DR8
+     - The CPU table left out the fault reruns and the drawn block's checks.
+     - medium
+     - CPU per conversion measured at typical and slow, faults aimed at short
+       benches.
+     - CPU times in the README, from ``report.json`` of the CI run.
+   * - DR9
+     - The first conversion after power-up has no switch drive.
+     - medium
+     - Every bench starts with one hold phase and one uncounted conversion.
+     - All ramp benches; a variant that starts with ``clks`` high and the
+       ``beisar_cal`` missing-``eoc`` cases are pending.
+
+2 Second reading
+================
+
+Five further cases were found by reading the plan and the specification.
+Each is entered here with the result of the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - SR1
+     - With vip = vin both outputs of a comparator can dip, and a register
+       cell written directly by both rails holds both, giving an MSB step of
+       zero and a code near 256 or 768.
+     - high
+     - The comparator outputs follow inverters whose threshold sits well
+       below vdd/2, and each ``sarreg`` cell discharges a rail only through
+       the other rail's node, so the first rail down locks the other out.
+     - Project rows on the ``trip`` bench (inputs within microvolts of
+       trip points), see below.
+   * - SR2
+     - Calibration is only tested at zero input, while ``calshort`` near
+       0.9 V has little gate drive at ss, 1.62 V and -40 C.
+     - high
+     - ``calshort`` uses low-threshold devices; ``ramp5mm`` calibrates with a
+       near-full-scale input of alternating sign.
+     - ``calshort`` bench (``resid_uv``) at every corner; ``ramp5mm``.
+   * - SR3
+     - ``eoc`` cleared by the ``clks`` rising edge on which a calibration
+       block samples it.
+     - medium
+     - ``eoc`` is held until ``clks`` falls (``outreg`` reset by
+       ``clks`` or ``done``), as the port table states.
+     - ``outreg`` bench (``eoc_hold_ok``); flow constraints pending with
+       ``beisar_cal``.
+   * - SR4
+     - With 0.4 mV rms of noise a one-conversion-a-bit trim search ends one
+       code low for about 2% of comparators.
+     - medium
+     - Not built yet: the vote count and a noise-aware trim check belong to
+       ``beisar_cal`` and its bench.
+     - Pending (``beisar_cal``).
+   * - SR5
+     - A decision time that ends at the first common dip through vdd/2
+       reads 1.5 ns for a comparator that decides at 3 ns.
+     - medium
+     - ``cmp`` ends the decision only when one output has risen past vdd/2
+       and the other latch node has recovered above vdd/2.
+     - ``cmp.t_dec_ns``.
