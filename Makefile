@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists main test signoff sweep-corners sweep-mismatch sweep-cmp clean
+.PHONY: all generated netlists main test unit signoff sweep-corners sweep-mismatch sweep-cmp clean
 
 all: netlists
 
@@ -46,15 +46,23 @@ cells/cdac.sch: cells/cdac_sch.py
 # Main job and tests
 # ==============================================================================
 
+RUN := build/signoff/beisar.sim.ramp5/spec/ramp5/$(CORNER)
+
 main: netlists
 	signoff sim $(CONFIG) ramp5 --corner $(CORNER)
-	$(PYTHON) measure/plot_codes.py build/signoff/beisar.sim.ramp5/spec/ramp5/$(CORNER) doc/img/ramp5_codes.png
+	cat $(RUN)/codes.csv
+	$(PYTHON) measure/plot_codes.py $(RUN) build/ramp5_codes_$(CORNER).png
+	$(PYTHON) measure/plot_conversion.py $(RUN) build/ramp5_conversion_$(CORNER).png
 
-test: netlists
+# What CI runs: the measurement tests, then the whole sign-off of every configuration
+test: unit signoff
+
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=$$?; done; exit $$status
 
 # ==============================================================================
 # Longer sweeps

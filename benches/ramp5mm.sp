@@ -16,28 +16,48 @@ BEISAR ramp with mismatch, trim search then 16 conversions at 5 MS/s
 * a near-full-scale input, alternating in sign, because calshort must null it.
 
 .control
+
+* working vectors live in the const plot, so they outlive each transient
+let hold = 0
+let period = 0
+let conversions = 0
+let cal_stop = 0
+let ramp_stop = 0
+let half = 0
+let at = 0
+let done_seen = 0
+let votes_a = 0
+let votes_b = 0
+let code_a = 0
+let code_b = 0
+let trial_a = 0
+let trial_b = 0
+let value_a = 0
+let value_b = 0
+let place = 0
+let cal_input = 0
+let cal_missed = 0
+let bit = 5
+let sign = 1
+
 op
-let hold = v(probe_hold)[0] * 1e-9
-let period = v(probe_period)[0] * 1e-9
-let cal_stop = 2 * hold + period - 5e-9
-let ramp_stop = hold + period * (v(probe_count)[0] + 1) + hold + 5e-9
+let hold = v(probe_hold) * 1e-9
+let period = v(probe_period) * 1e-9
+let conversions = v(probe_count)
+let half = v(vdd) / 2
+let cal_stop = hold + period - 5e-9
+let ramp_stop = hold + period * (conversions + 1) + hold + 5e-9
 destroy all
 set wr_vecnames
 set wr_singlescale
 option numdgt=7
-
-let code_a = 0
-let code_b = 0
-let missed = 0
-let bit = 5
-let sign = 1
 alterparam calmode = 1
 
-while bit >= 0
+while bit ge 0
   let trial_a = code_a + 2^bit
   let trial_b = code_b + 2^bit
   let place = 5
-  while place >= 0
+  while place ge 0
     let value_a = floor(trial_a / 2^place) - 2 * floor(trial_a / 2^(place + 1))
     let value_b = floor(trial_b / 2^place) - 2 * floor(trial_b / 2^(place + 1))
     alterparam ta$&place = $&value_a
@@ -51,27 +71,26 @@ while bit >= 0
 
   * signs of this conversion, read just before clks rises again
   let at = length(time) - 1
-  let half = vdd / 2
-  let done_seen = v(xdut.done)[at] > half
-  let votes_a = (v(xdut.d9)[at] > half) + (v(xdut.d7)[at] > half) + (v(xdut.d5)[at] > half) + (v(xdut.d3)[at] > half) + (v(xdut.d1)[at] > half)
-  let votes_b = (v(xdut.d8)[at] > half) + (v(xdut.d6)[at] > half) + (v(xdut.d4)[at] > half) + (v(xdut.d2)[at] > half) + (v(xdut.d0)[at] > half)
-  let missed = missed + 1 - done_seen
+  let done_seen = v(xdut.done)[at] gt half
+  let votes_a = (v(xdut.d9)[at] gt half) + (v(xdut.d7)[at] gt half) + (v(xdut.d5)[at] gt half) + (v(xdut.d3)[at] gt half) + (v(xdut.d1)[at] gt half)
+  let votes_b = (v(xdut.d8)[at] gt half) + (v(xdut.d6)[at] gt half) + (v(xdut.d4)[at] gt half) + (v(xdut.d2)[at] gt half) + (v(xdut.d0)[at] gt half)
+  let cal_missed = cal_missed + 1 - done_seen
+  destroy all
 
   * a comparator that still reads high at zero input wants a higher trip point
-  if votes_a >= 3
+  if votes_a ge 3
     let code_a = trial_a
   end
-  if votes_b >= 3
+  if votes_b ge 3
     let code_b = trial_b
   end
   echo trim bit $&bit votes $&votes_a $&votes_b codes $&code_a $&code_b
-  destroy all
   let sign = -sign
   let bit = bit - 1
 end
 
 let place = 5
-while place >= 0
+while place ge 0
   let value_a = floor(code_a / 2^place) - 2 * floor(code_a / 2^(place + 1))
   let value_b = floor(code_b / 2^place) - 2 * floor(code_b / 2^(place + 1))
   alterparam ta$&place = $&value_a
@@ -85,8 +104,7 @@ tran 0.2n $&ramp_stop
 wrdata ramp.txt v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(xdut.d9) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(xdut.topp) v(xdut.topn) v(xdut.clka) v(xdut.clkb) v(xdut.written) v(xdut.done)
-let cal_missed = missed
 print code_a code_b cal_missed
-rusage totcputime
+rusage time
 .endc
 .end

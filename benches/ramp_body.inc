@@ -71,6 +71,6 @@ rcount  probe_count  0 1meg
 rperiod probe_period 0 1meg
 rhold   probe_hold   0 1meg
 
-.save v(probe_count) v(probe_period) v(probe_hold) v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.save v(probe_count) v(probe_period) v(probe_hold) v(vdd) v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(xdut.d9) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(xdut.topp) v(xdut.topn) v(xdut.clka) v(xdut.clkb) v(xdut.written) v(xdut.done) i(vdd) i(vrefs)

@@ -20,5 +20,5 @@ meas tran i_vdd  avg i(vdd)   from=$&window_start to=$&window_stop
 meas tran i_vref avg i(vrefs) from=$&window_start to=$&window_stop
 let i_total_ua = -(i_vdd + i_vref) * 1e6
 print i_total_ua
-rusage totcputime
+rusage time
 .endc

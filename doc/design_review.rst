@@ -64,8 +64,9 @@ until the part that carries it is built.
      - medium
      - t_set starts from ``written`` and its starved stages are loaded by MIM
        units.
-     - ``ramp5.settle_err_lsb`` (project row) at every corner; the crossing of
-       fast transistors with high capacitors is pending.
+     - ``ramp5.settle_err_lsb`` (project row) at every corner, 0.21 LSB at
+       worst (ss); ``cdac.settle_err_mv``; the crossing of fast transistors
+       with high capacitors is pending.
    * - DR6
      - ``done`` and ``d[0]`` come from the same write, so a flip-flop setup
        of 0.35 ns can miss the last bit.
@@ -116,8 +117,9 @@ Each is entered here with the result of the shortest run that shows it.
      - The comparator outputs follow inverters whose threshold sits well
        below vdd/2, and each ``sarreg`` cell discharges a rail only through
        the other rail's node, so the first rail down locks the other out.
-     - Project rows on the ``trip`` bench (inputs within microvolts of
-       trip points), see below.
+     - ``trip`` bench: comparator A and cell 9 at the trip point found to
+       0.3 uV and 1 uV either side, at every corner; ``trip.double_write``
+       is 0 everywhere (project row ``trip_single_rail``).
    * - SR2
      - Calibration is only tested at zero input, while ``calshort`` near
        0.9 V has little gate drive at ss, 1.62 V and -40 C.

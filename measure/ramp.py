@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -111,16 +112,16 @@ def conversions(record, vdd, skip, count):
 
 
 def settling_error(time, plates, step, decide):
-    """What is left of the MSB step just before the bit-8 clock, extrapolated from two nanoseconds as one exponential.
+    """What is left of the MSB step just before the bit-8 clock, extrapolated as one exponential.
 
-    The reads end 0.3 ns before clkb starts to rise, since the comparator's tail already pulls on the plates then.
-
-    The step starts with the bit-9 write; a window shorter than 2.6 ns leaves too little tail to read, and gives nan.
+    Three reads split the window from 0.3 ns after the bit-9 write to 0.3 ns before clkb starts to rise (the
+    comparator's tail already pulls on the plates then) into two equal spans. A window under 1.2 ns gives nan.
     A last change under 50 uV is the simulator's interpolation noise, and is taken as it is.
     """
-    if math.isnan(step) or math.isnan(decide) or decide - 2.3e-9 < step + 0.3e-9:
+    if math.isnan(step) or math.isnan(decide) or decide - step < 1.2e-9:
         return math.nan
-    early, middle, late = (value_at(time, plates, decide - delay) for delay in (2.3e-9, 1.3e-9, 0.3e-9))
+    span = (decide - step - 0.6e-9) / 2
+    early, middle, late = (value_at(time, plates, decide - 0.3e-9 - count * span) for count in (2, 1, 0))
     first, last = middle - early, late - middle
     if abs(last) < 50e-6:
         return abs(last)
@@ -161,6 +162,17 @@ def figures(entries):
     return result
 
 
+def analysis_seconds(path):
+    """ngspice's 'Total analysis time' from a run log, for the CPU budget of a conversion."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Garbled(f"{path}: no such file")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
+    if not found:
+        raise Garbled(f"{path}: no 'Total analysis time' line")
+    return float(found[-1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Codes, slack and settling of a converter ramp.")
     parser.add_argument("--record", default=None, help="wrdata file (default: ramp.txt in $SIGNOFF_DIR)")
@@ -168,6 +180,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=1, help="uncounted conversions at the start")
     parser.add_argument("--count", type=int, required=True, help="counted conversions")
     parser.add_argument("--codes", default=None, help="write input and code of each conversion here")
+    parser.add_argument("--log", default=None, help="ngspice log with the analysis time (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
     record_path = args.record or (folder and os.path.join(folder, "ramp.txt"))
@@ -178,6 +191,8 @@ def main(argv=None):
         if not vdd > 0:
             raise Garbled("no supply given and no SIGNOFF_VDD")
         entries = conversions(read_record(record_path), vdd, args.skip, args.count)
+        log_path = args.log or (folder and os.path.join(folder, "run.log"))
+        seconds = analysis_seconds(log_path) if log_path else None
     except (Garbled, MissedLoad) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -186,7 +201,10 @@ def main(argv=None):
         with open(codes_path, "w") as stream:
             stream.write("input_v,code,eoc_ns,slack_ns\n")
             stream.writelines(f"{entry['input']:.6f},{entry['code']},{entry['eoc'] * 1e9:.3f},{entry['slack'] * 1e9:.3f}\n" for entry in entries)
-    for name, value in figures(entries).items():
+    results = figures(entries)
+    if seconds is not None:
+        results["cpu_s_per_conversion"] = seconds / (args.skip + args.count)
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 

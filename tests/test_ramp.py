@@ -156,7 +156,7 @@ def test_settling_takes_the_largest_error(tmp_path, capsys, worst):
 def test_settling_window_too_short(tmp_path, capsys):
     inputs = levels()
     settle = [(0.6, 5e-9, 0.5e-9)] * 8
-    settle[2] = (0.6, 2.4e-9, 0.3e-9)
+    settle[2] = (0.6, 1.1e-9, 0.1e-9)
     status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
     assert math.isnan(values["settle_err_lsb"])
 
@@ -198,3 +198,26 @@ def test_wrong_count_fails(tmp_path, capsys):
     inputs = levels()
     status, _, error = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs)), 32, capsys)
     assert status == 1 and "expected" in error
+
+
+# ==============================================================================
+# CPU time
+# ==============================================================================
+
+def test_analysis_time_per_conversion(tmp_path, capsys):
+    inputs = levels()
+    record = write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs))
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 10\nTotal analysis time (seconds) = 90\n")
+    status = ramp.main(["--record", str(record), "--vdd", str(VDD), "--count", "8", "--log", str(log)])
+    printed = capsys.readouterr().out
+    assert status == 0 and "cpu_s_per_conversion = 10" in printed
+
+
+def test_log_without_analysis_time_fails(tmp_path, capsys):
+    inputs = levels()
+    record = write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs))
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 10\n")
+    status = ramp.main(["--record", str(record), "--vdd", str(VDD), "--count", "8", "--log", str(log)])
+    assert status == 1 and "analysis time" in capsys.readouterr().err

@@ -1,0 +1,166 @@
+# BEISAR
+
+BEISAR is a 10-bit asynchronous SAR ADC IP on SKY130 for the telemetry and
+control loops of a power-management chip. It converts a differential input of
+plus and minus 1.2 V around a 0.9 V common mode at 5 MS/s (mode = 0) or
+1 MS/s (mode = 1), from one supply of 1.62 V to 1.98 V, over -40 C to 125 C.
+The 1.2 V reference and the sample clock come from outside.
+
+Two bootstrapped NMOS switches in deep n-wells sample the input onto the top
+plates of two split binary arrays of cap_mim_m3_1 units. When the sample
+clock falls, comparator A decides the MSB. Its decision is written into a
+dual-rail register cell, which drives the bottom-plate inverters directly and
+toggles `written`. A current-starved delay, loaded by MIM units so that it
+follows the capacitor corner, then fires comparator B for the next bit while
+A resets. The two StrongARM comparators alternate in this way for all ten
+bits, so no fast clock exists. The last write raises `done`, the output
+register loads the code 1 ns later and `eoc` rises.
+
+```
+ vip ─[bootsw]─┬─ topp ─┬─────────────┐        ┌──────────┐
+               │ cdac P │  ┌──────────┴─┐ A/B  │  sarreg  │ d[9:0] ┌────────┐ q[9:0]
+          [calshort]    ├──┤  comppair  ├─────►│ dual-rail├───────►│ outreg ├──────►
+ vin ─[bootsw]─┴─ topn ─┘  │ A, B, trims│      │  cells   │  done  │        │ eoc
+                 cdac N    └──▲─────────┘      └────┬─────┘  ────► └────────┘
+      bottom plates ◄─────────┼─────────────────────┘ dp, dn
+                              │ clka, clkb                │ written
+ clks, mode, cal ──────►[ clkgen: ready detect, starved delay, track ]◄── outputs A, B
+```
+
+## 1 Ports
+
+The ports of `beisar_core` are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vip, vin | analog in | Input, 0.9 V common mode, 0.3 V to 1.5 V each |
+| vref | analog in | 1.2 V reference, also the supply of the bottom-plate drivers |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| clks | in | Sample clock, high = track, conversion starts on its falling edge |
+| mode | in | 0 = 5 MS/s settling delay, 1 = 1 MS/s settling delay |
+| cal | in | 1 = input plates shorted after sampling and DAC held, for calibration |
+| trima[5:0], trimb[5:0] | in | Comparator trims, offset binary, 32 is the centre |
+| q[9:0] | out | Code, offset binary, 512 at 0 V differential |
+| eoc | out | Rises when q is updated, falls when clks falls |
+
+## 2 Operation
+
+While `clks` is high both switches track, every register cell is precharged,
+both comparators are reset and the arrays sit in their tracking state (half a
+of each weight on vref, half b on vss). When `clks` falls the switches open,
+and one starved stage (about 2 ns, loaded by two MIM units) later `clka`
+fires. Each decision writes one dual-rail cell of `sarreg`. A cell's rails
+discharge through each other's node, so the first rail down locks the other
+out, and a near-trip decision can never write both. The cell drives its two
+bottom-plate drivers directly and toggles `written`; after t_set (two starved
+stages) the other comparator fires, once the one that just decided is idle.
+The tenth write raises `done`. `outreg` loads the code 1 ns later, and `eoc`
+rises 0.3 to 0.4 ns after that. `eoc` stays high until `clks` falls, so a
+block clocked on the rising edge of `clks` always sees it.
+
+With `mode` = 1 each bias copy of the starved stages carries an eighth of the
+current, and t_set grows to about 40 ns for 1 MS/s. With `cal` = 1, `calshort`
+joins the top plates after the switches open, `clkgen` waits ten starved
+stages more before the first decision, and `sarreg` holds the drivers in their
+tracking state, so every decision is the sign of a comparator's own offset.
+
+The top-plate parasitic scales every DAC step by C/(C+Cp), so the full scale
+is below the 1.2 V of the specification for any parasitic. The schematic gives
+plus and minus 1.187 V at the typical corner, a shortfall of 1.1%.
+
+## 3 Results
+
+The table below gives the figures of the specification's rows and of the
+project's own rows. All come from the schematic netlists (no layout is drawn
+yet), from `signoff sim signoff/beisar.toml BENCH --corner CORNER` runs of
+2026-12-24 at the committed design, and the corner named is the worst one run.
+Rows marked open stand in `signoff/pending`.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| ramp5 code error (function_tt) | 2 LSB | 0.73 LSB | tt_1v80_27C | met |
+| ramp5 code error, three corners | 2 LSB | 0.73 LSB | tt_1v80_27C | met |
+| ramp5 slack | 0 ns | 55.8 ns | ss_1v62_m40C | met |
+| ramp1 code error | 2 LSB | 0.46 LSB | ss_1v62_m40C | met |
+| ramp1 slack | 0 ns | 236.7 ns | ss_1v62_m40C | met |
+| Supply at 5 MS/s | 500 uA | 75.7 uA | tt_1v80_27C | met |
+| Supply at 1 MS/s | 150 uA | 35.4 uA | tt_1v80_27C | met |
+| Comparator decision time | 2.5 ns | 1.71 ns | ss_1v62_m40C | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | ss_1v62_m40C | met |
+| Comparator pair yield, 40 seeds | 0.975 | 1.0 | ss_1v62_m40C | met |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | ss_1v62_m40C | measured |
+| Trim step (project row) | 1 mV | 0.93 mV | ff_1v98_125C | met |
+| Switch on-resistance flatness | 15% | 1.87% | ss_1v62_m40C | met |
+| Bootstrap device voltage (project row) | 1.98 V | 2.09 V | ff_1v98_125C | open |
+| calshort residue (project row) | 100 uV | 16.7 uV | ss_1v62_m40C | met |
+| Weight ratio error (project row) | 0.01% | 7e-5% | ff_1v98_125C | met |
+| Trip point, double-rail writes (project row) | 0 | 0 | all | met |
+| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | ss_1v62_m40C | unmet |
+
+The converter with mismatch (`ramp5mm`, 5 seeds at the slow corner) is given
+by the CI run of `signoff run`. The model and calibration logic rows stay open
+until `beisar_model` and `beisar_cal` exist. The input-referred noise of the
+comparators (below 0.5 mV rms at the hot corner) has not been estimated from
+`.noise` yet; it comes with the model.
+
+The plot below shows the 32 codes of the typical-corner ramp against their
+input, and one conversion of the same run.
+
+![codes](doc/img/ramp5_codes_tt.png)
+![conversion](doc/img/conversion_tt.png)
+
+## 4 Simulation time
+
+Each ramp is one single-thread ngspice run with a 0.2 ns step limit, which
+the comparators' integration phase needs (see doc/failures.rst, 1.1). The wall
+times below were measured on the 8-core machine with six or seven other runs
+beside each, so they are close to the CPU time of the run.
+
+| Run | Wall time | Per conversion |
+|---|---|---|
+| ramp5, tt_1v80_27C, 33 conversions | 1230 s | 37 s |
+| ramp5, ss_1v62_m40C | 943 s | 29 s |
+| ramp5, ff_1v98_125C | 857 s | 26 s |
+| ramp1, three corners, 9 conversions of 1 us | 863 to 1011 s | 96 to 112 s |
+| ramp8, three corners, 33 conversions | 696 to 707 s | 21 s |
+| cmp, one sample | about 15 s | |
+| ron, calshort, cdac, outreg, trip, one corner | 5 to 20 s | |
+
+A conversion therefore costs 26 to 37 s, above the 20 s that the plan
+assumed. The whole `signoff run` takes about 35 minutes on 8 cores, most of it
+the three ramp5 runs, ramp8 and the five ramp5mm seeds side by side.
+
+## 5 Use
+
+The project needs the sign-off tool `signoff`, installed on the machine, with
+ngspice, xschem and the SKY130 kit under `PDK_ROOT`. Its last line is its
+verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure stands in `signoff/pending`.
+
+The main job netlists the cells, runs the 5 MS/s ramp at the typical corner,
+prints its codes and figures and plots the codes:
+
+    make main
+
+The tests: the measurement scripts' tests, then `signoff run` on every
+configuration (about 35 minutes; `make unit` runs the quick tests alone):
+
+    make test
+
+`make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
+sweeps. `.ci/run` installs what it needs, rebuilds every netlist, runs the
+tests and `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
+
+## 6 Files
+
+The following table lists where each part lives.
+
+| Path | Contents |
+|---|---|
+| cells/*.sch | Leaf cells in xschem; cdac, comppair and sarreg are typed out by their *_sch.py scripts, the gates by gates/gates.py |
+| cells/beisar_core.spice | The converter core joining the leaf cells |
+| benches/ | ngspice benches of the blocks and the converter |
+| measure/ | Measurement of the ramp records, and plots |
+| signoff/ | Sign-off configuration, locked limits and the pending list |
+| doc/ | Design review, design failures and plots |
