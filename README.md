@@ -83,6 +83,8 @@ Rows marked open stand in `signoff/pending`.
 | ramp5 slack | 0 ns | 55.8 ns | ss_1v62_m40C | met |
 | ramp1 code error | 2 LSB | 0.46 LSB | ss_1v62_m40C | met |
 | ramp1 slack | 0 ns | 236.7 ns | ss_1v62_m40C | met |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | ss_1v62_m40C | met |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | ss_1v62_m40C | met |
 | Supply at 5 MS/s | 500 uA | 75.7 uA | tt_1v80_27C | met |
 | Supply at 1 MS/s | 150 uA | 35.4 uA | tt_1v80_27C | met |
 | Comparator decision time | 2.5 ns | 1.71 ns | ss_1v62_m40C | met |
@@ -97,9 +99,10 @@ Rows marked open stand in `signoff/pending`.
 | Trip point, double-rail writes (project row) | 0 | 0 | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | ss_1v62_m40C | unmet |
 
-The converter with mismatch (`ramp5mm`, 5 seeds at the slow corner) is given
-by the CI run of `signoff run`. The model and calibration logic rows stay open
-until `beisar_model` and `beisar_cal` exist. The input-referred noise of the
+In `ramp5mm` the trims are found by the bench's own search (one cal-mode
+conversion of the whole converter a trim bit, with +-1.1 V on the input in
+alternate steps), since `beisar_cal` does not exist yet. The model and
+calibration logic rows stay open until `beisar_model` and `beisar_cal` exist. The input-referred noise of the
 comparators (below 0.5 mV rms at the hot corner) has not been estimated from
 `.noise` yet; it comes with the model.
 
