@@ -149,3 +149,68 @@ Each is entered here with the result of the shortest run that shows it.
      - ``cmp`` ends the decision only when one output has risen past vdd/2
        and the other latch node has recovered above vdd/2.
      - ``cmp.t_dec_ns``.
+
+3 Changes since the plan
+========================
+
+Building the first converter changed the plan in seven places: active-high
+comparator outputs after low-threshold inverters, the dual-rail register cell
+with its lockout and a ``written`` that toggles once per bit, the start, short
+and comparator-clock logic of ``clkgen`` with its idle interlock, an ``eoc``
+held until ``clks`` falls (``outreg`` gains a ``clks`` port), the trim bank
+with one kit device a weight, the low-threshold ``calshort``, and the bench
+start-up and step limit. A fresh reviewer was given only the specification,
+the plan and a description of these changes, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - CR1
+     - If a weight carried only the kit's ``mult``, which scales the
+       mismatch sigma alone, every weight would be one unit and the trim
+       would be non-monotonic.
+     - high as described
+     - None needed: the netlist carries ``m`` as well as ``mult`` (the kit
+       symbol writes both), and a device with ``m=4`` draws the same current
+       as four separate units in a DC run of the kit models.
+     - ``cmp.trim_step_mv`` (largest measured step 0.51 mV at ss, 0.93 mV at
+       ff) and the 40-seed residual rows.
+   * - CR2
+     - After each decision both integrating nodes sit near 0 V while the
+       clock is high, so the parked trim units draw current from the bias
+       node; a burst of decisions could sag the bias and weaken the trim.
+     - medium
+     - None yet. A five-decision burst of comparator A at 10 ns spacing (ss,
+       code 14, trip point -9.3 mV), run outside the project's benches, moved
+       the fifth decision's trip point by 5 uV from the first; the bias dips
+       68 mV during each decision and recovers before the next.
+     - ``ramp5_mismatch`` (whole converter, 5 seeds, 0.85 LSB); a burst mode
+       of the ``cmp`` bench is pending (``cmp_burst``).
+   * - CR3
+     - ``start`` written as ``NOT clks AND clks delayed`` is a 2 ns pulse,
+       so ``clka`` would never fire after bit 8.
+     - low
+     - The description was wrong, the circuit is not: the delayed term is the
+       starved stage's inverted output, so ``start`` is ``NOT clks`` delayed.
+     - Every ramp run shows ten decisions a conversion.
+   * - CR4
+     - ``mode`` = 1 changes the copy ratio of the starved stages, not the
+       resistor current, and the trim units conduct through reset, so the
+       1 MS/s current is higher than the plan's 42 uA estimate.
+     - low
+     - None: the measured figure is far inside its limit.
+     - ``supply_1msps``: 35.4 uA at tt (``ramp1``).
+   * - CR5
+     - A calibration conversion (about 25 ns more before ``clka``) cannot
+       finish in the 93.75 ns window at 8 MS/s, so a calibration block would
+       repeat a step forever.
+     - low
+     - Calibration runs at 5 MS/s or 1 MS/s; ``beisar_cal`` must bound its
+       repeats. Both rules are in its pending entry.
+     - Pending with ``beisar_cal``.

@@ -129,8 +129,8 @@ beside each, so they are close to the CPU time of the run.
 | cmp, one sample | about 15 s | |
 | ron, calshort, cdac, outreg, trip, one corner | 5 to 20 s | |
 
-A conversion therefore costs 26 to 37 s, above the 20 s that the plan
-assumed. The whole `signoff run` takes about 35 minutes on 8 cores, most of it
+A conversion therefore costs 26 to 37 s, above the 20 s a conversion that the
+CPU budget assumed. The whole `signoff run` takes about 35 minutes on 8 cores, most of it
 the three ramp5 runs, ramp8 and the five ramp5mm seeds side by side.
 
 ## 5 Use
