@@ -39,8 +39,8 @@ The ports of `beisar_core` are listed in the following table.
 | clks | in | Sample clock, high = track, conversion starts on its falling edge |
 | mode | in | 0 = 5 MS/s settling delay, 1 = 1 MS/s settling delay |
 | cal | in | 1 = input plates shorted after sampling and DAC held, for calibration |
-| trima[5:0], trimb[5:0] | in | Comparator trims, offset binary, 32 is the centre |
-| q[9:0] | out | Code, offset binary, 512 at 0 V differential |
+| trima5 to trima0, trimb5 to trimb0 | in | Comparator trims, offset binary, 32 is the centre |
+| q9 to q0 | out | Code, offset binary, 512 at 0 V differential |
 | eoc | out | Rises when q is updated, falls when clks falls |
 
 ## 2 Operation
@@ -52,7 +52,7 @@ and one starved stage (about 2 ns, loaded by two MIM units) later `clka`
 fires. Each decision writes one dual-rail cell of `sarreg`. A cell's rails
 discharge through each other's node, so the first rail down locks the other
 out, and a near-trip decision can never write both. The cell drives its two
-bottom-plate drivers directly and toggles `written`; after t_set (two starved
+bottom-plate drivers directly and toggles `written`. After t_set (two starved
 stages) the other comparator fires, once the one that just decided is idle.
 The tenth write raises `done`. `outreg` loads the code 1 ns later, and `eoc`
 rises 0.3 to 0.4 ns after that. `eoc` stays high until `clks` falls, so a
@@ -97,6 +97,8 @@ Rows marked open stand in `signoff/pending`.
 | calshort residue (project row) | 100 uV | 16.7 uV | ss_1v62_m40C | met |
 | Weight ratio error (project row) | 0.01% | 7e-5% | ff_1v98_125C | met |
 | Trip point, double-rail writes (project row) | 0 | 0 | all | met |
+| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | ss_1v62_m40C | met |
+| outreg code and eoc hold checks (project rows) | 1 | 1 | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | ss_1v62_m40C | unmet |
 
 In `ramp5mm` the trims are found by the bench's own search (one cal-mode
@@ -115,23 +117,24 @@ input, and one conversion of the same run.
 ## 4 Simulation time
 
 Each ramp is one single-thread ngspice run with a 0.2 ns step limit, which
-the comparators' integration phase needs (see doc/failures.rst, 1.1). The wall
-times below were measured on the 8-core machine with six or seven other runs
-beside each, so they are close to the CPU time of the run.
+the comparators' integration phase needs (see doc/failures.rst, 1.1). The
+table gives ngspice's analysis time divided by the conversions of the run
+(`cpu_s_per_conversion`, printed by `measure/ramp.py`), from the CI run of
+`signoff run` on 2026-12-24 on 8 cores, with up to eight runs side by side.
 
-| Run | Wall time | Per conversion |
-|---|---|---|
-| ramp5, tt_1v80_27C, 33 conversions | 1230 s | 37 s |
-| ramp5, ss_1v62_m40C | 943 s | 29 s |
-| ramp5, ff_1v98_125C | 857 s | 26 s |
-| ramp1, three corners, 9 conversions of 1 us | 863 to 1011 s | 96 to 112 s |
-| ramp8, three corners, 33 conversions | 696 to 707 s | 21 s |
-| cmp, one sample | about 15 s | |
-| ron, calshort, cdac, outreg, trip, one corner | 5 to 20 s | |
+| Run | Analysis time a conversion |
+|---|---|
+| ramp5, tt_1v80_27C | 28.0 s |
+| ramp5, ss_1v62_m40C | 30.7 s |
+| ramp5, ff_1v98_125C | 28.8 s |
+| ramp1, 1 us conversions, three corners | 104 to 118 s |
+| ramp8, ss_1v62_m40C | 20.0 s |
+| ramp5mm, ss_1v62_m40C, five seeds (trim search counted in) | 19.5 to 24.2 s |
 
-A conversion therefore costs 26 to 37 s, above the 20 s a conversion that the
-CPU budget assumed. The whole `signoff run` takes about 35 minutes on 8 cores, most of it
-the three ramp5 runs, ramp8 and the five ramp5mm seeds side by side.
+A 5 MS/s conversion therefore costs 28 to 31 s, above the 20 s a conversion
+that the CPU budget assumed. The block benches take 5 to 20 s a run (cmp
+about 15 s a sample). The spec check of `signoff run` took 1788 s, and the
+whole of `.ci/run` 33 minutes.
 
 ## 5 Use
 
