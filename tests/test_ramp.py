@@ -204,20 +204,20 @@ def test_wrong_count_fails(tmp_path, capsys):
 # CPU time
 # ==============================================================================
 
-def test_analysis_time_per_conversion(tmp_path, capsys):
+def measure_with_log(tmp_path, capsys, text):
     inputs = levels()
     record = write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs))
     log = tmp_path / "run.log"
-    log.write_text("No. of Data Rows : 10\nTotal analysis time (seconds) = 90\n")
+    log.write_text(text)
     status = ramp.main(["--record", str(record), "--vdd", str(VDD), "--count", "8", "--log", str(log)])
-    printed = capsys.readouterr().out
-    assert status == 0 and "cpu_s_per_conversion = 10" in printed
+    return status, capsys.readouterr()
+
+
+def test_analysis_time_per_conversion(tmp_path, capsys):
+    status, printed = measure_with_log(tmp_path, capsys, "No. of Data Rows : 10\nTotal analysis time (seconds) = 90\n")
+    assert status == 0 and "cpu_s_per_conversion = 10" in printed.out
 
 
 def test_log_without_analysis_time_fails(tmp_path, capsys):
-    inputs = levels()
-    record = write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs))
-    log = tmp_path / "run.log"
-    log.write_text("No. of Data Rows : 10\n")
-    status = ramp.main(["--record", str(record), "--vdd", str(VDD), "--count", "8", "--log", str(log)])
-    assert status == 1 and "analysis time" in capsys.readouterr().err
+    status, printed = measure_with_log(tmp_path, capsys, "No. of Data Rows : 10\n")
+    assert status == 1 and "analysis time" in printed.err
