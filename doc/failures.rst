@@ -37,6 +37,21 @@ converter. The run that showed it is named where one did.
    which time the comparator had kicked back about 1.5 mV onto the plates.
    It is now read where ``clkb`` starts to rise (10% of vdd).
 
+1.5 Calibration votes of three out of five
+   The first ``ramp5mm`` runs read each cal conversion at hold plus a whole
+   period plus hold, which lies inside the next conversion, so bits not yet
+   written read as 0. The read now ends 5 ns before ``clks`` rises again, and
+   the votes of a comparator are then five or none but for near-trip steps.
+   The same runs also read no supply level (``v(vdd)`` was not saved) and
+   compared with ``>``, which the control language takes as a redirection.
+   ``vdd`` is saved, and the comparisons use ``gt`` and ``ge``.
+
+1.6 No settling figure at the fast corner
+   The settling read first needed 2.6 ns between the bit-9 write and the
+   bit-8 clock. The fast corner's t_set is shorter, so ``ramp8`` gave no
+   figure there. The three reads now split whatever window there is, down to
+   1.2 ns.
+
 2 Comparator pair
 =================
 
