@@ -44,7 +44,7 @@ cq0     q0      0 10f
 ceoc    eoc     0 10f
 
 .tran 100p 680n
-.save v(vdd) v(clks) v(done) v(xdut.clock_q) v(eoc)
+.save v(vdd) v(clks) v(done) v(xdut.en) v(eoc)
 +     v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +     v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
@@ -62,7 +62,7 @@ foreach n 1 2 3
 
 * Clock delay
   meas tran done_{$n} when v(done)=$&half rise=$n
-  meas tran clock_{$n} when v(xdut.clock_q)=$&half rise=$n
+  meas tran clock_{$n} when v(xdut.en)=$&half rise=$n
   let delay = (clock_{$n} - done_{$n}) * 1e9
   if delay < delay_ns
     let delay_ns = delay
