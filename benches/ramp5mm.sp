@@ -14,11 +14,19 @@ BEISAR ramp with mismatch, trim search then 16 conversions at 5 MS/s
 * The trims are searched from the top bit down, one cal conversion a bit, with
 * a majority of the five signs of each comparator. Every cal conversion carries
 * a near-full-scale input, alternating in sign, because calshort must null it.
+* Each step starts in track, so its second conversion is the one read.
+
+* cal_alternate = 0 holds calin at cal_level for every step, as the input
+* sweep of the calibration does.
+.param cal_level=1.1 cal_alternate=1
+vlevel     probe_level     0 {cal_level}
+valternate probe_alternate 0 {cal_alternate}
+rlevel     probe_level     0 1meg
+ralternate probe_alternate 0 1meg
 
 .control
 
 * working vectors live in the const plot, so they outlive each transient
-let hold = 0
 let period = 0
 let conversions = 0
 let cal_stop = 0
@@ -37,25 +45,31 @@ let value_b = 0
 let place = 0
 let cal_input = 0
 let cal_missed = 0
+let level = 0
+let alternate = 0
 let bit = 5
 let sign = 1
 
+save v(probe_level) v(probe_alternate)
 op
-let hold = v(probe_hold) * 1e-9
 let period = v(probe_period) * 1e-9
 let conversions = v(probe_count)
+let level = v(probe_level)
+let alternate = v(probe_alternate)
 let half = v(vdd) / 2
-let cal_stop = hold + period - 5e-9
-let ramp_stop = hold + period * (conversions + 1) + hold + 5e-9
+let cal_stop = 2 * period - 5e-9
+let ramp_stop = period * (conversions + 1) + 5e-9
 destroy all
-set wr_vecnames
-set wr_singlescale
-option numdgt=7
 alterparam calmode = 1
 
-while bit ge 0
-  let trial_a = code_a + 2^bit
-  let trial_b = code_b + 2^bit
+* bit -1 applies the codes found
+while bit ge -1
+  let trial_a = code_a
+  let trial_b = code_b
+  if bit ge 0
+    let trial_a = code_a + 2^bit
+    let trial_b = code_b + 2^bit
+  end
   let place = 5
   while place ge 0
     let value_a = floor(trial_a / 2^place) - 2 * floor(trial_a / 2^(place + 1))
@@ -64,12 +78,15 @@ while bit ge 0
     alterparam tb$&place = $&value_b
     let place = place - 1
   end
-  let cal_input = sign * 1.1
+  if bit lt 0
+    break
+  end
+  let cal_input = sign * level
   alterparam calin = $&cal_input
   reset
   tran 0.2n $&cal_stop
 
-  * signs of this conversion, read just before clks rises again
+  * signs of the second conversion, read just before clks rises again
   let at = length(time) - 1
   let done_seen = v(xdut.done)[at] gt half
   let votes_a = (v(xdut.d9)[at] gt half) + (v(xdut.d7)[at] gt half) + (v(xdut.d5)[at] gt half) + (v(xdut.d3)[at] gt half) + (v(xdut.d1)[at] gt half)
@@ -85,26 +102,18 @@ while bit ge 0
     let code_b = trial_b
   end
   echo trim bit $&bit votes $&votes_a $&votes_b codes $&code_a $&code_b
-  let sign = -sign
+  if alternate gt 0.5
+    let sign = -sign
+  end
   let bit = bit - 1
 end
 
-let place = 5
-while place ge 0
-  let value_a = floor(code_a / 2^place) - 2 * floor(code_a / 2^(place + 1))
-  let value_b = floor(code_b / 2^place) - 2 * floor(code_b / 2^(place + 1))
-  alterparam ta$&place = $&value_a
-  alterparam tb$&place = $&value_b
-  let place = place - 1
-end
 alterparam calmode = 0
 alterparam calin = 0
 reset
 tran 0.2n $&ramp_stop
-wrdata ramp.txt v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(xdut.d9) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-+ v(xdut.topp) v(xdut.topn) v(xdut.clka) v(xdut.clkb) v(xdut.written) v(xdut.done)
+wrdata ramp.txt $record
 print code_a code_b cal_missed
-rusage time
+rusage all
 .endc
 .end

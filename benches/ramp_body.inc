@@ -9,6 +9,9 @@
 .param tb5=1 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .param calmode=0 calin=0
 
+* KLU with a firmer pivot than its default, which stalled on a bottom-plate node
+.options klu pivrel=1e-2
+
 * ==============================================================================
 * Sources
 * ==============================================================================
@@ -24,8 +27,10 @@ vcaln vind   vins {-calmode * (calin - first_input) / 2}
 rip   vipd   vip  50
 rin   vind   vin  50
 
-* First edge after one hold phase, so the bootstrap capacitors are charged
-vclks clks 0 pulse(0 {vdd} {hold} 100p 100p {track - 100p} {period})
+* Track from time zero, so the operating point has every latch reset. The
+* bootstrap capacitors charge only while holding, so the first conversion is
+* invalid and never counted.
+vclks clks 0 pulse({vdd} 0 {track} 100p 100p {hold - 100p} {period})
 vmode mode 0 {mode * vdd}
 vcal  cal  0 {calmode * vdd}
 
@@ -66,11 +71,18 @@ ceoc eoc vss 10f
 * Timing probes: the control language reads .param values only through nodes
 vcount  probe_count  0 {conversions}
 vperiod probe_period 0 {period * 1e9}
-vhold   probe_hold   0 {hold * 1e9}
 rcount  probe_count  0 1meg
 rperiod probe_period 0 1meg
-rhold   probe_hold   0 1meg
 
-.save v(probe_count) v(probe_period) v(probe_hold) v(vdd) v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(xdut.d9) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-+ v(xdut.topp) v(xdut.topn) v(xdut.clka) v(xdut.clkb) v(xdut.written) v(xdut.done) i(vdd) i(vrefs)
+* ==============================================================================
+* Record
+* ==============================================================================
+* One list serves the save and every wrdata of the including decks.
+
+.control
+set record = ( v(clks) v(eoc) v(vip) v(vin) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(xdut.d9) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.topp) v(xdut.topn) v(xdut.clka) v(xdut.clkb) v(xdut.written) v(xdut.done) )
+save v(probe_count) v(probe_period) v(vdd) i(vdd) i(vrefs) $record
+set wr_vecnames
+set wr_singlescale
+option numdgt=7
+.endc

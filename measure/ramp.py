@@ -163,11 +163,18 @@ def figures(entries):
 
 
 def analysis_seconds(path):
-    """ngspice's 'Total analysis time' from a run log, for the CPU budget of a conversion."""
+    """ngspice's 'Total analysis time' from a run log, for the CPU budget of a conversion.
+
+    A run whose operating point fell back to a transient one fails, because that fallback can leave a latch
+    metastable at time zero.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise Garbled(f"{path}: no such file")
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
+    text = path.read_text(errors="replace")
+    if re.search(r"Transient op started|source stepping failed", text):
+        raise Garbled(f"{path}: an operating point fell back to the transient one")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not found:
         raise Garbled(f"{path}: no 'Total analysis time' line")
     return float(found[-1])

@@ -221,3 +221,15 @@ def test_analysis_time_per_conversion(tmp_path, capsys):
 def test_log_without_analysis_time_fails(tmp_path, capsys):
     status, printed = measure_with_log(tmp_path, capsys, "No. of Data Rows : 10\n")
     assert status == 1 and "analysis time" in printed.err
+
+
+def test_transient_operating_point_fails(tmp_path, capsys):
+    text = "Warning: source stepping failed\nNote: Transient op started\nTotal analysis time (seconds) = 90\n"
+    status, printed = measure_with_log(tmp_path, capsys, text)
+    assert status == 1 and "operating point" in printed.err
+
+
+def test_gmin_stepping_alone_passes(tmp_path, capsys):
+    text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nTotal analysis time (seconds) = 90\n"
+    status, printed = measure_with_log(tmp_path, capsys, text)
+    assert status == 0 and "cpu_s_per_conversion = 10" in printed.out
