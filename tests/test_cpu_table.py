@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# test_cpu_table.py  tests of the bench run-time table
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
+import cpu_table  # noqa: E402
+
+START = 1_700_000_000
+
+
+def make_run(folder, bench, run, seconds, log=True):
+    place = folder / "spec" / bench / run
+    place.mkdir(parents=True)
+    deck = place / "run.sp"
+    deck.write_text("* deck\n")
+    os.utime(deck, (START, START))
+    if log:
+        (place / "run.log").write_text("log\n")
+        os.utime(place / "run.log", (START + seconds, START + seconds))
+
+
+def rows(printed):
+    found = {}
+    for line in printed.split("\n")[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        found[cells[0]] = cells[1:]
+    return found
+
+
+# ==============================================================================
+# Known answers
+# ==============================================================================
+
+@pytest.mark.parametrize("order", [(600, 120), (120, 600)])
+def test_sums_and_longest(tmp_path, capsys, order):
+    make_run(tmp_path, "ramp5", "tt_1v80_27C", order[0])
+    make_run(tmp_path, "ramp5", "ss_1v62_m40C", order[1])
+    make_run(tmp_path, "ron", "tt_1v80_27C", 30)
+    assert cpu_table.main([str(tmp_path)]) == 0
+    found = rows(capsys.readouterr().out)
+    assert found["ramp5"] == ["2", "600", "12.0"]
+    assert found["ron"] == ["1", "30", "0.5"]
+    assert found["Total"] == ["3", "", "12.5"]
+
+
+# ==============================================================================
+# Failures
+# ==============================================================================
+
+def test_run_without_log_fails(tmp_path, capsys):
+    make_run(tmp_path, "ramp5", "tt_1v80_27C", 60)
+    make_run(tmp_path, "ramp1", "tt_1v80_27C", 60, log=False)
+    assert cpu_table.main([str(tmp_path)]) == 1
+    assert "without run.log" in capsys.readouterr().err
+
+
+def test_log_older_than_deck_fails(tmp_path, capsys):
+    make_run(tmp_path, "ramp5", "tt_1v80_27C", -5)
+    assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert cpu_table.main([str(tmp_path / "absent")]) == 1
+    assert "no run.sp" in capsys.readouterr().err
