@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists main test unit signoff sweep-corners sweep-mismatch sweep-cmp clean
+.PHONY: all generated netlists main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep clean
 
 all: netlists
 
@@ -64,6 +64,10 @@ signoff: netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=$$?; done; exit $$status
 
+# Run time of every bench of the last sign-off of beisar.toml
+cpu-table:
+	$(PYTHON) measure/cpu_table.py build/signoff/beisar
+
 # ==============================================================================
 # Longer sweeps
 # ==============================================================================
@@ -76,6 +80,47 @@ sweep-mismatch: netlists
 
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
+
+# ==============================================================================
+# Step comparison and calibration sweep
+# ==============================================================================
+# The six-conversion ramp with the benches' own step limit must give exactly
+# the codes of a run limited to 0.05 ns, at the typical and the slow corner.
+
+STEP_CORNERS := tt_1v80_27C ss_1v62_m40C
+
+compare-step: netlists
+	@status=0; for corner in $(STEP_CORNERS); do \
+	  signoff sim benches/compare.toml ramp6 --corner $$corner --out build/step/deck_$$corner -j 1 || status=1; \
+	  signoff sim benches/compare.toml ramp6 --corner $$corner --at step_limit=0.05n --out build/step/fine_$$corner -j 1 || status=1; \
+	  deck=$$(ls build/step/deck_$$corner/spec/ramp6/*/codes.csv 2>/dev/null); \
+	  fine=$$(ls build/step/fine_$$corner/spec/ramp6/*/codes.csv 2>/dev/null); \
+	  if [ -z "$$deck" ] || [ -z "$$fine" ] || [ $$(wc -l < $$deck) -ne 7 ] || [ $$(wc -l < $$fine) -ne 7 ]; then \
+	    echo "$$corner: a run left no codes"; status=1; continue; fi; \
+	  if diff <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine) >/dev/null; then \
+	    echo "$$corner: codes equal:" $$(tail -n +2 $$deck | cut -d, -f2); \
+	  else echo "$$corner: codes differ"; paste -d' ' <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine); status=1; fi; \
+	done; exit $$status
+
+# The trim search of ramp5mm (first seed, slow corner) with the input held at
+# -1.2, 0 and +1.2 V; both trim codes must agree within one step.
+
+CAL_LEVELS := -1.2 0 1.2
+
+calibration-sweep: netlists
+	@mkdir -p build/calsweep; rm -f build/calsweep/codes.txt; status=0; for level in $(CAL_LEVELS); do \
+	  signoff sim $(CONFIG) ramp5mm --corner ss_1v62_m40C --samples 1 --at cal_alternate=0 --at cal_level=$$level \
+	    --out build/calsweep/level_$$level -j 1 || status=1; done; \
+	for level in $(CAL_LEVELS); do \
+	  log=$$(ls build/calsweep/level_$$level/spec/ramp5mm/*/run.log 2>/dev/null | head -1); \
+	  codes=$$(awk '$$1 ~ /^(code_a|code_b|cal_missed)$$/ && $$2 == "=" {printf "%d ", $$3}' $$log 2>/dev/null); \
+	  echo "$$level V: code_a code_b cal_missed = $$codes"; echo "$$codes" >> build/calsweep/codes.txt; \
+	done; \
+	awk 'NF != 3 {bad = 1} NF == 3 {if (NR == 1 || $$1 < la) la = $$1; if (NR == 1 || $$1 > ha) ha = $$1; \
+	  if (NR == 1 || $$2 < lb) lb = $$2; if (NR == 1 || $$2 > hb) hb = $$2; if ($$3 != 0) bad = 1} \
+	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
+	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
+	rm -f build/calsweep/codes.txt; exit $$status
 
 clean:
 	rm -rf build
