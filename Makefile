@@ -102,17 +102,15 @@ compare-step: netlists
 	  else echo "$$corner: codes differ"; paste -d' ' <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine); status=1; fi; \
 	done; exit $$status
 
-# The trim search of ramp5mm (first seed, slow corner) with the input held at
-# -1.2, 0 and +1.2 V; both trim codes must agree within one step.
-
-CAL_LEVELS := -1.2 0 1.2
+# The trim search of ramp5mm at the slow corner, with the input held at -1.2, 0
+# and +1.2 V; both trim codes must agree within one step. signoff sim takes no
+# single sample, so this runs without mismatch.
 
 calibration-sweep: netlists
-	@mkdir -p build/calsweep; rm -f build/calsweep/codes.txt; status=0; for level in $(CAL_LEVELS); do \
-	  signoff sim $(CONFIG) ramp5mm --corner ss_1v62_m40C --samples 1 --at cal_alternate=0 --at cal_level=$$level \
-	    --out build/calsweep/level_$$level -j 1 || status=1; done; \
-	for level in $(CAL_LEVELS); do \
-	  log=$$(ls build/calsweep/level_$$level/spec/ramp5mm/*/run.log 2>/dev/null | head -1); \
+	@rm -f build/calsweep/codes.txt; status=0; \
+	signoff sim benches/compare.toml calsweep --corner ss_1v62_m40C --at cal_fixed=-1.2,0,1.2 --out build/calsweep -j 3 || status=1; \
+	for level in -1.2 0 1.2; do \
+	  log=$$(ls build/calsweep/spec/calsweep/ss_1v62_m40C_cal_fixed_$$level*/run.log 2>/dev/null | head -1); \
 	  codes=$$(awk '$$1 ~ /^(code_a|code_b|cal_missed)$$/ && $$2 == "=" {printf "%d ", $$3}' $$log 2>/dev/null); \
 	  echo "$$level V: code_a code_b cal_missed = $$codes"; echo "$$codes" >> build/calsweep/codes.txt; \
 	done; \
@@ -120,7 +118,7 @@ calibration-sweep: netlists
 	  if (NR == 1 || $$2 < lb) lb = $$2; if (NR == 1 || $$2 > hb) hb = $$2; if ($$3 != 0) bad = 1} \
 	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
 	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
-	rm -f build/calsweep/codes.txt; exit $$status
+	exit $$status
 
 clean:
 	rm -rf build

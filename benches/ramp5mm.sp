@@ -16,13 +16,11 @@ BEISAR ramp with mismatch, trim search then 16 conversions at 5 MS/s
 * a near-full-scale input, alternating in sign, because calshort must null it.
 * Each step starts in track, so its second conversion is the one read.
 
-* cal_alternate = 0 holds calin at cal_level for every step, as the input
-* sweep of the calibration does.
-.param cal_level=1.1 cal_alternate=1
-vlevel     probe_level     0 {cal_level}
-valternate probe_alternate 0 {cal_alternate}
-rlevel     probe_level     0 1meg
-ralternate probe_alternate 0 1meg
+* A cal_fixed within +-1.5 V holds calin there for every step, as the input
+* sweep of the calibration does. The default selects +-1.1 V in turn.
+.param cal_fixed=9
+vfixed probe_fixed 0 {cal_fixed}
+rfixed probe_fixed 0 1meg
 
 .control
 
@@ -50,12 +48,16 @@ let alternate = 0
 let bit = 5
 let sign = 1
 
-save v(probe_level) v(probe_alternate)
+save v(probe_fixed)
 op
 let period = v(probe_period) * 1e-9
 let conversions = v(probe_count)
-let level = v(probe_level)
-let alternate = v(probe_alternate)
+let level = 1.1
+let alternate = 1
+if abs(v(probe_fixed)) le 1.5
+  let level = v(probe_fixed)
+  let alternate = 0
+end
 let half = v(vdd) / 2
 let cal_stop = 2 * period - 5e-9
 let ramp_stop = period * (conversions + 1) + 5e-9

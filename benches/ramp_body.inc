@@ -9,9 +9,6 @@
 .param tb5=1 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .param calmode=0 calin=0
 
-* KLU with a firmer pivot than its default, which stalled on a bottom-plate node
-.options klu pivrel=1e-2
-
 * ==============================================================================
 * Sources
 * ==============================================================================

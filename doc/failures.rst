@@ -142,3 +142,31 @@ converter. The run that showed it is named where one did.
 
 4.5 With ``dlygate4sd1_1`` on the flag clock, ``eoc`` rose only 0.14 ns after
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
+
+6 Simulation cost
+=================
+
+6.1 Operating point through the transient fallback
+   With ``clks`` low at time zero the operating point is taken with the
+   asynchronous loop armed and its latches free. Under KLU both gmin and
+   source stepping failed and ngspice fell back to a transient operating
+   point, which can leave a latch metastable. Every converter bench now
+   starts in track, and the same KLU run then converged by dynamic gmin
+   stepping. ``measure/ramp.py`` fails a run whose log shows the fallback.
+
+6.2 Output register load pulse too short
+   The first latch register opened its latches from ``done_late`` until a
+   0.6 um stage switched, 0.2 ns later, and ``en`` never reached vdd/2 in the
+   ``outreg`` bench. The stage is now 2 um long, and q settles 0.30 ns before
+   ``eoc`` at ss.
+
+6.3 KLU moved a code at the slow corner
+   KLU with a relative pivot of 1e-2 cut a six-conversion ramp to about 0.4
+   of the first deck's time, and its codes equalled a 0.05 ns run at tt. At
+   ss its first counted code was 88 where both 0.05 ns runs (sparse and KLU)
+   gave 87. The benches keep the sparse solver.
+
+6.4 A single sample cannot be simulated alone
+   ``signoff sim`` takes ``--samples`` of 0 or at least 2 and one ``--at``,
+   so the calibration input sweep selects its held input through one
+   parameter (``cal_fixed``) and runs the nominal circuit.

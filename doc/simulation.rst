@@ -1,0 +1,144 @@
+.. ----------------------------------------------------------------------------
+.. simulation.rst  cost and accuracy of the converter benches
+.. ----------------------------------------------------------------------------
+
+==============================
+BEISAR simulation cost
+==============================
+
+1 Converter benches
+===================
+
+Every converter bench is one single-thread ngspice run of ``beisar_core``
+with the default sparse solver, trapezoidal integration and a 0.2 ns step
+limit. The sample clock is high from time zero, so the operating point is
+taken in track with every latch reset, and the first conversion is never
+counted because the bootstrap capacitors charge only while holding. The saved
+vectors are listed once in ``benches/ramp_body.inc``. ``measure/ramp.py``
+fails a run whose operating point fell back to ngspice's transient one.
+
+The output register is ten static latches of kit transistors (120
+transistors in all, against 314 for the standard-cell register it replaced).
+Its bench (``outreg``, 2026-12-24, schematic) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - done to latch open (ns)
+     - q settled before eoc (ns)
+     - done to eoc (ns)
+     - q_ok, eoc_hold_ok
+   * - tt_1v80_27C
+     - 0.87
+     - 0.35
+     - 1.39
+     - 1, 1
+   * - ss_1v62_m40C
+     - 1.40
+     - 0.30
+     - 1.96
+     - 1, 1
+   * - ff_1v98_125C
+     - 0.66
+     - 0.40
+     - 1.17
+     - 1, 1
+
+2 Step comparison
+=================
+
+``make compare-step`` runs ``ramp6`` (six counted conversions at 5 MS/s,
+``benches/compare.toml``) at the typical and the slow corner, once with the
+benches' 0.2 ns step limit and once with 0.05 ns, and fails unless every code
+is equal. The table gives the runs of 2026-12-24 on the schematic netlists.
+Each line is one ``signoff sim benches/compare.toml ramp6`` run (with
+``--at step_limit=0.05n`` for the fine step). The analysis time is ngspice's
+own, with up to four runs side by side on the machine, and varied by up to
+25% between identical runs, so the counts of time points are the firmer
+measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Step (ns)
+     - Codes
+     - Analysis (s)
+     - Accepted points
+   * - Start with clks low, standard-cell register, sparse
+     - tt
+     - 0.2
+     - 87 257 426 596 766 935
+     - 244.7
+     - 9398
+   * - Same
+     - tt
+     - 0.05
+     - 87 257 426 596 766 935
+     - 628.2
+     - 34332
+   * - Same
+     - ss
+     - 0.2
+     - 87 257 427 596 766 935
+     - 196.8
+     - 9283
+   * - Same
+     - ss
+     - 0.05
+     - 87 257 427 596 766 935
+     - 639.1
+     - 34267
+   * - Start in track, latch register, sparse (committed)
+     - tt
+     - 0.05
+     - 87 257 426 596 766 935
+     - 294.2
+     - 28290
+   * - Same
+     - ss
+     - 0.2
+     - 87 257 427 596 766 935
+     - 155.8
+     - 7612
+   * - Same
+     - ss
+     - 0.05
+     - 87 257 427 596 766 935
+     - 321.8
+     - 28243
+   * - Start in track, latch register, KLU with pivrel=1e-2
+     - tt
+     - 0.2
+     - 87 257 426 596 766 935
+     - 102.8
+     - 7721
+   * - Same
+     - ss
+     - 0.2
+     - **88** 257 427 596 766 935
+     - 107.0
+     - 7645
+   * - Same
+     - ss
+     - 0.05
+     - 87 257 427 596 766 935
+     - 284.2
+     - 28248
+
+The matrix has 5,995 equations with the standard-cell register and 5,016
+with the latches. KLU with a relative pivot of 1e-2 cut the analysis time to
+about 0.4 of the first deck at tt, and its operating point converged by
+dynamic gmin stepping, but at ss its first counted code was one above that of
+both 0.05 ns runs. KLU is therefore not used.
+
+3 Calibration input sweep
+=========================
+
+``make calibration-sweep`` runs the trim search of ``ramp5mm`` at the slow
+corner with the input held at -1.2 V, 0 V and +1.2 V for every step, and
+requires both trim codes to agree within one step. ``signoff sim`` runs
+either no sample or two and more, so the target runs the nominal circuit,
+without mismatch.
