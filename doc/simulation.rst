@@ -93,6 +93,12 @@ measure.
      - 34267
    * - Start in track, latch register, sparse (committed)
      - tt
+     - 0.2
+     - 87 257 426 596 766 935
+     - 146.4
+     - 7712
+   * - Same
+     - tt
      - 0.05
      - 87 257 426 596 766 935
      - 294.2
@@ -129,12 +135,47 @@ measure.
      - 28248
 
 The matrix has 5,995 equations with the standard-cell register and 5,016
-with the latches. KLU with a relative pivot of 1e-2 cut the analysis time to
+with the latches. The committed deck therefore takes about 0.60 of the first
+deck's analysis time at tt and 0.79 at ss, with 18% fewer time points. KLU with a relative pivot of 1e-2 cut the analysis time to
 about 0.4 of the first deck at tt, and its operating point converged by
 dynamic gmin stepping, but at ss its first counted code was one above that of
 both 0.05 ns runs. KLU is therefore not used.
 
-3 Calibration input sweep
+3 First conversion after a start in track
+=========================================
+
+The first conversion of every ramp follows a start with ``clks`` high at time
+zero. It completes and raises ``eoc`` well before the next sample, but its
+code is wrong, because the bootstrap capacitors have not yet been charged by a
+hold phase. The next conversion of the same input is correct. The table gives
+the ``ramp6`` runs of 2026-12-24 (schematic, input -0.983 V). The fast corner
+was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - eoc after clks falls (ns)
+     - First code
+     - Second code
+   * - tt, 0.05 ns, sparse
+     - 54.5
+     - 83
+     - 87
+   * - tt, 0.2 ns, KLU
+     - 53.7
+     - 83
+     - 87
+   * - ss, 0.2 ns, sparse
+     - 93.7
+     - 92
+     - 87
+   * - ss, 0.05 ns, sparse
+     - 93.1
+     - 92
+     - 87
+
+4 Calibration input sweep
 =========================
 
 ``make calibration-sweep`` runs the trim search of ``ramp5mm`` at the slow
