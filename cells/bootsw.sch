@@ -52,14 +52,16 @@ C {lab_pin.sym} 680 400 0 0 {name=l27 lab=trkb}
 C {lab_pin.sym} 720 400 0 1 {name=l28 lab=vss}
 T {W 1: the bottom plate must not fall
 faster than the gate as hold starts} 810 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M6 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l29 lab=vin}
 C {lab_pin.sym} 720 630 0 1 {name=l30 lab=cap_bottom}
 C {lab_pin.sym} 680 600 0 0 {name=l31 lab=trk}
 C {lab_pin.sym} 720 600 0 1 {name=l32 lab=cap_bottom}
 T {Ties the bottom plate to vin on the track edge,
 before M4 is on. Without it the plate
-floats below vss while C1 charges the gate.} 810 580 0 0 0.2 0.2 {}
+floats below vss while C1 charges the gate.
+L 0.5: a faster rise lifts cap_top before
+the gate follows, 2.09 V across M8 at ff.} 810 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 720 830 0 1 {name=l34 lab=cap_top}
@@ -127,11 +129,12 @@ C {sky130_fd_pr/diode.sym} 2800 400 0 0 {name=D3 model=model__parasitic__diode_p
 C {lab_pin.sym} 2800 430 0 1 {name=l69 lab=cascode}
 C {lab_pin.sym} 2800 370 0 1 {name=l70 lab=vdd}
 T {cascode p-well, 5 x 3 um} 2910 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 600 0 0 {name=D4 model=model__parasitic__diode_ps2dn area=1e-6 perim=74 spiceprefix=""}
+C {sky130_fd_pr/diode.sym} 2800 600 0 0 {name=D4 model=model__parasitic__diode_ps2dn area=192 perim=56 spiceprefix=""}
 C {lab_pin.sym} 2800 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2800 570 0 1 {name=l72 lab=vdd}
 T {deep n-well, 16 x 12 um} 2910 580 0 0 0.2 0.2 {}
-T {The kit's series resistance of these diodes scales as 1/area and stalls
-ngspice's transient (timestep too small) at any real area. Area is set to
-1e-6 um2 and the area capacitance is carried by an equivalent perimeter:
-perim + 1.04 um x area for pw2dn, perim + 0.096 um x area for ps2dn.} 2800 720 0 0 0.2 0.2 {}
+T {The kit gives the series resistance of pw2dn per m2 while ngspice reads its
+area in um2, so at the drawn area it has picohms in series and stalls the
+transient. The p-well diodes therefore have an area of 1e-6 um2 and a
+perimeter that carries the area capacitance (perim + 1.04 um x area).
+ps2dn sits between the supplies and is entered at its drawn area.} 2800 720 0 0 0.2 0.2 {}

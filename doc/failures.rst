@@ -122,6 +122,22 @@ converter. The run that showed it is named where one did.
    junctions. Mirrored pairs now give both plates the same junctions and
    injection.
 
+3.8 At its drawn area (40 um2) the kit's pw2dn stalls the transient at the
+   first edge (timestep too small, ``ron`` at ff). The kit gives the series
+   resistance as 900e-12 ohm per m2 while the rest of the model, and ngspice,
+   read the area in um2, so the series conductance is 4e10 S. The kit's
+   pw2dn_noresistor variant simulates at the drawn area and gives the same
+   junction capacitance, but the sign-off tool turns its D line into a
+   subcircuit call. The p-well diodes keep the stand-in of 3.1 and stand in
+   ``signoff/pending``. ps2dn sits between the supplies and simulates at its
+   drawn 192 um2.
+
+3.9 At ff, 1.98 V and 125 C the track edge put 2.09 V from cap_top to gate.
+   M6 lifted the bottom plate to a high input before the transfer PMOS had
+   charged the gate. M6 is now 0.42/0.5 um, which gives 2.03 V on that pair.
+   The clock feedthrough of trk and trkb onto pmos_gate, gate and cascode
+   still gives 2.05 V on pairs that rest at vdd while holding.
+
 4 Capacitor array and output register
 =====================================
 
