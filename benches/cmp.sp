@@ -62,6 +62,8 @@ set num_threads=1
 * clocks are changed with alter, which keeps the parsed circuit and so the
 * sample's mismatch, and costs no reparse.
 
+define trimbit(tcode, tweight) floor(tcode/tweight) - 2*floor(tcode/(2*tweight))
+
 let vsup       = 0
 let vhalf      = 0
 let side       = 0
@@ -73,14 +75,9 @@ let lo         = 0
 let hi         = 0
 let mid        = 0
 let step       = 0
-let rest       = 0
 let weight     = 0
-let b5         = 0
-let b4         = 0
-let b3         = 0
-let b2         = 0
-let b1         = 0
-let b0         = 0
+let bitweight  = 0
+let trimcode   = 0
 let vpos       = 0
 let vneg       = 0
 let above      = 0
@@ -126,55 +123,20 @@ while job < 10
       while weight >= 1
         let trial = code + weight
 
-        * trim bits of the trial code
-        let rest = trial
-        let b5 = 0
-        let b4 = 0
-        let b3 = 0
-        let b2 = 0
-        let b1 = 0
-        let b0 = 0
-        if rest >= 32
-          let b5 = 1
-          let rest = rest - 32
-        end
-        if rest >= 16
-          let b4 = 1
-          let rest = rest - 16
-        end
-        if rest >= 8
-          let b3 = 1
-          let rest = rest - 8
-        end
-        if rest >= 4
-          let b2 = 1
-          let rest = rest - 4
-        end
-        if rest >= 2
-          let b1 = 1
-          let rest = rest - 2
-        end
-        if rest >= 1
-          let b0 = 1
-        end
+        * trim code on the comparator under test
+        let trimcode = trial
         if side = 0
-          alter vta5 dc = b5*vsup
-          alter vta4 dc = b4*vsup
-          alter vta3 dc = b3*vsup
-          alter vta2 dc = b2*vsup
-          alter vta1 dc = b1*vsup
-          alter vta0 dc = b0*vsup
+          set sidename = a
           alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
           alter @vclkb[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
         else
-          alter vtb5 dc = b5*vsup
-          alter vtb4 dc = b4*vsup
-          alter vtb3 dc = b3*vsup
-          alter vtb2 dc = b2*vsup
-          alter vtb1 dc = b1*vsup
-          alter vtb0 dc = b0*vsup
+          set sidename = b
           alter @vclka[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
           alter @vclkb[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
+        end
+        foreach bit 5 4 3 2 1 0
+          let bitweight = 2^$bit
+          alter vt{$sidename}{$bit} dc = trimbit(trimcode, bitweight)*vsup
         end
 
         * one decision at zero differential input
@@ -220,55 +182,20 @@ while job < 10
   let span = jobspan[job]
   let steps = jobsteps[job]
 
-  * trim bits of the job code
-  let rest = code
-  let b5 = 0
-  let b4 = 0
-  let b3 = 0
-  let b2 = 0
-  let b1 = 0
-  let b0 = 0
-  if rest >= 32
-    let b5 = 1
-    let rest = rest - 32
-  end
-  if rest >= 16
-    let b4 = 1
-    let rest = rest - 16
-  end
-  if rest >= 8
-    let b3 = 1
-    let rest = rest - 8
-  end
-  if rest >= 4
-    let b2 = 1
-    let rest = rest - 4
-  end
-  if rest >= 2
-    let b1 = 1
-    let rest = rest - 2
-  end
-  if rest >= 1
-    let b0 = 1
-  end
+  * trim code on the comparator under test
+  let trimcode = code
   if side = 0
-    alter vta5 dc = b5*vsup
-    alter vta4 dc = b4*vsup
-    alter vta3 dc = b3*vsup
-    alter vta2 dc = b2*vsup
-    alter vta1 dc = b1*vsup
-    alter vta0 dc = b0*vsup
+    set sidename = a
     alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
     alter @vclkb[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
   else
-    alter vtb5 dc = b5*vsup
-    alter vtb4 dc = b4*vsup
-    alter vtb3 dc = b3*vsup
-    alter vtb2 dc = b2*vsup
-    alter vtb1 dc = b1*vsup
-    alter vtb0 dc = b0*vsup
+    set sidename = b
     alter @vclka[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
     alter @vclkb[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
+  end
+  foreach bit 5 4 3 2 1 0
+    let bitweight = 2^$bit
+    alter vt{$sidename}{$bit} dc = trimbit(trimcode, bitweight)*vsup
   end
 
   * binary search of the trip point
@@ -316,54 +243,20 @@ save clka clkb outpa outna outpb outnb xdut.latch_p_a xdut.latch_n_a xdut.latch_
 
 let side = 0
 while side < 2
-  let rest = found[side]
-  let b5 = 0
-  let b4 = 0
-  let b3 = 0
-  let b2 = 0
-  let b1 = 0
-  let b0 = 0
-  if rest >= 32
-    let b5 = 1
-    let rest = rest - 32
-  end
-  if rest >= 16
-    let b4 = 1
-    let rest = rest - 16
-  end
-  if rest >= 8
-    let b3 = 1
-    let rest = rest - 8
-  end
-  if rest >= 4
-    let b2 = 1
-    let rest = rest - 4
-  end
-  if rest >= 2
-    let b1 = 1
-    let rest = rest - 2
-  end
-  if rest >= 1
-    let b0 = 1
-  end
+  * trim code on the comparator under test
+  let trimcode = found[side]
   if side = 0
-    alter vta5 dc = b5*vsup
-    alter vta4 dc = b4*vsup
-    alter vta3 dc = b3*vsup
-    alter vta2 dc = b2*vsup
-    alter vta1 dc = b1*vsup
-    alter vta0 dc = b0*vsup
+    set sidename = a
     alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
     alter @vclkb[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
   else
-    alter vtb5 dc = b5*vsup
-    alter vtb4 dc = b4*vsup
-    alter vtb3 dc = b3*vsup
-    alter vtb2 dc = b2*vsup
-    alter vtb1 dc = b1*vsup
-    alter vtb0 dc = b0*vsup
+    set sidename = b
     alter @vclka[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
     alter @vclkb[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
+  end
+  foreach bit 5 4 3 2 1 0
+    let bitweight = 2^$bit
+    alter vt{$sidename}{$bit} dc = trimbit(trimcode, bitweight)*vsup
   end
 
   let worst = 0
@@ -439,6 +332,10 @@ let range_hi = (jobtrip[7] - jobtrip[0])*1000
 if (jobtrip[9] - jobtrip[1])*1000 < range_hi
   let range_hi = (jobtrip[9] - jobtrip[1])*1000
 end
+let span_min = span_a
+if span_b < span_min
+  let span_min = span_b
+end
 let abs_a    = abs(resid_a)
 let abs_b    = abs(resid_b)
 let code_a   = found[0]
@@ -481,6 +378,9 @@ if jobclip[4] + jobclip[5] + jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] =
   echo "trim_step_mv = $&step_max"
   echo "trim_range_lo_mv = $&range_lo"
   echo "trim_range_hi_mv = $&range_hi"
+end
+if jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
+  echo "trim_span_mv = $&span_min"
 end
 .endc
 
