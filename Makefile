@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists main test unit signoff sweep-corners sweep-mismatch sweep-cmp clean
+.PHONY: all generated netlists main test unit signoff sweep-corners sweep-mismatch sweep-cmp crossings clean
 
 all: netlists
 
@@ -76,6 +76,21 @@ sweep-mismatch: netlists
 
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
+
+# Block benches at the crossing corners, then the 5 MS/s ramp where the
+# passives cross the transistors. The configuration is outside signoff/ so that
+# CI does not run it.
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSING_CORNERS := ss_1v62_m40C_typ,ff_1v62_125C_typ,ss_1v62_125C_typ,ff_1v98_m40C_high,ss_1v62_m40C_low
+CROSSING_BENCHES := ron cdac calshort trip outreg cmp
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@set -o pipefail; status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+	    | tee build/crossings/$$bench.txt || status=1; done; \
+	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
+	  | tee build/crossings/ramp5.txt || status=1; exit $$status
 
 clean:
 	rm -rf build

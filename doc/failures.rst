@@ -158,3 +158,18 @@ converter. The run that showed it is named where one did.
 
 4.5 With ``dlygate4sd1_1`` on the flag clock, ``eoc`` rose only 0.14 ns after
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
+
+7 Corners
+=========
+
+7.1 The planted trim reversal left ``cmp`` without a trim figure. The
+   search runs to code 63, the residual and neighbour searches clip at their
+   window edges, and the bench then printed no step. ``cmp`` now prints the
+   trip-point move from code 0 to code 63 (``trim_span_mv``) whenever those
+   two searches resolve, and the project row ``trim_direction`` holds it
+   positive. The reversal gives -43.25 mV at tt against 43.25 mV.
+
+7.2 Moving the bootstrap body tie of the switch to vss raised the
+   on-resistance variation at ss only to 8.8%, under the 15% limit, so that
+   slip is no test of ``switch_ron_flatness``. The planted bootstrap slip is a
+   bottom-plate tie drawn to vss, which gives 22,000%.

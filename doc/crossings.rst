@@ -1,0 +1,131 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst  block benches at the crossing corners
+.. ----------------------------------------------------------------------------
+
+==========================
+BEISAR crossing corners
+==========================
+
+1 Corners
+=========
+
+The locked corners hold process, supply, temperature and passives together.
+The crossings pull them apart within the ranges of the specification. They are
+defined in ``crossings/crossings.toml``, which includes the sign-off
+configuration and adds five corners, so CI never runs them. ``make crossings``
+runs each block bench once at every crossing (``signoff sim``, no mismatch),
+then ``ramp5`` at the two passive crossings.
+
+The crossing corners are listed in the following table. vref is 1.2 V at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1v62_m40C_typ
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ff_1v62_125C_typ
+     - ff
+     - 1.62 V
+     - 125 C
+     - typical
+   * - ss_1v62_125C_typ
+     - ss
+     - 1.62 V
+     - 125 C
+     - typical
+   * - ff_1v98_m40C_high
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+   * - ss_1v62_m40C_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+
+2 Results
+=========
+
+The table gives the worst figure of each row over the five crossings, from
+``signoff sim crossings/crossings.toml BENCH --corner <all five> --samples 0``
+on 2026-12-24, schematic netlists. The runs are ``crossings.sim.ron``,
+``crossings.sim.cdac``, ``crossings.sim.calshort``, ``crossings.sim.trip``,
+``crossings.sim.outreg`` and ``crossings.sim.cmp`` under ``build/signoff/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - At
+     - Status
+   * - switch_ron_flatness
+     - 15%
+     - 3.91%
+     - ff_1v62_125C_typ
+     - met
+   * - bootstrap_device_voltage
+     - 1.98 V
+     - 2.064 V
+     - ff_1v98_m40C_high
+     - missed, pending
+   * - cdac_weight_ratios
+     - 0.01%
+     - 5.8e-5%
+     - ss_1v62_m40C_low
+     - met
+   * - cdac_msb_settling
+     - 1.17 mV
+     - 0.0023 mV
+     - ss_1v62_m40C_typ
+     - met
+   * - calshort_residue
+     - 100 uV
+     - 5.46 uV
+     - ss_1v62_m40C_typ
+     - met
+   * - trip_single_rail
+     - 0
+     - 0
+     - every crossing
+     - met
+   * - outreg_loads_code, outreg_eoc_held
+     - 1
+     - 1
+     - every crossing
+     - met
+   * - comparator_decision
+     - 2.5 ns
+     - 1.71 ns
+     - ss_1v62_m40C_typ, ss_1v62_m40C_low
+     - met
+   * - trim_step
+     - 1 mV
+     - 0.98 mV
+     - ff_1v62_125C_typ
+     - met
+   * - trim_direction
+     - above 0 mV
+     - 34.75 mV
+     - ss_1v62_m40C_typ, ff_1v98_m40C_high
+     - met
+
+The bootstrap stress at ff_1v98_m40C_high has the same cause as at the fast
+locked corner, and stands under the same pending row. At ss and -40 C the
+``trip`` bench records one of its three decisions within 1 uV of the trip
+point as unwritten after 12 ns (``missed_writes = 1``), which no row judges,
+because the converter ends such a decision when ``clks`` rises. The trim step
+of 0.98 mV at ff, 1.62 V and 125 C leaves 2% of margin against its row.
+
+The ``ramp5`` runs at ff_1v98_m40C_high and ss_1v62_m40C_low have not been
+run yet, and stand in ``signoff/pending``.
