@@ -173,3 +173,13 @@ converter. The run that showed it is named where one did.
    on-resistance variation at ss only to 8.8%, under the 15% limit, so that
    slip is no test of ``switch_ron_flatness``. The planted bootstrap slip is a
    bottom-plate tie drawn to vss, which gives 22,000%.
+
+7.3 The supply rows imply about 25 uA of static current. An idle transient
+   of each block alone at tt (200 ns with ``clks`` low, trims at 32, average
+   of the last 100 ns, 2026-12-24) gives 16.9 uA for ``comppair`` and 12.4 uA
+   (mode 0) or 8.2 uA (mode 1) for ``clkgen``. In ``comppair`` each selected
+   trim unit sinks its current from an integrating node that reset holds at
+   vdd, about 63 units of each comparator at code 32, and each trim
+   reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
+   of the starved bias keeps about 8 uA in both modes, because mode 1
+   changes only the copy ratio. Neither is cut yet.
