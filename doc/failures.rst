@@ -138,6 +138,19 @@ converter. The run that showed it is named where one did.
    The clock feedthrough of trk and trkb onto pmos_gate, gate and cascode
    still gives 2.05 V on pairs that rest at vdd while holding.
 
+3.10 At 1.98 V the 1.98 V device limit equals the supply, so a node that
+   rests at one rail while its pair rests at the other has no margin, and
+   any feedthrough past a rail fails the row. Three changes were tried on
+   the ``ron`` deck at ff_1v98_125C (schematic netlist, 2026-12-24). Driving
+   trk and trkb with 1 ns edges in place of 150 ps leaves 2.006 V, because
+   the 1.2 V input step in hold still pulls gate 26 mV below vss. A
+   res_high_po in series with the trk input of M11 (0.35/10 um) gives
+   2.039 V, and at 0.35/40 um it delays the transfer PMOS, so cap_top
+   leads gate by 2.057 V. A second cascode pull-down (2/0.15 um or
+   4/0.15 um) on a trkb delayed through res_high_po gives 2.06 to 2.08 V,
+   because the gate then falls ahead of the bottom plate at the start of
+   hold. None was kept.
+
 4 Capacitor array and output register
 =====================================
 
