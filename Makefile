@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep clean
+.PHONY: all generated netlists main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep crossings clean
 
 all: netlists
 
@@ -81,7 +81,7 @@ sweep-mismatch: netlists
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
 
-# ==============================================================================
+# =======================================================================
 # Step comparison and calibration sweep
 # ==============================================================================
 # The six-conversion ramp with the benches' own step limit must give exactly
@@ -119,6 +119,21 @@ calibration-sweep: netlists
 	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
 	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
 	exit $$status
+=======
+# Block benches at the crossing corners, then the 5 MS/s ramp where the
+# passives cross the transistors. The configuration is outside signoff/ so that
+# CI does not run it.
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSING_CORNERS := ss_1v62_m40C_typ,ff_1v62_125C_typ,ss_1v62_125C_typ,ff_1v98_m40C_high,ss_1v62_m40C_low
+CROSSING_BENCHES := ron cdac calshort trip outreg cmp
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@set -o pipefail; status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+	    | tee build/crossings/$$bench.txt || status=1; done; \
+	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
+	  | tee build/crossings/ramp5.txt || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -122,6 +122,35 @@ converter. The run that showed it is named where one did.
    junctions. Mirrored pairs now give both plates the same junctions and
    injection.
 
+3.8 At its drawn area (40 um2) the kit's pw2dn stalls the transient at the
+   first edge (timestep too small, ``ron`` at ff). The kit gives the series
+   resistance as 900e-12 ohm per m2 while the rest of the model, and ngspice,
+   read the area in um2, so the series conductance is 4e10 S. The kit's
+   pw2dn_noresistor variant simulates at the drawn area and gives the same
+   junction capacitance, but the sign-off tool turns its D line into a
+   subcircuit call. The p-well diodes keep the stand-in of 3.1 and stand in
+   ``signoff/pending``. ps2dn sits between the supplies and simulates at its
+   drawn 192 um2.
+
+3.9 At ff, 1.98 V and 125 C the track edge put 2.09 V from cap_top to gate.
+   M6 lifted the bottom plate to a high input before the transfer PMOS had
+   charged the gate. M6 is now 0.42/0.5 um, which gives 2.03 V on that pair.
+   The clock feedthrough of trk and trkb onto pmos_gate, gate and cascode
+   still gives 2.05 V on pairs that rest at vdd while holding.
+
+3.10 At 1.98 V the 1.98 V device limit equals the supply, so a node that
+   rests at one rail while its pair rests at the other has no margin, and
+   any feedthrough past a rail fails the row. Three changes were tried on
+   the ``ron`` deck at ff_1v98_125C (schematic netlist, 2026-12-24). Driving
+   trk and trkb with 1 ns edges in place of 150 ps leaves 2.006 V, because
+   the 1.2 V input step in hold still pulls gate 26 mV below vss. A
+   res_high_po in series with the trk input of M11 (0.35/10 um) gives
+   2.039 V, and at 0.35/40 um it delays the transfer PMOS, so cap_top
+   leads gate by 2.057 V. A second cascode pull-down (2/0.15 um or
+   4/0.15 um) on a trkb delayed through res_high_po gives 2.06 to 2.08 V,
+   because the gate then falls ahead of the bottom plate at the start of
+   hold. None was kept.
+
 4 Capacitor array and output register
 =====================================
 
@@ -144,7 +173,7 @@ converter. The run that showed it is named where one did.
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
 
 6 Simulation cost
-=================
+==========
 
 6.1 Operating point through the transient fallback
    With ``clks`` low at time zero the operating point is taken with the
@@ -170,3 +199,28 @@ converter. The run that showed it is named where one did.
    ``signoff sim`` takes ``--samples`` of 0 or at least 2 and one ``--at``,
    so the calibration input sweep selects its held input through one
    parameter (``cal_fixed``) and runs the nominal circuit.
+=======
+7 Corners
+=========
+
+7.1 The planted trim reversal left ``cmp`` without a trim figure. The
+   search runs to code 63, the residual and neighbour searches clip at their
+   window edges, and the bench then printed no step. ``cmp`` now prints the
+   trip-point move from code 0 to code 63 (``trim_span_mv``) whenever those
+   two searches resolve, and the project row ``trim_direction`` holds it
+   positive. The reversal gives -43.25 mV at tt against 43.25 mV.
+
+7.2 Moving the bootstrap body tie of the switch to vss raised the
+   on-resistance variation at ss only to 8.8%, under the 15% limit, so that
+   slip is no test of ``switch_ron_flatness``. The planted bootstrap slip is a
+   bottom-plate tie drawn to vss, which gives 22,000%.
+
+7.3 The supply rows imply about 25 uA of static current. An idle transient
+   of each block alone at tt (200 ns with ``clks`` low, trims at 32, average
+   of the last 100 ns, 2026-12-24) gives 16.9 uA for ``comppair`` and 12.4 uA
+   (mode 0) or 8.2 uA (mode 1) for ``clkgen``. In ``comppair`` each selected
+   trim unit sinks its current from an integrating node that reset holds at
+   vdd, about 63 units of each comparator at code 32, and each trim
+   reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
+   of the starved bias keeps about 8 uA in both modes, because mode 1
+   changes only the copy ratio. Neither is cut yet.
