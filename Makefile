@@ -12,9 +12,9 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists main test unit signoff sweep-corners sweep-mismatch sweep-cmp clean
+.PHONY: all generated netlists layout layout-png main test unit signoff sweep-corners sweep-mismatch sweep-cmp clean
 
-all: netlists
+all: netlists layout
 
 # ==============================================================================
 # Netlists
@@ -43,6 +43,30 @@ cells/cdac.sch: cells/cdac_sch.py
 	$(PYTHON) $< > $@
 
 # ==============================================================================
+# Layout
+# ==============================================================================
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comppair.mag
+
+build/layout/comppair.mag: layout/comppair_layout.py
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && $(PYTHON) $(CURDIR)/$< comppair > comppair.tcl
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) comppair.tcl > magic.log 2>&1
+	@grep -qi 'error' $(dir $@)magic.log && { cat $(dir $@)magic.log; rm -f $@; exit 1; } || true
+	@test -s $@
+
+build/layout/comppair.gds: build/layout/comppair.mag
+	cd $(dir $@) && printf 'load comppair\ngds write comppair.gds\nquit -noprompt\n' > gds.tcl
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl > gds.log 2>&1
+	@test -s $@
+
+# KLayout's Python module draws the picture
+layout-png: build/layout/comppair.gds
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/img/comppair_layout.png --width 900
+
+# ==============================================================================
 # Main job and tests
 # ==============================================================================
 
@@ -60,7 +84,7 @@ test: unit signoff
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=$$?; done; exit $$status
 

@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# comppair_layout.py  types the Magic script of the comparator pair
+# ------------------------------------------------------------------------------
+
+import sys
+
+# ==============================================================================
+# Rules and pitches (nm)
+# ==============================================================================
+# Device geometry follows the kit's own generators: 0.17 um contacts 0.06 um
+# from the gate, so a shared column is 0.29 um wide.
+
+GRID          = 5        # Magic internal unit
+CONTACT       = 170
+GATE_GAP      = 60
+COLUMN        = 290
+ENDCAP        = 130
+PAD           = 330      # poly pad around a 0.17 um poly contact
+PAD_GAP       = 220      # poly spacing 0.21 um
+PAD_LIFT      = 155      # diffusion top to poly pad
+CONTACT_LIFT  = 235      # diffusion top to poly contact, pfet rule
+SEGMENT_GAP   = 400
+DUMMY_GAP     = 100
+TAP_GAP       = 300
+TAP_HEIGHT    = 410
+TRACK_PITCH   = 500
+TRACK_WIDTH   = 260
+TRACK_MARGIN  = 600
+TRUNK_PITCH   = 800
+TRUNK_WIDTH   = 330
+VIA1          = 260
+VIA2          = 280
+WELL_MARGIN   = 400
+
+# res_high_po bias resistor: Magic extracts l as the body plus 0.16 um, so a
+# body of 67.34 um gives the 67.5 um segments of the schematic
+RES_SEGMENTS  = 20
+RES_BODY      = 67340
+RES_WIDTH     = 350
+RES_HEAD      = 2160
+RES_PITCH     = 830
+
+shapes = []
+labels = []
+
+
+# ==============================================================================
+# Painting
+# ==============================================================================
+
+class Mirror:
+    sign = 1
+
+
+def rect(layer, x0, y0, x1, y1):
+    if Mirror.sign < 0:
+        x0, x1 = -x1, -x0
+    shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(net, layer, x, y, port=False):
+    if Mirror.sign < 0:
+        x = -x
+    labels.append((net, layer, x, y, port))
+
+
+def via1(x, y):
+    rect("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+    rect("metal1", x - VIA1 // 2, y - VIA1 // 2 - 30, x + VIA1 // 2, y + VIA1 // 2 + 30)
+    rect("metal2", x - VIA1 // 2 - 30, y - VIA1 // 2, x + VIA1 // 2 + 30, y + VIA1 // 2)
+
+
+def via2(x, y):
+    rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+    rect("metal2", x - VIA2 // 2 - 45, y - VIA2 // 2, x + VIA2 // 2 + 45, y + VIA2 // 2)
+    rect("metal3", x - TRUNK_WIDTH // 2, y - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2, y + TRUNK_WIDTH // 2)
+
+
+# ==============================================================================
+# Device rows
+# ==============================================================================
+# A segment is one diffusion strip, written as columns (net names) and fingers
+# (gate net, length) in turn. Consecutive fingers with one gate net share a
+# poly bar above the strip. Every source and drain column is wired down to
+# the channel below the row, every gate bar up to the channel above.
+
+class Segment:
+    def __init__(self, width, items, dummy=None):
+        self.width = width
+        self.items = items
+        self.columns = items[0::2]
+        self.fingers = items[1::2]
+        self.dummy = dummy       # gate net of poly-only dummies at both ends
+
+
+class Row:
+    def __init__(self, kind, segments, name):
+        self.kind = kind
+        self.segments = segments
+        self.name = name
+        self.pins_above = []     # (net, x, y)
+        self.pins_below = []
+
+
+def group_fingers(fingers):
+    groups = []
+    for index, (gate, _) in enumerate(fingers):
+        if groups and groups[-1][0] == gate:
+            groups[-1][1].append(index)
+        else:
+            groups.append((gate, [index]))
+    return groups
+
+
+def pad_reach(lengths):
+    return max(0, (PAD - sum(lengths) - COLUMN * (len(lengths) - 1)) // 2)
+
+
+def column_widths(segment):
+    widths = [COLUMN] * len(segment.columns)
+    groups = group_fingers(segment.fingers)
+    for (_, left), (_, right) in zip(groups, groups[1:]):
+        reach = (pad_reach([segment.fingers[i][1] for i in left])
+                 + pad_reach([segment.fingers[i][1] for i in right]))
+        widths[right[0]] = max(COLUMN, PAD_GAP + reach)
+    return widths
+
+
+def dummy_length(segment):
+    return segment.fingers[0][1] + DUMMY_GAP if segment.dummy else 0
+
+
+def segment_length(segment):
+    return (sum(column_widths(segment)) + sum(length for _, length in segment.fingers)
+            + 2 * dummy_length(segment))
+
+
+def gate_contact(row, gate, left, right, y1):
+    reach = max(0, (PAD - (right - left)) // 2)
+    centre = (left + right) // 2
+    rect("poly", left - reach, y1 + PAD_LIFT, right + reach, y1 + PAD_LIFT + PAD)
+    p0, p1 = y1 + CONTACT_LIFT, y1 + CONTACT_LIFT + CONTACT
+    rect("polycont", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
+    rect("locali", centre - CONTACT // 2 - 80, p0, centre + CONTACT // 2 + 80, p1)
+    rect("viali", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
+    rect("metal1", centre - CONTACT // 2 - 60, p0 - 30, centre + CONTACT // 2 + 60, p1 + 30)
+    row.pins_above.append((gate, centre, p1 + 30))
+
+
+def row_length(row):
+    return sum(segment_length(s) for s in row.segments) + SEGMENT_GAP * (len(row.segments) - 1)
+
+
+def draw_segment(row, segment, x, y0):
+    diff, contact = ("ndiff", "ndiffc") if row.kind == "n" else ("pdiff", "pdiffc")
+    y1 = y0 + segment.width
+    widths = column_widths(segment)
+
+    # poly-only dummies, so the end fingers see the same poly as the inner ones
+    if segment.dummy:
+        length = segment.fingers[0][1]
+        right = x + segment_length(segment)
+        for g0 in (x, right - length):
+            rect("poly", g0, y0 - ENDCAP, g0 + length, y1 + PAD_LIFT)
+            gate_contact(row, segment.dummy, g0, g0 + length, y1)
+        x += dummy_length(segment)
+    rect(diff, x, y0, x + segment_length(segment) - 2 * dummy_length(segment), y1)
+
+    # source and drain columns
+    gates = []
+    for index, net in enumerate(segment.columns):
+        width = widths[index]
+        if index == 0:
+            centre = x + GATE_GAP + CONTACT // 2
+        elif index == len(segment.columns) - 1:
+            centre = x + width - GATE_GAP - CONTACT // 2
+        else:
+            centre = x + width // 2
+        c0, c1 = centre - CONTACT // 2, centre + CONTACT // 2
+        rect(contact, c0, y0 + GATE_GAP, c1, y1 - GATE_GAP)
+        rect("locali", c0, y0 + GATE_GAP - 80, c1, y1 - GATE_GAP + 80)
+        rect("viali", c0, y0 + GATE_GAP, c1, y1 - GATE_GAP)
+        rect("metal1", c0 - 30, y0, c1 + 30, y1)
+        row.pins_below.append((net, centre, y1))
+        x += width
+        if index < len(segment.fingers):
+            gate, length = segment.fingers[index]
+            gates.append((gate, x, x + length))
+            x += length
+
+    # gate bars and contacts
+    for gate, members in group_fingers(segment.fingers):
+        left, right = gates[members[0]][1], gates[members[-1]][2]
+        for _, g0, g1 in (gates[i] for i in members):
+            rect("poly", g0, y0 - ENDCAP, g1, y1 + PAD_LIFT)
+        gate_contact(row, gate, left, right, y1)
+
+
+def draw_row(row, x0, y_top, body_net):
+    """Draws the row with its pads ending at y_top; returns the bottom of its tap."""
+    tallest = max(s.width for s in row.segments)
+    y0 = y_top - (CONTACT_LIFT + CONTACT + 30) - tallest
+    x = x0
+    for segment in row.segments:
+        draw_segment(row, segment, x, y0)
+        x += segment_length(segment) + SEGMENT_GAP
+    x1 = x - SEGMENT_GAP
+
+    # body tap strip under the row, reached at its right end
+    tap, tap_contact = ("psubdiff", "psubdiffcont") if row.kind == "n" else ("nsubdiff", "nsubdiffcont")
+    t1 = y0 - TAP_GAP
+    t0 = t1 - TAP_HEIGHT
+    rect(tap, x0 - 300, t0, x1 + 1000, t1)
+    rect(tap_contact, x0 - 180, t0 + 120, x1 + 880, t1 - 120)
+    rect("locali", x0 - 260, t0 + 120, x1 + 960, t1 - 120)
+    tap_x = x1 + 600
+    rect("viali", tap_x - 85, t0 + 120, tap_x + 85, t1 - 120)
+    rect("metal1", tap_x - 115, t0 + 60, tap_x + 115, t1 - 60)
+    row.pins_below.append((body_net, tap_x, t0 + 60))
+    if row.kind == "p":
+        rect("nwell", x0 - 300 - WELL_MARGIN, t0 - WELL_MARGIN, x1 + 1000 + WELL_MARGIN, y0 + tallest + 200)
+    row.x0, row.x1 = x0, x1 + 1000
+    return t0
+
+
+# ==============================================================================
+# Channels, tracks and trunks
+# ==============================================================================
+
+class Channel:
+    def __init__(self):
+        self.pins = []           # (net, x, y_from)
+        self.tracks = {}         # net -> y
+
+
+def fill_channel(channel, y_edge, downward):
+    nets = sorted({net for net, _, _ in channel.pins})
+    for index, net in enumerate(nets):
+        offset = TRACK_MARGIN + TRACK_PITCH * index
+        channel.tracks[net] = y_edge - offset if downward else y_edge + offset
+    return TRACK_MARGIN * 2 + TRACK_PITCH * max(0, len(nets) - 1)
+
+
+def draw_channel(channel, reach, trunks):
+    for net, y in channel.tracks.items():
+        xs = [x for n, x, _ in channel.pins if n == net]
+        if net in trunks:
+            xs.append(trunks[net])
+        if net in reach:
+            xs.append(reach[net])
+        lo, hi = min(xs) - 200, max(xs) + 200
+        rect("metal2", lo, y - TRACK_WIDTH // 2, hi, y + TRACK_WIDTH // 2)
+        if net in trunks:
+            via2(trunks[net], y)
+    for net, x, y_from in channel.pins:
+        y = channel.tracks[net]
+        rect("metal1", x - 115, min(y, y_from), x + 115, max(y, y_from))
+        via1(x, y)
+
+
+# ==============================================================================
+# Comparator contents
+# ==============================================================================
+
+def unit_row(drain, bits, source, single=None):
+    """0.5/4 um units in pairs sharing a source, between end dummies."""
+    items = [drain]
+    for bit in bits:
+        items += [("bias", 4000), source(bit), ("bias", 4000), drain]
+    if single is not None:
+        items += [("bias", 4000), source(single)]
+    return Segment(500, items, "vss")
+
+
+def comparator(side):
+    def n(name):
+        return f"{name}_{side}"
+
+    clock = f"clk{side}"
+    outp, outn = f"outp{side}", f"outn{side}"
+    latch_p, latch_n = n("latch_p"), n("latch_n")
+    drain_p, drain_n, tail, bias = n("drain_p"), n("drain_n"), n("tail"), n("bias")
+
+    def trim(bit):
+        return f"trim{side}[{bit}]"
+
+    def bar(bit):
+        return f"trim_bar_{side}_{bit}"
+
+    def source(rail):
+        return lambda bit: f"trim_src_{rail}_{side}_{bit}"
+
+    def renamed(net):
+        return bias if net == "bias" else net
+
+    # latch, resets and output inverters, mirrored about the comparator axis
+    pmos = Row("p", [
+        Segment(1100, [outp, (latch_p, 400), "vdd"]),
+        Segment(840,  [drain_p, (clock, 150), "vdd", (clock, 150), latch_p]),
+        Segment(2000, [latch_p, (latch_n, 300), "vdd", (latch_p, 300), latch_n], "vdd"),
+        Segment(840,  [latch_n, (clock, 150), "vdd", (clock, 150), drain_n]),
+        Segment(1100, ["vdd", (latch_n, 400), outn]),
+    ], "latch_p")
+    nmos = Row("n", [
+        Segment(4000, [outp, (latch_p, 150), "vss"]),
+        Segment(2000, [drain_p, (latch_n, 300), latch_p], "vss"),
+        Segment(2000, [latch_n, (latch_p, 300), drain_n], "vss"),
+        Segment(4000, ["vss", (latch_n, 150), outn]),
+    ], "latch_n")
+
+    # input pair in common centroid (A B B A in finger pairs) between dummies
+    # tied to the tail, which LVS drops as shorted devices
+    a = [(("inp", 350)), drain_p, ("inp", 350)]
+    b = [(("inn", 350)), drain_n, ("inn", 350)]
+    pair = Row("n", [Segment(2000, [tail, (tail, 350), tail] + a + [tail] + b + [tail] + b
+                             + [tail] + a + [tail, (tail, 350), tail])], "pair")
+    tail_row = Row("n", [Segment(2000, ["vss", (clock, 150), tail, (clock, 150), "vss"])], "tail")
+
+    # trim code inverters
+    inverter_p = Row("p", [Segment(550, [bar(k), (trim(k), 150), "vdd", (trim(k + 1), 150), bar(k + 1)])
+                           for k in (0, 2, 4)], "inverter_p")
+    inverter_n = Row("n", [Segment(550, [bar(k), (trim(k), 150), "vss", (trim(k + 1), 150), bar(k + 1)])
+                           for k in (0, 2, 4)], "inverter_n")
+
+    # source switches, fingers of 0.55 um as in the schematic, and park devices
+    fingers = {0: 1, 1: 2, 2: 4, 3: 16, 4: 16, 5: 32}
+
+    def switches(rail, gate, park):
+        segments = []
+        for bit in range(6):
+            items = ["vss"]
+            for index in range(fingers[bit]):
+                items += [(gate(bit), 150), source(rail)(bit) if index % 2 == 0 else "vss"]
+            segments.append(Segment(550, items))
+            segments.append(Segment(550, [source(rail)(bit), (park(bit), 150), bias]))
+        return Row("n", segments, f"switch_{rail}")
+
+    switch_p = switches("p", bar, trim)
+    switch_n = switches("n", trim, bar)
+
+    # ----------------------------------------------------------------------
+    # Trim bank wiring
+    # ----------------------------------------------------------------------
+    # Units of rail p sink drain_p and are switched on by trim_bar, units of
+    # rail n sink drain_n and are switched on by trim, so a higher code pulls
+    # drain_n harder. This table is the one place that ties the bank to the
+    # integrating nodes.
+    TRIM_DRAIN = {"p": drain_p, "n": drain_n}
+
+    # unit pairs by bit, row by row; bit 0 is one unit at the end of the last
+    pairs = [[5] * 8, [4] * 4 + [5] * 4, [5] * 4 + [3] * 4, [4] * 4 + [2] * 2 + [1]]
+    units = []
+    for index, bits in enumerate(pairs):
+        for rail in ("p", "n"):
+            segment = unit_row(TRIM_DRAIN[rail], bits, source(rail), 0 if index == 3 else None)
+            items = [renamed(i) if isinstance(i, str) else (renamed(i[0]), i[1]) for i in segment.items]
+            units.append(Row("n", [Segment(500, items, "vss")], f"unit_{rail}{index}"))
+
+    diode = Row("n", [
+        Segment(500, sum([["vss", (bias, 4000), bias, (bias, 4000)] for _ in range(4)], []) + ["vss"], "vss"),
+        Segment(8000, ["vss", (bias, 8000), "vss"]),
+    ], "diode")
+    units.insert(4, diode)
+    return [pmos, nmos, pair, tail_row], [inverter_p, inverter_n, switch_p] + units + [switch_n]
+
+
+# ==============================================================================
+# Placement and wiring of one comparator
+# ==============================================================================
+# Comparator B is drawn right of the centre line and A is its mirror image.
+# Nets of both halves (inputs and supplies) run to the centre line, where the
+# two halves meet, so both comparators see the same input routes. Each net in
+# more than one channel gets a metal 3 trunk: clocks and trim codes in a band
+# at the outer edge, away from the inputs, the rest in a band at the centre.
+
+SHARED = {"vdd", "vss", "inp", "inn"}
+
+
+def outer_net(net):
+    return net.startswith("clk") or net.startswith(("trima[", "trimb["))
+
+
+def net_of(item):
+    return item if isinstance(item, str) else item[0]
+
+
+def place(side):
+    core, trim = comparator(side)
+    rows = core + trim
+    nets = {net_of(i) for row in rows for s in row.segments for i in s.items} | {"vdd", "vss"}
+    inner = sorted((n for n in nets if not outer_net(n) and n not in ("inp", "inn")),
+                   key=lambda net: (net not in SHARED, net))
+    outer = sorted(n for n in nets if outer_net(n))
+
+    core_width = max(row_length(r) for r in core) + 1000
+    width = max(core_width, max(row_length(r) for r in trim) + 1000)
+    x_rows = 1000 + TRUNK_PITCH * len(inner) + 1500
+    x_res = x_rows + width + 2000
+    x_outer = x_res + RES_PITCH * RES_SEGMENTS + 3000
+    trunks = {net: 1000 + TRUNK_PITCH * index for index, net in enumerate(inner)}
+    trunks.update({net: x_outer + TRUNK_PITCH * index for index, net in enumerate(outer)})
+
+    # rows top down, each between its gate channel and its diffusion channel
+    channels = []
+    y = 0
+    for row in rows:
+        x0 = x_rows + (core_width - row_length(row)) // 2 if row in core else x_rows
+        gates = {g for s in row.segments for g, _ in s.fingers} | {s.dummy for s in row.segments if s.dummy}
+        top = y - TRACK_MARGIN * 2 - TRACK_PITCH * (len(gates) - 1)
+        bottom = draw_row(row, x0, top, "vss" if row.kind == "n" else "vdd")
+
+        above = Channel()
+        above.pins = list(row.pins_above)
+        above.tracks = {net: top + TRACK_MARGIN + TRACK_PITCH * i for i, net in enumerate(sorted(gates))}
+
+        below = Channel()
+        below.pins = list(row.pins_below)
+        if row.name == "diode":
+            draw_resistor(x_res, bottom)
+            below.pins.append(("vdd", x_res + RES_WIDTH // 2, bottom + 600))
+            below.pins.append((f"bias_{side}", x_res + RES_PITCH * (RES_SEGMENTS - 1) + RES_WIDTH // 2, bottom + 600))
+        names = sorted({net for net, _, _ in below.pins})
+        below.tracks = {net: bottom - TRACK_MARGIN - TRACK_PITCH * i for i, net in enumerate(names)}
+        y = bottom - TRACK_MARGIN * 2 - TRACK_PITCH * (len(names) - 1)
+        channels += [above, below]
+
+    counts = {}
+    for channel in channels:
+        for net in channel.tracks:
+            counts[net] = counts.get(net, 0) + 1
+    used = {net: trunks[net] for net, count in counts.items()
+            if (count > 1 or is_port(net)) and net not in ("inp", "inn")}
+    reach = {net: 0 for net in SHARED}
+    for channel in channels:
+        draw_channel(channel, reach, used)
+
+    # trunks and labels
+    for net, x in used.items():
+        ys = [c.tracks[net] for c in channels if net in c.tracks]
+        rect("metal3", x - TRUNK_WIDTH // 2, min(ys) - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2,
+             max(ys) + TRUNK_WIDTH // 2)
+        label(net, "metal3", x, max(ys) + VIA2 // 2 + 10, is_port(net))
+    for channel in channels:
+        for net, y in channel.tracks.items():
+            if net in ("inp", "inn"):
+                label(net, "metal2", 0, y, True)
+            elif net not in used:
+                label(net, "metal2", next(x for n, x, _ in channel.pins if n == net), y)
+    return y
+
+
+def draw_resistor(x0, y0):
+    """Straight res_high_po segments joined in metal 1 at alternate ends."""
+    for index in range(RES_SEGMENTS):
+        x = x0 + RES_PITCH * index
+        b0, b1 = y0 + RES_HEAD, y0 + RES_HEAD + RES_BODY
+        rect("xpolycontact", x, y0, x + RES_WIDTH, b0)
+        rect("xpolycontact", x, b1, x + RES_WIDTH, b1 + RES_HEAD)
+        rect("ppolyres", x, b0, x + RES_WIDTH, b1)
+        for h0, h1 in ((y0, b0), (b1, b1 + RES_HEAD)):
+            rect("viali", x + 80, h0 + 85, x + RES_WIDTH - 80, h1 - 85)
+            rect("metal1", x + 50, h0 + 25, x + RES_WIDTH - 50, h1 - 25)
+        if index + 1 < RES_SEGMENTS:
+            h0, h1 = (b1, b1 + RES_HEAD) if index % 2 == 0 else (y0, b0)
+            rect("metal1", x + 50, h0 + 25, x + RES_PITCH + RES_WIDTH - 50, h0 + 525)
+
+
+def is_port(net):
+    return net in PORTS
+
+
+# ==============================================================================
+# Magic script
+# ==============================================================================
+
+PORTS = (["inp", "inn", "clka", "clkb", "outpa", "outna", "outpb", "outnb"]
+         + [f"trima[{k}]" for k in range(5, -1, -1)] + [f"trimb[{k}]" for k in range(5, -1, -1)]
+         + ["vdd", "vss"])
+
+
+def tcl(path):
+    out = ["drc off", "snap internal", f"file delete -force {path}.mag", f"load {path} -silent"]
+    for layer, x0, y0, x1, y1 in shapes:
+        out.append(f"box values {x0 // GRID} {y0 // GRID} {x1 // GRID} {y1 // GRID}")
+        out.append(f"paint {layer}")
+    done = set()
+    for net, layer, x, y, port in labels:
+        if (net, x, y) in done:
+            continue
+        out.append(f"box values {x // GRID} {y // GRID} {x // GRID} {y // GRID}")
+        out.append(f"label {{{net}}} c {layer}")
+        if port and net not in done:
+            out.append(f"port make {PORTS.index(net) + 1}")
+        done |= {(net, x, y), net}
+    out.append(f"save {path}")
+    out.append("quit -noprompt")
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    Mirror.sign = 1
+    place("b")
+    Mirror.sign = -1
+    place("a")
+    sys.stdout.write(tcl(sys.argv[1] if len(sys.argv) > 1 else "comppair"))
