@@ -311,8 +311,8 @@ def comparator(side):
 
     # input pair in common centroid (A B B A in finger pairs) between dummies
     # tied to the tail, which LVS drops as shorted devices
-    a = [(("inp", 350)), drain_p, ("inp", 350)]
-    b = [(("inn", 350)), drain_n, ("inn", 350)]
+    a = [("inp", 350), drain_p, ("inp", 350)]
+    b = [("inn", 350), drain_n, ("inn", 350)]
     pair = Row("n", [Segment(2000, [tail, (tail, 350), tail] + a + [tail] + b + [tail] + b
                              + [tail] + a + [tail, (tail, 350), tail])], "pair")
     tail_row = Row("n", [Segment(2000, ["vss", (clock, 150), tail, (clock, 150), "vss"])], "tail")
