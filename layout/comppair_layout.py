@@ -28,6 +28,8 @@ TRACK_PITCH   = 500
 TRACK_WIDTH   = 260
 TRACK_MARGIN  = 600
 TRUNK_PITCH   = 800
+QUIET_GAP     = 1500     # extra room each side of an integrating node
+QUIET_WIDTH   = 140
 TRUNK_WIDTH   = 330
 VIA1          = 260
 VIA2          = 280
@@ -234,12 +236,19 @@ class Channel:
         self.tracks = {}         # net -> y
 
 
-def fill_channel(channel, y_edge, downward):
-    nets = sorted({net for net, _, _ in channel.pins})
+def quiet(net):
+    return net.startswith("drain_")
+
+
+def spread(nets, pitch):
+    """Offsets of tracks or trunks in order, with room kept around quiet nets."""
+    offsets, position = {}, 0
     for index, net in enumerate(nets):
-        offset = TRACK_MARGIN + TRACK_PITCH * index
-        channel.tracks[net] = y_edge - offset if downward else y_edge + offset
-    return TRACK_MARGIN * 2 + TRACK_PITCH * max(0, len(nets) - 1)
+        if index and (quiet(net) or quiet(nets[index - 1])):
+            position += QUIET_GAP
+        offsets[net] = position
+        position += pitch
+    return offsets, max(0, position - pitch)
 
 
 def draw_channel(channel, reach, trunks):
@@ -250,7 +259,8 @@ def draw_channel(channel, reach, trunks):
         if net in reach:
             xs.append(reach[net])
         lo, hi = min(xs) - 200, max(xs) + 200
-        rect("metal2", lo, y - TRACK_WIDTH // 2, hi, y + TRACK_WIDTH // 2)
+        width = QUIET_WIDTH if quiet(net) else TRACK_WIDTH
+        rect("metal2", lo, y - width // 2, hi, y + width // 2)
         if net in trunks:
             via2(trunks[net], y)
     for net, x, y_from in channel.pins:
@@ -362,7 +372,8 @@ def comparator(side):
         Segment(8000, ["vss", (bias, 8000), "vss"]),
     ], "diode")
     units.insert(4, diode)
-    return [pmos, nmos, pair, tail_row], [inverter_p, inverter_n, switch_p] + units + [switch_n]
+    # the unit array sits right under the core, so the integrating nodes stay short
+    return [pmos, nmos, pair, tail_row], units + [switch_p, switch_n, inverter_n, inverter_p]
 
 
 # ==============================================================================
@@ -371,14 +382,9 @@ def comparator(side):
 # Comparator B is drawn right of the centre line and A is its mirror image.
 # Nets of both halves (inputs and supplies) run to the centre line, where the
 # two halves meet, so both comparators see the same input routes. Each net in
-# more than one channel gets a metal 3 trunk: clocks and trim codes in a band
-# at the outer edge, away from the inputs, the rest in a band at the centre.
+# more than one channel gets a metal 3 trunk near the middle of its pins.
 
 SHARED = {"vdd", "vss", "inp", "inn"}
-
-
-def outer_net(net):
-    return net.startswith("clk") or net.startswith(("trima[", "trimb["))
 
 
 def net_of(item):
@@ -388,18 +394,10 @@ def net_of(item):
 def place(side):
     core, trim = comparator(side)
     rows = core + trim
-    nets = {net_of(i) for row in rows for s in row.segments for i in s.items} | {"vdd", "vss"}
-    inner = sorted((n for n in nets if not outer_net(n) and n not in ("inp", "inn")),
-                   key=lambda net: (net not in SHARED, net))
-    outer = sorted(n for n in nets if outer_net(n))
-
     core_width = max(row_length(r) for r in core) + 1000
     width = max(core_width, max(row_length(r) for r in trim) + 1000)
-    x_rows = 1000 + TRUNK_PITCH * len(inner) + 1500
+    x_rows = 1000 + TRUNK_PITCH * 2 + 1500
     x_res = x_rows + width + 2000
-    x_outer = x_res + RES_PITCH * RES_SEGMENTS + 3000
-    trunks = {net: 1000 + TRUNK_PITCH * index for index, net in enumerate(inner)}
-    trunks.update({net: x_outer + TRUNK_PITCH * index for index, net in enumerate(outer)})
 
     # rows top down, each between its gate channel and its diffusion channel
     channels = []
@@ -420,17 +418,19 @@ def place(side):
             draw_resistor(x_res, bottom)
             below.pins.append(("vdd", x_res + RES_WIDTH // 2, bottom + 600))
             below.pins.append((f"bias_{side}", x_res + RES_PITCH * (RES_SEGMENTS - 1) + RES_WIDTH // 2, bottom + 600))
-        names = sorted({net for net, _, _ in below.pins})
-        below.tracks = {net: bottom - TRACK_MARGIN - TRACK_PITCH * i for i, net in enumerate(names)}
-        y = bottom - TRACK_MARGIN * 2 - TRACK_PITCH * (len(names) - 1)
+        names = sorted({net for net, _, _ in below.pins}, key=lambda net: (not quiet(net), net))
+        offsets, span = spread(names, TRACK_PITCH)
+        below.tracks = {net: bottom - TRACK_MARGIN - offset for net, offset in offsets.items()}
+        y = bottom - TRACK_MARGIN * 2 - span
         channels += [above, below]
 
     counts = {}
     for channel in channels:
         for net in channel.tracks:
             counts[net] = counts.get(net, 0) + 1
-    used = {net: trunks[net] for net, count in counts.items()
-            if (count > 1 or is_port(net)) and net not in ("inp", "inn")}
+    trunk_nets = [net for net, count in counts.items()
+                  if (count > 1 or is_port(net)) and net not in ("inp", "inn")]
+    used = place_trunks(trunk_nets, channels)
     reach = {net: 0 for net in SHARED}
     for channel in channels:
         draw_channel(channel, reach, used)
@@ -448,6 +448,36 @@ def place(side):
             elif net not in used:
                 label(net, "metal2", next(x for n, x, _ in channel.pins if n == net), y)
     return y
+
+
+def place_trunks(nets, channels):
+    """Puts each trunk near the middle of its pins, clear of the trunks beside it."""
+    placed = []
+    result = {}
+    spans = {net: [c.tracks[net] for c in channels if net in c.tracks] for net in nets}
+    pins = {net: sorted(x for c in channels for n, x, _ in c.pins if n == net) for net in nets}
+
+    # supplies at the centre, clocks beyond the core's right end, away from the inputs
+    def wanted(net):
+        if net in SHARED:
+            return 1000
+        if net.startswith("clk"):
+            return pins[net][-1] + 1500
+        return pins[net][len(pins[net]) // 2]
+
+    order = sorted(nets, key=lambda net: (net not in SHARED, not quiet(net), not net.startswith("clk"), net))
+    for net in order:
+        low, high = min(spans[net]) - TRUNK_PITCH, max(spans[net]) + TRUNK_PITCH
+        for step in range(0, 4000):
+            x = wanted(net) + (step + 1) // 2 * 100 * (1 if step % 2 else -1)
+            if x < 1000:
+                continue
+            if all(abs(x - other) >= TRUNK_PITCH + (QUIET_GAP if quiet(net) or quiet(name) else 0)
+                   or hi < low or lo > high for name, other, lo, hi in placed):
+                break
+        placed.append((net, x, low, high))
+        result[net] = x
+    return result
 
 
 def draw_resistor(x0, y0):
