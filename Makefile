@@ -105,7 +105,7 @@ sweep-mismatch: netlists
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
 
-# =======================================================================
+# ==============================================================================
 # Step comparison and calibration sweep
 # ==============================================================================
 # The six-conversion ramp with the benches' own step limit must give exactly
@@ -143,7 +143,6 @@ calibration-sweep: netlists
 	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
 	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
 	exit $$status
-=======
 # Block benches at the crossing corners, then the 5 MS/s ramp where the
 # passives cross the transistors. The configuration is outside signoff/ so that
 # CI does not run it.

@@ -173,7 +173,7 @@ converter. The run that showed it is named where one did.
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
 
 6 Simulation cost
-==========
+=================
 
 6.1 Operating point through the transient fallback
    With ``clks`` low at time zero the operating point is taken with the
@@ -199,7 +199,6 @@ converter. The run that showed it is named where one did.
    ``signoff sim`` takes ``--samples`` of 0 or at least 2 and one ``--at``,
    so the calibration input sweep selects its held input through one
    parameter (``cal_fixed``) and runs the nominal circuit.
-=======
 7 Corners
 =========
 
