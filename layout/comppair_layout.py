@@ -35,8 +35,8 @@ VIA1          = 260
 VIA2          = 280
 WELL_MARGIN   = 400
 
-# res_high_po bias resistor: Magic extracts l as the body plus 0.16 um, so a
-# body of 67.34 um gives the 67.5 um segments of the schematic
+# res_high_po bias resistor: Magic extracts l as the body plus 0.16 um, so
+# twenty bodies of 67.34 um give the schematic's 1350 um in series
 RES_SEGMENTS  = 20
 RES_BODY      = 67340
 RES_WIDTH     = 350
