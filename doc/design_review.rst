@@ -214,3 +214,159 @@ the plan and a description of these changes, and reported the findings below.
      - Calibration runs at 5 MS/s or 1 MS/s; ``beisar_cal`` must bound its
        repeats. Both rules are in its pending entry.
      - Pending with ``beisar_cal``.
+
+4 Review of the first conversion
+================================
+
+The first converter on transistors was read as a whole: every leaf netlist,
+the benches, the measurement code, the sign-off configuration, the pending
+list, one conversion's waveform and a CI run on a clean clone. The findings
+below were entered with their fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - FC1
+     - ``.ci/run`` spent 170 to 185 CPU-minutes in ngspice, about 90
+       minutes on a 2-core machine, before the drawn pair, the model and the
+       calibration were added.
+     - high
+     - The output register is ten static latches of kit transistors (120
+       transistors against 314), and the converter benches start in track.
+       A six-conversion ramp then takes 0.60 (tt) to 0.79 (ss) of the first
+       deck's analysis time, with codes equal to a 0.05 ns run. KLU with a
+       relative pivot of 1e-2 was faster but moved a code at ss, so it is not
+       used. Waiting between bits at 1 MS/s is not yet cheaper.
+     - ``make compare-step`` (doc/simulation.rst, section 2); the CPU table
+       printed by ``make cpu-table`` in CI and kept in the README. The
+       budget of 120 CPU-minutes is open (``ci_budget`` in
+       ``signoff/pending``).
+   * - FC2
+     - The bootstrap circuit put 2.09 V across its transfer PMOS at ff,
+       1.98 V, 125 C, on the track edge.
+     - high
+     - The bottom-plate tie M6 is 0.5 um long, which gives 2.05 V. At
+       1.98 V the limit equals the supply, so clock feedthrough of 20 to
+       50 mV past a rail still fails. Three further attempts are recorded in
+       doc/failures.rst (3.9, 3.10).
+     - ``ron.vmax_dev_v`` (project row ``bootstrap_device_voltage``) at every
+       corner and at the crossings; open in ``signoff/pending``.
+   * - FC3
+     - The deep n-well diodes were entered with a negligible area.
+     - medium
+     - ps2dn is at its drawn area and perimeter. pw2dn stalls because the
+       kit gives its series resistance per square metre while ngspice reads
+       the area in square micrometres, and the kit's pw2dn_noresistor cannot
+       be used through ``signoff``, so the p-well diodes keep the stand-in.
+     - ``ron`` bench at every corner; ``bootsw_well_diodes`` (a tool row) in
+       ``signoff/pending``.
+   * - FC4
+     - About 25 uA of static current that no block's bias explained.
+     - medium
+     - Found by idle transients of each block: 16.9 uA in the ``comppair``
+       trim units, which sink from integrating nodes held at vdd by reset,
+       and about 8 uA in the ``clkgen`` bias branch in both modes. Neither
+       is cut yet.
+     - doc/failures.rst (7.3); ``static_current`` in ``signoff/pending``.
+   * - FC5
+     - Every ramp started with ``clks`` low, so the operating point was
+       taken with the asynchronous loop armed, and ``ramp5mm`` converged only
+       by the transient fallback.
+     - medium
+     - Every converter bench starts in track with every latch reset, and
+       the first conversion is not counted. ``measure/ramp.py`` fails a run
+       whose log shows the fallback.
+     - Every ramp run of ``signoff run``; the first conversion after a start
+       in track is recorded in doc/simulation.rst, section 3.
+   * - FC6
+     - The trim decode and the saved vector list were written several times
+       in the benches.
+     - low
+     - One vector list in ``ramp_body.inc`` serves the save and every
+       ``wrdata``. ``ramp5mm.sp`` decodes a trim code in one loop, and
+       ``cmp.sp`` through one ``trimbit`` function.
+     - Every ``ramp`` and ``cmp`` run.
+
+5 Changes of the second phase
+=============================
+
+The output register of latches, the start in track, the bootstrap changes,
+the extracted comparator pair and the trim direction row change the plan. A
+fresh reviewer was given only the specification, the plan and a description
+of these changes, worked by reading and hand calculation, and reported the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - XR1
+     - The extracted pair does not decide 1 mV within 2.5 ns at ss, 1.62 V,
+       -40 C, and so fails ``comparator_decision`` and
+       ``comparator_pair_yield``. Each integrating node carries about 57 fF
+       of wiring.
+     - high
+     - Not fixed yet. The drain routes must be shortened (trim bank against
+       its input pair), or the pair and tail widened, then re-extracted.
+     - ``cmp`` on the extracted pair; both rows and ``comppair_decision``
+       stand in ``signoff/pending``.
+   * - XR2
+     - The decision-time measure printed 2.65 ns for a comparator that had
+       not decided within its 3 ns window.
+     - high
+     - Not fixed yet. A window without a decision must give no number and
+       void the run. The printed figure still fails its row.
+     - ``comparator_decision`` (pending); the measure's fix is listed with it.
+   * - XR3
+     - ``bootsw`` exceeds 1.98 V between terminals at ff.
+     - high
+     - Same as FC2. The peak comes in steady conversions (track edge and the
+       input step in hold), not from the first phase.
+     - ``bootstrap_device_voltage`` at every corner and at the crossings,
+       1.98 V at -40 C included (doc/crossings.rst).
+   * - XR4
+     - The latch register's load window (about 0.2 ns) is close to the
+       settling time of q, and only tt, ss and ff were run.
+     - medium
+     - Not changed yet. The ``outreg`` bench shows q settled 0.30 to 0.40 ns
+       before ``eoc`` at three corners, and every ramp fails when q differs
+       from d at an ``eoc``.
+     - ``outreg_loads_code`` at every corner and every ramp; write margin at
+       fs, sf and with mismatch is not run.
+   * - XR5
+     - The trim direction row judges only the sign of the span.
+     - medium
+     - None needed for the step: ``trim_step`` already holds the largest
+       measured step to 1 mV at every corner. Monotonicity at every code is
+       not measured.
+     - ``trim_step``, ``trim_direction``.
+   * - XR6
+     - A calibration of nine conversions a trim bit through ``d_cosim`` would
+       cost about 30 CPU-minutes a seed.
+     - medium
+     - Taken into the calibration block's entry: the vote count must be a
+       parameter, one in transistor runs, since ngspice devices are silent.
+     - ``beisar_cal`` (pending).
+   * - XR7
+     - The output latches and the ``eoc`` flag are not reset by ``clks``, so
+       the operating point taken in track may leave one metastable.
+     - low
+     - None yet. The first conversion is uncounted, and a run fails when q
+       differs from d at an ``eoc``.
+     - Every ramp run.
+   * - XR8
+     - The p-well diodes of ``bootsw`` carry no drawn area.
+     - low
+     - Same as FC3.
+     - ``bootsw_well_diodes`` (pending).

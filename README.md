@@ -54,8 +54,9 @@ discharge through each other's node, so the first rail down locks the other
 out, and a near-trip decision can never write both. The cell drives its two
 bottom-plate drivers directly and toggles `written`. After t_set (two starved
 stages) the other comparator fires, once the one that just decided is idle.
-The tenth write raises `done`. `outreg` loads the code 1 ns later, and `eoc`
-rises 0.3 to 0.4 ns after that. `eoc` stays high until `clks` falls, so a
+The tenth write raises `done`. `outreg`, ten static latches of kit
+transistors, opens 0.7 to 1.4 ns later and `eoc` rises 0.3 to 0.4 ns after
+the code has settled. `eoc` stays high until `clks` falls, so a
 block clocked on the rising edge of `clks` always sees it.
 
 With `mode` = 1 each bias copy of the starved stages carries an eighth of the
@@ -71,35 +72,47 @@ plus and minus 1.187 V at the typical corner, a shortfall of 1.1%.
 ## 3 Results
 
 The table below gives the figures of the specification's rows and of the
-project's own rows. All come from the schematic netlists (no layout is drawn
-yet), from `signoff sim signoff/beisar.toml BENCH --corner CORNER` runs of
-2026-12-24 at the committed design, and the corner named is the worst one run.
-Rows marked open stand in `signoff/pending`.
+project's own rows. The schematic column comes from the CI run of the
+previous release of the converter (standard-cell output register, the earlier
+bootstrap tie), except the rows marked (s), which come from `signoff sim`
+runs of 2026-12-24 on the present schematics. The extracted column comes from
+`signoff sim signoff/beisar.toml cmp` runs of 2026-12-24 on the drawn
+comparator pair (`make layout`, capacitance only), 13 of the 40 seeds at the
+time of writing. Ramps on the extracted pair are run by the CI `signoff run`
+and are not yet recorded here. The corner named is the worst one run. Rows
+marked open stand in `signoff/pending`.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| ramp5 code error (function_tt) | 2 LSB | 0.73 LSB | tt_1v80_27C | met |
-| ramp5 code error, three corners | 2 LSB | 0.73 LSB | tt_1v80_27C | met |
-| ramp5 slack | 0 ns | 55.8 ns | ss_1v62_m40C | met |
-| ramp1 code error | 2 LSB | 0.46 LSB | ss_1v62_m40C | met |
-| ramp1 slack | 0 ns | 236.7 ns | ss_1v62_m40C | met |
-| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | ss_1v62_m40C | met |
-| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | ss_1v62_m40C | met |
-| Supply at 5 MS/s | 500 uA | 75.7 uA | tt_1v80_27C | met |
-| Supply at 1 MS/s | 150 uA | 35.4 uA | tt_1v80_27C | met |
-| Comparator decision time | 2.5 ns | 1.71 ns | ss_1v62_m40C | met |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | ss_1v62_m40C | met |
-| Comparator pair yield, 40 seeds | 0.975 | 1.0 | ss_1v62_m40C | met |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | ss_1v62_m40C | measured |
-| Trim step (project row) | 1 mV | 0.93 mV | ff_1v98_125C | met |
-| Switch on-resistance flatness | 15% | 1.87% | ss_1v62_m40C | met |
-| Bootstrap device voltage (project row) | 1.98 V | 2.09 V | ff_1v98_125C | open |
-| calshort residue (project row) | 100 uV | 16.7 uV | ss_1v62_m40C | met |
-| Weight ratio error (project row) | 0.01% | 7e-5% | ff_1v98_125C | met |
-| Trip point, double-rail writes (project row) | 0 | 0 | all | met |
-| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | ss_1v62_m40C | met |
-| outreg code and eoc hold checks (project rows) | 1 | 1 | all | met |
-| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | ss_1v62_m40C | unmet |
+| Row | Limit | Schematic | Extracted | Worst corner | Status |
+|---|---|---|---|---|---|
+| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | not recorded | tt_1v80_27C | met on schematic |
+| ramp5 slack | 0 ns | 55.8 ns | not recorded | ss_1v62_m40C | met on schematic |
+| ramp1 code error | 2 LSB | 0.46 LSB | not recorded | ss_1v62_m40C | met on schematic |
+| ramp1 slack | 0 ns | 236.7 ns | not recorded | ss_1v62_m40C | met on schematic |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | not recorded | ss_1v62_m40C | met on schematic |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | not recorded | ss_1v62_m40C | met on schematic |
+| Supply at 5 MS/s | 500 uA | 75.7 uA | not recorded | tt_1v80_27C | met on schematic |
+| Supply at 1 MS/s | 150 uA | 35.4 uA | not recorded | tt_1v80_27C | met on schematic |
+| Comparator decision time | 2.5 ns | 1.71 ns | above 2.5 ns (no decision within 3 ns) | ss_1v62_m40C | open |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.51 mV (13 seeds) | ss_1v62_m40C | met in the seeds run |
+| Comparator pair yield, 40 seeds | 0.975 | 1.0 | 0 | ss_1v62_m40C | open |
+| Pre-trim offset, A and B (reported) | none | sigma 4.0 mV, 3.5 mV | -5.6 to 7.7 mV, -4.6 to 8.8 mV (13 seeds) | ss_1v62_m40C | measured |
+| Trim step (project row) | 1 mV | 0.93 mV | 0.70 mV at ss (13 seeds) | ff_1v98_125C | met |
+| Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | not recorded | ss_1v62_m40C | met on schematic |
+| Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
+| Bootstrap device voltage (project row, s) | 1.98 V | 2.05 V | | ff_1v98_125C | open |
+| calshort residue (project row) | 100 uV | 16.7 uV | | ss_1v62_m40C | met |
+| Weight ratio error (project row) | 0.01% | 7e-5% | | ff_1v98_125C | met |
+| Trip point, double-rail writes (project row) | 0 | 0 | not recorded | all | met on schematic |
+| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | not recorded | ss_1v62_m40C | met on schematic |
+| outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
+| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | not recorded | ss_1v62_m40C | unmet |
+
+The extracted pair decides in 1.94 ns at tt and 1.55 ns at ff, but at the
+slow corner it does not decide 1 mV within the bench's 3 ns window, because
+each integrating node carries about 57 fF of wiring (doc/failures.rst,
+section 5). The layout must shorten those routes. The crossing corners are
+in doc/crossings.rst and the cost and accuracy of the converter benches in
+doc/simulation.rst.
 
 In `ramp5mm` the trims are found by the bench's own search (one cal-mode
 conversion of the whole converter a trim bit, with +-1.1 V on the input in
@@ -114,27 +127,28 @@ input, and one conversion of the same run.
 ![codes](doc/img/ramp5_codes_tt.png)
 ![conversion](doc/img/conversion_tt.png)
 
+The drawn comparator pair is shown below (metal 1 and 2, diffusion and
+poly), with comparator A on the left and B on the right of its axis.
+
+![comppair layout](doc/img/comppair_layout.png)
+
 ## 4 Simulation time
 
 Each ramp is one single-thread ngspice run with a 0.2 ns step limit, which
-the comparators' integration phase needs (see doc/failures.rst, 1.1). The
-table gives ngspice's analysis time divided by the conversions of the run
-(`cpu_s_per_conversion`, printed by `measure/ramp.py`), from the CI run of
-`signoff run` on 2026-12-24 on 8 cores, with up to eight runs side by side.
+the comparators' integration phase needs (doc/failures.rst, 1.1). The output
+register of static latches and the start in track cut a six-conversion ramp to
+0.60 (tt) and 0.79 (ss) of the earlier deck's analysis time, with codes equal
+to a 0.05 ns run (`make compare-step`, doc/simulation.rst). KLU was faster
+still but moved a code at the slow corner, so the benches keep the sparse
+solver. The waiting between bits at 1 MS/s is not yet cheaper.
 
-| Run | Analysis time a conversion |
-|---|---|
-| ramp5, tt_1v80_27C | 28.0 s |
-| ramp5, ss_1v62_m40C | 30.7 s |
-| ramp5, ff_1v98_125C | 28.8 s |
-| ramp1, 1 us conversions, three corners | 104 to 118 s |
-| ramp8, ss_1v62_m40C | 20.0 s |
-| ramp5mm, ss_1v62_m40C, five seeds (trim search counted in) | 19.5 to 24.2 s |
-
-A 5 MS/s conversion therefore costs 28 to 31 s, above the 20 s a conversion
-that the CPU budget assumed. The block benches take 5 to 20 s a run (cmp
-about 15 s a sample). The spec check of `signoff run` took 1788 s, and the
-whole of `.ci/run` 33 minutes.
+The CI run of the earlier release spent 170 to 185 CPU-minutes in ngspice
+(ramp5 28 to 31 s a conversion, ramp1 104 to 118 s). `.ci/run` now prints the
+run time of every bench of `signoff run signoff/beisar.toml` (`make
+cpu-table`). A whole run with the extracted pair has not finished on this
+machine yet, so the table and its sum against the budget of 120 CPU-minutes
+are not recorded here, and the budget stands open in `signoff/pending`
+(`ci_budget`).
 
 ## 5 Use
 
@@ -149,11 +163,14 @@ prints its codes and figures and plots the codes:
     make main
 
 The tests: the measurement scripts' tests, then `signoff run` on every
-configuration (about 35 minutes; `make unit` runs the quick tests alone):
+configuration (`make unit` runs the quick tests alone):
 
     make test
 
-`make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
+`make layout` draws the comparator pair in Magic and `make layout-png` its
+picture. `make crossings`, `make compare-step` and `make calibration-sweep`
+run the crossing corners, the step comparison and the calibration input sweep
+outside CI. `make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
 sweeps. `.ci/run` installs what it needs, rebuilds every netlist, runs the
 tests and `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
@@ -166,7 +183,10 @@ The following table lists where each part lives.
 |---|---|
 | cells/*.sch | Leaf cells in xschem; cdac, comppair and sarreg are typed out by their *_sch.py scripts, the gates by gates/gates.py |
 | cells/beisar_core.spice | The converter core joining the leaf cells |
+| layout/ | The Magic script that draws `comppair`, and the script of its picture |
 | benches/ | ngspice benches of the blocks and the converter |
 | measure/ | Measurement of the ramp records, and plots |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review, design failures and plots |
+| signoff/ | Sign-off configurations (`beisar`, `comppair`), locked limits and the pending list |
+| crossings/ | Configuration of the crossing corners, run by `make crossings` outside CI |
+| tests/faults/ | Planted faults, each a patch applied to a copy |
+| doc/ | Design review, design failures, simulation cost, crossings and plots |
