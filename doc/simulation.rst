@@ -183,3 +183,29 @@ corner with the input held at -1.2 V, 0 V and +1.2 V for every step, and
 requires both trim codes to agree within one step. ``signoff sim`` runs
 either no sample or two and more, so the target runs the nominal circuit,
 without mismatch.
+
+The run of 2026-12-24 (``signoff sim benches/compare.toml calsweep --corner
+ss_1v62_m40C --at cal_fixed=-1.2,0,1.2``, schematic) gave the codes below,
+so the trims agree exactly. Each run then converted its 16-step ramp with a
+code error of 0.49 LSB and 55.5 ns of slack. A sweep with mismatch has not
+been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input held at (V)
+     - Trim A
+     - Trim B
+     - Cal conversions without eoc
+   * - -1.2
+     - 31
+     - 31
+     - 0
+   * - 0
+     - 31
+     - 31
+     - 0
+   * - +1.2
+     - 31
+     - 31
+     - 0
