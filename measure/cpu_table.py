@@ -17,15 +17,15 @@ class Garbled(Exception):
 # Runs
 # ==============================================================================
 # Each ngspice run of a deck leaves run.sp before it starts and run.log when it
-# ends, under spec/BENCH/RUN. The time between the two is the run's time, which
+# ends, in its own folder under spec/BENCH. The time between the two is the run's time, which
 # for a single-thread run is close to its CPU time.
 
 def run_times(folder):
     """{bench: [seconds of each run]} under folder/spec."""
     folder = pathlib.Path(folder)
-    decks = sorted(folder.glob("spec/*/*/run.sp"))
+    decks = sorted(folder.glob("spec/*/**/run.sp"))
     if not decks:
-        raise Garbled(f"{folder}: no run.sp under spec/BENCH/RUN")
+        raise Garbled(f"{folder}: no run.sp under spec/BENCH")
     times = collections.defaultdict(list)
     for deck in decks:
         log = deck.with_name("run.log")
@@ -34,7 +34,7 @@ def run_times(folder):
         seconds = log.stat().st_mtime - deck.stat().st_mtime
         if seconds < 0:
             raise Garbled(f"{deck.parent}: run.log is older than run.sp")
-        times[deck.parent.parent.name].append(seconds)
+        times[deck.relative_to(folder / "spec").parts[0]].append(seconds)
     return dict(times)
 
 

@@ -41,12 +41,13 @@ def rows(printed):
 def test_sums_and_longest(tmp_path, capsys, order):
     make_run(tmp_path, "ramp5", "tt_1v80_27C", order[0])
     make_run(tmp_path, "ramp5", "ss_1v62_m40C", order[1])
-    make_run(tmp_path, "ron", "tt_1v80_27C", 30)
+    make_run(tmp_path, "ron", "tt_1v80_27C", 20)
+    make_run(tmp_path, "ron", "ss_1v62_m40C/sample_2", 10)
     assert cpu_table.main([str(tmp_path)]) == 0
     found = rows(capsys.readouterr().out)
     assert found["ramp5"] == ["2", "600", "12.0"]
-    assert found["ron"] == ["1", "30", "0.5"]
-    assert found["Total"] == ["3", "", "12.5"]
+    assert found["ron"] == ["2", "20", "0.5"]
+    assert found["Total"] == ["4", "", "12.5"]
 
 
 # ==============================================================================
