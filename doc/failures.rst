@@ -172,6 +172,28 @@ converter. The run that showed it is named where one did.
 4.5 With ``dlygate4sd1_1`` on the flag clock, ``eoc`` rose only 0.14 ns after
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
 
+5 Comparator pair layout
+========================
+
+5.1 The layout script painted over the previous run's cell, because Magic's
+   ``load`` reads an existing ``comppair.mag``. The stale geometry shorted
+   every port to the substrate. The script now deletes the file before it
+   loads the cell.
+
+5.2 Dummy fingers with their gates on vss or vdd and both diffusions on a
+   signal net were reported as extra devices by LVS, which drops only
+   devices whose gate, drain and source share one net. The input pair's
+   dummies are now tied to the tail, and the other rows use poly-only
+   dummies on vss or vdd beside the diffusion.
+
+5.3 With every trunk in a band at the centre, each drain node carried 96 fF
+   of wiring and each latch node 28 fF. At ss_1v62_m40C a decision at 1 mV
+   did not complete within the bench's 3 ns window, so the trim search found
+   no trip point. Trunks now sit at the middle of their pins, the unit array
+   lies directly under the core, and the drain tracks run next to their
+   rows with 1.5 um of clearance. The drain nodes fell to 57 fF and the
+   latch nodes to 11 fF.
+
 6 Simulation cost
 =================
 
@@ -223,25 +245,3 @@ converter. The run that showed it is named where one did.
    reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
    of the starved bias keeps about 8 uA in both modes, because mode 1
    changes only the copy ratio. Neither is cut yet.
-
-5 Comparator pair layout
-========================
-
-5.1 The layout script painted over the previous run's cell, because Magic's
-   ``load`` reads an existing ``comppair.mag``. The stale geometry shorted
-   every port to the substrate. The script now deletes the file before it
-   loads the cell.
-
-5.2 Dummy fingers with their gates on vss or vdd and both diffusions on a
-   signal net were reported as extra devices by LVS, which drops only
-   devices whose gate, drain and source share one net. The input pair's
-   dummies are now tied to the tail, and the other rows use poly-only
-   dummies on vss or vdd beside the diffusion.
-
-5.3 With every trunk in a band at the centre, each drain node carried 96 fF
-   of wiring and each latch node 28 fF. At ss_1v62_m40C a decision at 1 mV
-   did not complete within the bench's 3 ns window, so the trim search found
-   no trip point. Trunks now sit at the middle of their pins, the unit array
-   lies directly under the core, and the drain tracks run next to their
-   rows with 1.5 um of clearance. The drain nodes fell to 57 fF and the
-   latch nodes to 11 fF.
