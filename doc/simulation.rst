@@ -209,3 +209,47 @@ been run.
      - 31
      - 31
      - 0
+
+5 Run times of the sign-off benches
+===================================
+
+The committed benches were run once each with ``signoff sim signoff/beisar.toml
+BENCH --corner CORNER -j 1`` on 2026-12-24 (schematic), three runs side by
+side. The time is that of ``measure/cpu_table.py``, from each run's deck to
+its log. Every row that the run reaches was met, and no operating point fell
+back to the transient one. ramp8 converts as before but finishes no
+conversion in time at 8 MS/s, so its stretch rows have no value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Conversions
+     - Minutes
+     - Code error (LSB)
+     - Slack (ns)
+   * - ramp5, ff_1v98_125C
+     - 33
+     - 14.8
+     - 0.80
+     - 111.4
+   * - ramp1, tt_1v80_27C
+     - 9
+     - 10.0
+     - 0.46
+     - 557.5
+   * - ramp1, ss_1v62_m40C
+     - 9
+     - 14.0
+     - 0.46
+     - 237.2
+   * - ramp8, ss_1v62_m40C
+     - 33
+     - 11.3
+     - none
+     - none
+   * - ramp5mm trim search and ramp, ss_1v62_m40C, nominal
+     - 14 and 17
+     - 7.4
+     - 0.49
+     - 55.5
