@@ -143,7 +143,10 @@ still but moved a code at the slow corner, so the benches keep the sparse
 solver. The waiting between bits at 1 MS/s is not yet cheaper.
 
 The CI run of the earlier release spent 170 to 185 CPU-minutes in ngspice
-(ramp5 28 to 31 s a conversion, ramp1 104 to 118 s). `.ci/run` now prints the
+(ramp5 28 to 31 s a conversion, ramp1 104 to 118 s). Runs of the present
+benches on the schematic pair (`signoff sim`, 2026-12-24, doc/simulation.rst)
+put the four ramp benches at about 123 CPU-minutes (ramp5 39, ramp1 36, ramp8
+11, ramp5mm 37). `.ci/run` now prints the
 run time of every bench of `signoff run signoff/beisar.toml` (`make
 cpu-table`). A whole run with the extracted pair has not finished on this
 machine yet, so the table and its sum against the budget of 120 CPU-minutes
