@@ -71,7 +71,8 @@ until the part that carries it is built.
      - ``done`` and ``d[0]`` come from the same write, so a flip-flop setup
        of 0.35 ns can miss the last bit.
      - medium
-     - ``outreg`` clocks 1 ns after ``done``.
+     - ``outreg`` loads 0.7 to 1.4 ns after ``done`` (static latches since
+       the second phase, doc/simulation.rst, section 1).
      - Every ramp run fails when ``q`` differs from ``d`` at an ``eoc``;
        ``outreg`` bench (``q_ok``).
    * - DR7
@@ -91,8 +92,9 @@ until the part that carries it is built.
      - The first conversion after power-up has no switch drive.
      - medium
      - Every bench starts with one hold phase and one uncounted conversion.
-     - All ramp benches; a variant that starts with ``clks`` high and the
-       ``beisar_cal`` missing-``eoc`` cases are pending.
+     - All ramp benches, which now start in track with the first conversion
+       uncounted (doc/simulation.rst, section 3); the ``beisar_cal``
+       missing-``eoc`` cases are pending.
 
 2 Second reading
 ================
