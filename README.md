@@ -78,8 +78,9 @@ bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
 `signoff sim signoff/beisar.toml cmp` runs of 2026-12-24 on the drawn
 comparator pair (`make layout`, capacitance only), 13 of the 40 seeds at the
-time of writing. Ramps on the extracted pair are run by the CI `signoff run`
-and are not yet recorded here. The corner named is the worst one run. Rows
+time of writing. Of the ramps on the extracted pair, only the first two seeds
+of `ramp5mm` had finished in a `signoff run` of 2026-12-24 on a clean clone
+when this table was written; the other ramps are not recorded here yet. The corner named is the worst one run. Rows
 marked open stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted | Worst corner | Status |
@@ -88,8 +89,8 @@ marked open stand in `signoff/pending`.
 | ramp5 slack | 0 ns | 55.8 ns | not recorded | ss_1v62_m40C | met on schematic |
 | ramp1 code error | 2 LSB | 0.46 LSB | not recorded | ss_1v62_m40C | met on schematic |
 | ramp1 slack | 0 ns | 236.7 ns | not recorded | ss_1v62_m40C | met on schematic |
-| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | not recorded | ss_1v62_m40C | met on schematic |
-| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | not recorded | ss_1v62_m40C | met on schematic |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.75 LSB (seeds 1 and 2) | ss_1v62_m40C | met in the seeds run |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 46.6 ns (seeds 1 and 2) | ss_1v62_m40C | met in the seeds run |
 | Supply at 5 MS/s | 500 uA | 75.7 uA | not recorded | tt_1v80_27C | met on schematic |
 | Supply at 1 MS/s | 150 uA | 35.4 uA | not recorded | tt_1v80_27C | met on schematic |
 | Comparator decision time | 2.5 ns | 1.71 ns | above 2.5 ns (no decision within 3 ns) | ss_1v62_m40C | open |
