@@ -77,8 +77,7 @@ previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
 `signoff sim signoff/beisar.toml cmp` runs of 2026-12-24 on the drawn
-comparator pair (`make layout`, capacitance only), 13 of the 40 seeds at the
-time of writing. Of the ramps on the extracted pair, only the first two seeds
+comparator pair (`make layout`, capacitance only), with 40 seeds at ss. Of the ramps on the extracted pair, only the first two seeds
 of `ramp5mm` had finished in a `signoff run` of 2026-12-24 on a clean clone
 when this table was written; the other ramps are not recorded here yet. The corner named is the worst one run. Rows
 marked open stand in `signoff/pending`.
@@ -94,10 +93,10 @@ marked open stand in `signoff/pending`.
 | Supply at 5 MS/s | 500 uA | 75.7 uA | not recorded | tt_1v80_27C | met on schematic |
 | Supply at 1 MS/s | 150 uA | 35.4 uA | not recorded | tt_1v80_27C | met on schematic |
 | Comparator decision time | 2.5 ns | 1.71 ns | above 2.5 ns (no decision within 3 ns) | ss_1v62_m40C | open |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.51 mV (13 seeds) | ss_1v62_m40C | met in the seeds run |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.586 mV | ss_1v62_m40C | met |
 | Comparator pair yield, 40 seeds | 0.975 | 1.0 | 0 | ss_1v62_m40C | open |
-| Pre-trim offset, A and B (reported) | none | sigma 4.0 mV, 3.5 mV | -5.6 to 7.7 mV, -4.6 to 8.8 mV (13 seeds) | ss_1v62_m40C | measured |
-| Trim step (project row) | 1 mV | 0.93 mV | 0.70 mV at ss (13 seeds) | ff_1v98_125C | met |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.00 mV, 3.99 mV | ss_1v62_m40C | measured |
+| Trim step (project row) | 1 mV | 0.93 mV | 0.738 mV | ff_1v98_125C | met |
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | not recorded | ss_1v62_m40C | met on schematic |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
 | Bootstrap device voltage (project row, s) | 1.98 V | 2.05 V | | ff_1v98_125C | open |
