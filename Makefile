@@ -143,6 +143,10 @@ calibration-sweep: netlists
 	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
 	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
 	exit $$status
+
+# ==============================================================================
+# Crossing corners
+# ==============================================================================
 # Block benches at the crossing corners, then the 5 MS/s ramp where the
 # passives cross the transistors. The configuration is outside signoff/ so that
 # CI does not run it.
