@@ -19,6 +19,10 @@ rsn     srcn    inn     10k
 cplp    inp     0       2.7p
 cpln    inn     0       2.7p
 
+* The kit's mismatch switch, read back so that a mismatch sample can skip the
+* trim characterisation, which the nominal runs of each corner make.
+vmismatch mismatch 0     {MC_MM_SWITCH}
+
 * ==============================================================================
 * Clocks and trim codes
 * ==============================================================================
@@ -88,7 +92,11 @@ let tdone      = 0
 let tother     = 0
 let twin       = 0
 let polarity   = 0
+let settled    = 0
 let worst      = 0
+let sampled    = 0
+let jobs       = 10
+let decided    = 1
 
 compose jobside  values 0 1 0 1 0 1 0 0 1 1
 compose jobspan  values 0.048 0.048 0.008 0.008 0.008 0.008 0.064 0.064 0.064 0.064
@@ -102,6 +110,10 @@ let tdec       = vector(2)
 op
 let vsup       = v(vdd)
 let vhalf      = vsup/2
+let sampled    = v(mismatch)
+if sampled > 0.5
+  let jobs = 4
+end
 destroy all
 
 save outpa outna outpb outnb
@@ -111,9 +123,11 @@ save outpa outna outpb outnb
 * ==============================================================================
 * Jobs 0-1 run at code 32. The trim search between them fills in the codes of
 * jobs 2-9: found code, its neighbour, then codes 0 and 63 of each comparator.
+* A mismatch sample stops after job 3, because only the nominal runs are held
+* to the trim step, range and span.
 
 let job = 0
-while job < 10
+while job < jobs
 
   if job = 2
     let side = 0
@@ -236,8 +250,8 @@ end
 * ==============================================================================
 * The decision ends when the winning output stays above vdd/2 and the other
 * latch node stays above vdd/2, whichever comes last. Taking the last time
-* either is low skips a common dip of both latch nodes, and a decision that
-* never completes reads as the end of the window.
+* either is low skips a common dip of both latch nodes. A decision that has
+* not completed when the window ends gives no decision time.
 
 save clka clkb outpa outna outpb outnb xdut.latch_p_a xdut.latch_n_a xdut.latch_p_b xdut.latch_n_b
 
@@ -273,21 +287,28 @@ while side < 2
       if polarity = 1
         let twin = vecmax(time*(v(outpa) lt vhalf))
         let tother = vecmax(time*(v(xdut.latch_n_a) lt vhalf))
+        let settled = (v(outpa)[length(time)-1] gt vhalf) * (v(xdut.latch_n_a)[length(time)-1] gt vhalf)
       else
         let twin = vecmax(time*(v(outna) lt vhalf))
         let tother = vecmax(time*(v(xdut.latch_p_a) lt vhalf))
+        let settled = (v(outna)[length(time)-1] gt vhalf) * (v(xdut.latch_p_a)[length(time)-1] gt vhalf)
       end
     else
       let tclk = vecmax(time*(v(clkb) lt vhalf))
       if polarity = 1
         let twin = vecmax(time*(v(outpb) lt vhalf))
         let tother = vecmax(time*(v(xdut.latch_n_b) lt vhalf))
+        let settled = (v(outpb)[length(time)-1] gt vhalf) * (v(xdut.latch_n_b)[length(time)-1] gt vhalf)
       else
         let twin = vecmax(time*(v(outnb) lt vhalf))
         let tother = vecmax(time*(v(xdut.latch_p_b) lt vhalf))
+        let settled = (v(outnb)[length(time)-1] gt vhalf) * (v(xdut.latch_p_b)[length(time)-1] gt vhalf)
       end
     end
     destroy all
+    if settled = 0
+      let decided = 0
+    end
     let tdone = twin
     if tother > tdone
       let tdone = tother
@@ -347,7 +368,7 @@ let pair_ok  = 0
 if abs(diff) < 1.2
   if tdec_a <= 2.5
     if tdec_b <= 2.5
-      let pair_ok = 1
+      let pair_ok = decided
     end
   end
 end
@@ -368,19 +389,25 @@ end
 if jobclip[3] = 0
   echo "resid_mv = $&abs_b"
 end
-echo "t_dec_ns = $&tdec_a"
-echo "t_dec_ns = $&tdec_b"
+if decided = 1
+  echo "t_dec_ns = $&tdec_a"
+  echo "t_dec_ns = $&tdec_b"
+else
+  echo "a decision did not complete within the window"
+end
 if jobclip[2] + jobclip[3] = 0
   echo "pair_diff_mv = $&diff"
   echo "pair_ok = $&pair_ok"
 end
-if jobclip[4] + jobclip[5] + jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
-  echo "trim_step_mv = $&step_max"
-  echo "trim_range_lo_mv = $&range_lo"
-  echo "trim_range_hi_mv = $&range_hi"
-end
-if jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
-  echo "trim_span_mv = $&span_min"
+if jobs = 10
+  if jobclip[4] + jobclip[5] + jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
+    echo "trim_step_mv = $&step_max"
+    echo "trim_range_lo_mv = $&range_lo"
+    echo "trim_range_hi_mv = $&range_hi"
+  end
+  if jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
+    echo "trim_span_mv = $&span_min"
+  end
 end
 .endc
 
