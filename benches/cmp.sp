@@ -281,7 +281,7 @@ while side < 2
     let vneg = 0.9 - mid/2
     alter vsp dc = vpos
     alter vsn dc = vneg
-    tran 2p 3n
+    tran 5p 3n
     if side = 0
       let tclk = vecmax(time*(v(clka) lt vhalf))
       if polarity = 1
