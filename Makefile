@@ -88,9 +88,10 @@ signoff: netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=$$?; done; exit $$status
 
-# Run time of every bench of the last sign-off of beisar.toml
+# Run time of every bench of the last sign-offs; TIMES names the output of the
+# shell's times at the end of .ci/run
 cpu-table:
-	$(PYTHON) measure/cpu_table.py build/signoff/beisar
+	$(PYTHON) measure/cpu_table.py build/signoff/beisar build/signoff/comppair $(if $(TIMES),--times $(TIMES))
 
 # ==============================================================================
 # Longer sweeps

@@ -49,16 +49,51 @@ def table(times):
     return "\n".join(lines)
 
 
+# ==============================================================================
+# Whole run
+# ==============================================================================
+# The shell's own 'times' prints two lines, the shell's user and system time
+# and then those of every child it waited for, as 12m3.456s 0m7.890s.
+
+def clock(text):
+    minutes, _, seconds = text.partition("m")
+    if not seconds.endswith("s"):
+        raise Garbled(f"'{text}' is not a time of the form 1m2.345s")
+    try:
+        return float(minutes) * 60 + float(seconds[:-1])
+    except ValueError:
+        raise Garbled(f"'{text}' is not a time of the form 1m2.345s") from None
+
+
+def whole_run(path):
+    """CPU minutes, user and system, of the shell and every child it waited for."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Garbled(f"{path}: no output of times")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or any(len(line) != 2 for line in lines):
+        raise Garbled(f"{path}: expected two lines of user and system time")
+    return sum(clock(value) for line in lines for value in line) / 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time of every bench of a sign-off run.")
-    parser.add_argument("folder", nargs="?", default="build/signoff/beisar", help="run folder of signoff run")
+    parser.add_argument("folders", nargs="*", default=["build/signoff/beisar"],
+                        help="run folders of signoff run; benches of the second and later are named FOLDER/BENCH")
+    parser.add_argument("--times", help="output of the shell's times at the end of the whole run")
     args = parser.parse_args(argv)
     try:
-        times = run_times(args.folder)
+        times = {}
+        for index, folder in enumerate(args.folders):
+            prefix = "" if index == 0 else pathlib.Path(folder).name + "/"
+            times.update({prefix + bench: runs for bench, runs in run_times(folder).items()})
+        whole = whole_run(args.times) if args.times else None
     except Garbled as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(table(times))
+    if whole is not None:
+        print(f"\nWhole run, every process that it waited for: {whole:.1f} CPU minutes")
     return 0
 
 

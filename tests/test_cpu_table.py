@@ -69,3 +69,40 @@ def test_log_older_than_deck_fails(tmp_path, capsys):
 def test_missing_folder_fails(tmp_path, capsys):
     assert cpu_table.main([str(tmp_path / "absent")]) == 1
     assert "no run.sp" in capsys.readouterr().err
+
+
+# ==============================================================================
+# Several folders and the whole run
+# ==============================================================================
+
+def test_second_folder_is_prefixed(tmp_path, capsys):
+    make_run(tmp_path / "beisar", "cmp", "tt_1v80_27C", 90)
+    make_run(tmp_path / "comppair", "cmp", "tt_1v80_27C", 30)
+    assert cpu_table.main([str(tmp_path / "beisar"), str(tmp_path / "comppair")]) == 0
+    found = rows(capsys.readouterr().out.split("\n\n")[0])
+    assert found["cmp"] == ["1", "90", "1.5"]
+    assert found["comppair/cmp"] == ["1", "30", "0.5"]
+    assert found["Total"] == ["2", "", "2.0"]
+
+
+@pytest.mark.parametrize("lines, minutes", [
+    ("0m1.500s 0m0.500s\n60m30.000s 1m30.000s\n", 62.0),
+    ("0m0.000s 0m0.000s\n0m30.000s 2m0.000s\n", 2.5),
+])
+def test_whole_run_adds_user_and_system(tmp_path, capsys, lines, minutes):
+    make_run(tmp_path, "ron", "tt_1v80_27C", 60)
+    (tmp_path / "times.txt").write_text(lines)
+    assert cpu_table.main([str(tmp_path), "--times", str(tmp_path / "times.txt")]) == 0
+    assert f"{minutes:.1f} CPU minutes" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lines", ["", "0m1.5s\n", "0m1.5s 0m2.0s\nsixty 0m1s\n", "1:02 0:03\n0m1s 0m1s\n"])
+def test_garbled_times_fail(tmp_path, capsys, lines):
+    make_run(tmp_path, "ron", "tt_1v80_27C", 60)
+    (tmp_path / "times.txt").write_text(lines)
+    assert cpu_table.main([str(tmp_path), "--times", str(tmp_path / "times.txt")]) == 1
+
+
+def test_missing_times_fails(tmp_path, capsys):
+    make_run(tmp_path, "ron", "tt_1v80_27C", 60)
+    assert cpu_table.main([str(tmp_path), "--times", str(tmp_path / "absent.txt")]) == 1
