@@ -100,7 +100,7 @@ let decided    = 1
 
 compose jobside  values 0 1 0 1 0 1 0 0 1 1
 compose jobspan  values 0.048 0.048 0.008 0.008 0.008 0.008 0.064 0.064 0.064 0.064
-compose jobsteps values 12 12 10 10 10 10 9 9 9 9
+compose jobsteps values 9 9 10 10 10 10 9 9 9 9
 let jobcode    = vector(10)
 let jobtrip    = vector(10)
 let jobclip    = vector(10)
