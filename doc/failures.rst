@@ -221,6 +221,29 @@ converter. The run that showed it is named where one did.
    ``signoff sim`` takes ``--samples`` of 0 or at least 2 and one ``--at``,
    so the calibration input sweep selects its held input through one
    parameter (``cal_fixed``) and runs the nominal circuit.
+
+6.5 A step limit held only around decisions moved codes
+   A bench element drove a 1 pF capacitor with a 1 GHz sine whose amplitude
+   followed the comparator clocks, so that the truncation-error control kept
+   steps near 0.2 ns while a comparator decided and let them grow to 2 ns,
+   1 ns or 0.5 ns in between. On ``ramp6`` at tt (schematic pair, 2026-12-24)
+   the codes were 8 to 15 LSB off the 0.2 ns deck, which gave 0.39 LSB. The
+   first step into a decision began before the clock rose and reached 0.5 ns,
+   and with 2 ns steps the settled top plates moved by 0.2 LSB. Widening the
+   window to the starved stages that fire each clock (st0, dd2 and c10) left
+   9.3 LSB of code error and cost 28 s a conversion against 21.5 s. The
+   benches keep the 0.2 ns limit everywhere.
+
+6.6 The drawn pair is costly to simulate
+   The extracted pair has 690 devices against 132 in the schematic, because
+   every trim unit and switch finger is a device of its own. A ``cmp`` run
+   on it took 87 s alone against about 15 s on the schematic. Removing every
+   wiring capacitor from the extracted netlist changed the time of a
+   decision run by 5%, so the devices and not the parasitics set the cost.
+   Mismatch samples of ``cmp`` now stop after the residual search, because
+   only the nominal runs are held to the trim step, range and span, and the
+   pre-trim search stops at 0.19 mV. A mismatch sample then takes about 50 s.
+
 7 Corners
 =========
 
