@@ -242,7 +242,8 @@ converter. The run that showed it is named where one did.
    decision run by 5%, so the devices and not the parasitics set the cost.
    Mismatch samples of ``cmp`` now stop after the residual search, because
    only the nominal runs are held to the trim step, range and span, and the
-   pre-trim search stops at 0.19 mV. A mismatch sample then takes about 50 s.
+   pre-trim search stops at 0.19 mV. Before the shorter pre-trim search, a
+   mismatch sample at ss took 53 s alone (seed 8, 5 ps decision steps).
 
 7 Corners
 =========
