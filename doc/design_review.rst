@@ -327,9 +327,13 @@ findings below.
      - The decision-time measure printed 2.65 ns for a comparator that had
        not decided within its 3 ns window.
      - high
-     - Not fixed yet. A window without a decision must give no number and
-       void the run. The printed figure still fails its row.
-     - ``comparator_decision`` (pending); the measure's fix is listed with it.
+     - ``cmp`` now requires the winning output and the other latch node
+       above vdd/2 at the end of each window. A decision that has not
+       completed prints no decision time and sets ``pair_ok`` to 0, so the
+       row fails as not measured.
+     - ``signoff sim signoff/beisar.toml cmp --corner ss_1v62_m40C
+       --samples 0`` on the first drawn pair (2026-12-24) printed no
+       decision time, and ``comparator_decision`` failed as not measured.
    * - XR3
      - ``bootsw`` exceeds 1.98 V between terminals at ff.
      - high
