@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep crossings clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean
 
 all: netlists layout
 
@@ -130,6 +130,16 @@ compare-step: netlists
 # The trim search of ramp5mm at the slow corner, with the input held at -1.2, 0
 # and +1.2 V; both trim codes must agree within one step. signoff sim takes no
 # single sample, so this runs without mismatch.
+
+# Supply current of each block at tt, 5 MS/s and 1 MS/s
+supply-table: netlists build/supply/beisar_core_probed.spice
+	@status=0; for bench in supply5 supply1; do \
+	  signoff sim benches/supply.toml $$bench --corner tt_1v80_27C --out build/supply/$$bench -j 1 || status=1; \
+	done; exit $$status
+
+build/supply/beisar_core_probed.spice: cells/beisar_core.spice benches/supply_core.py
+	mkdir -p build/supply
+	$(PYTHON) benches/supply_core.py $< > $@
 
 calibration-sweep: netlists
 	@rm -f build/calsweep/codes.txt; status=0; \
