@@ -35,6 +35,14 @@ VIA1          = 260
 VIA2          = 280
 WELL_MARGIN   = 400
 
+# trim unit stripes: W = 0.5 um across x, the 4 um channel along y
+STRIPE_WIDTH  = 500
+STRIPE_PITCH  = 800      # diffusion spacing 0.3 um
+STRIPE_LENGTH = 4000
+DRAIN_EXTENT  = 290      # 0.29 um past the gate, as in the schematic's ad
+BAR_END       = 350      # dummy edge to the bias contact, clear of licon.14
+BANK_GAP      = 2000
+
 # res_high_po bias resistor: Magic extracts l as the body plus 0.16 um, so
 # twenty bodies of 67.34 um give the schematic's 1350 um in series
 RES_SEGMENTS  = 20
@@ -227,6 +235,103 @@ def draw_row(row, x0, y_top, body_net):
 
 
 # ==============================================================================
+# Trim unit banks
+# ==============================================================================
+# Each rail is one row of vertical stripes under a shared bias bar, with the
+# drains joined along the top edge by one metal 1 bus and every source
+# dropped to its bit's track below. A dummy stripe at each end has its gate,
+# drain and source on bias, so LVS drops it.
+
+class Bank:
+    kind = "n"
+
+    def __init__(self, rails, gate, name):
+        self.rails = rails       # (drain net, [source net of each stripe]) per rail, left to right
+        self.gate = gate
+        self.name = name
+        self.segments = []
+        self.pins_above = []
+        self.pins_below = []
+
+    def rail_length(self, sources):
+        return BAR_END * 2 + 2 * PAD + STRIPE_PITCH * (len(sources) + 1) + STRIPE_WIDTH
+
+    def length(self):
+        return sum(self.rail_length(s) for _, s in self.rails) + BANK_GAP * (len(self.rails) - 1)
+
+
+def stripe_contact(x, y, row, net, above):
+    """Diffusion contact of a stripe centred at (x, y), with its metal 1 pad."""
+    c0, c1 = x - CONTACT // 2, x + CONTACT // 2
+    rect("ndiffc", c0, y - CONTACT // 2, c1, y + CONTACT // 2)
+    rect("locali", c0 - 80, y - CONTACT // 2, c1 + 80, y + CONTACT // 2)
+    rect("viali", c0, y - CONTACT // 2, c1, y + CONTACT // 2)
+    rect("metal1", c0 - 30, y - CONTACT // 2 - 60, c1 + 30, y + CONTACT // 2 + 60)
+    if net is not None:
+        pins = row.pins_above if above else row.pins_below
+        pins.append((net, x, y + CONTACT // 2 + 60 if above else y - CONTACT // 2 - 60))
+
+
+def bar_contact(x, y):
+    rect("polycont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    rect("locali", x - CONTACT // 2, y - CONTACT // 2 - 80, x + CONTACT // 2, y + CONTACT // 2 + 80)
+    rect("viali", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    rect("metal1", x - CONTACT // 2 - 30, y - CONTACT // 2 - 60, x + CONTACT // 2 + 30, y + CONTACT // 2 + 60)
+
+
+def draw_bank(bank, x0, y_top):
+    """Draws the bank with its drain buses ending at y_top; returns the bottom of its tap."""
+    drain_y = y_top - CONTACT // 2 - 60
+    bar_top = drain_y - CONTACT // 2 - GATE_GAP
+    bar_bottom = bar_top - STRIPE_LENGTH
+    source_y = bar_bottom - GATE_GAP - CONTACT // 2
+    y1 = drain_y + CONTACT // 2 + 60
+    y0 = source_y - CONTACT // 2 - 60
+    x = x0
+    for index, (drain, sources) in enumerate(bank.rails):
+        left, right = x, x + bank.rail_length(sources)
+        rect("poly", left, bar_bottom, right, bar_top)
+        ends = (left + PAD // 2, right - PAD // 2)
+        first = left + PAD + BAR_END
+        stripes = [first + STRIPE_PITCH * k for k in range(len(sources) + 2)]
+        for k, s0 in enumerate(stripes):
+            centre = s0 + STRIPE_WIDTH // 2
+            rect("ndiff", s0, y0, s0 + STRIPE_WIDTH, y1)
+            dummy = k in (0, len(stripes) - 1)
+            stripe_contact(centre, drain_y, bank, None, True)
+            stripe_contact(centre, source_y, bank, None if dummy else sources[k - 1], False)
+
+        # dummies join the bias contact at each end of the bar
+        for end, stripe in zip(ends, (stripes[0], stripes[-1])):
+            bar_contact(end, (bar_top + bar_bottom) // 2)
+            lo, hi = min(end, stripe + STRIPE_WIDTH // 2), max(end, stripe + STRIPE_WIDTH // 2)
+            rect("metal1", lo - CONTACT // 2 - 30, y0, hi + CONTACT // 2 + 30, y1)
+            bank.pins_below.append((bank.gate, end, y0))
+
+        # drain bus over the active stripes, reached at its end nearest the core
+        bus0 = stripes[1] + STRIPE_WIDTH // 2 - CONTACT // 2 - 30
+        bus1 = stripes[-2] + STRIPE_WIDTH // 2 + CONTACT // 2 + 30
+        rect("metal1", bus0, drain_y - CONTACT // 2 - 60, bus1, y1)
+        inner = stripes[-2] if index == 0 else stripes[1]
+        bank.pins_above.append((drain, inner + STRIPE_WIDTH // 2, y1))
+        x = right + BANK_GAP
+    x1 = x - BANK_GAP
+
+    # body tap strip under the bank, reached at its right end
+    t1 = y0 - TAP_GAP
+    t0 = t1 - TAP_HEIGHT
+    rect("psubdiff", x0 - 300, t0, x1 + 1000, t1)
+    rect("psubdiffcont", x0 - 180, t0 + 120, x1 + 880, t1 - 120)
+    rect("locali", x0 - 260, t0 + 120, x1 + 960, t1 - 120)
+    tap_x = x1 + 600
+    rect("viali", tap_x - 85, t0 + 120, tap_x + 85, t1 - 120)
+    rect("metal1", tap_x - 115, t0 + 60, tap_x + 115, t1 - 60)
+    bank.pins_below.append(("vss", tap_x, t0 + 60))
+    bank.x0, bank.x1 = x0, x1 + 1000
+    return t0
+
+
+# ==============================================================================
 # Channels, tracks and trunks
 # ==============================================================================
 
@@ -240,18 +345,23 @@ def quiet(net):
     return net.startswith("drain_")
 
 
+def isolated(net):
+    """Quiet nets and the inputs, which run the length of the pair side by side."""
+    return quiet(net) or net in ("inp", "inn")
+
+
 def spread(nets, pitch):
     """Offsets of tracks or trunks in order, with room kept around quiet nets."""
     offsets, position = {}, 0
     for index, net in enumerate(nets):
-        if index and (quiet(net) or quiet(nets[index - 1])):
+        if index and (isolated(net) or isolated(nets[index - 1])):
             position += QUIET_GAP
         offsets[net] = position
         position += pitch
     return offsets, max(0, position - pitch)
 
 
-def draw_channel(channel, reach, trunks):
+def draw_channel(channel, reach, trunks, axis):
     for net, y in channel.tracks.items():
         xs = [x for n, x, _ in channel.pins if n == net]
         if net in trunks:
@@ -259,7 +369,12 @@ def draw_channel(channel, reach, trunks):
         if net in reach:
             xs.append(reach[net])
         lo, hi = min(xs) - 200, max(xs) + 200
-        width = QUIET_WIDTH if quiet(net) else TRACK_WIDTH
+
+        # a clock track is drawn as far left of the core's axis as right of it,
+        # so that it crosses both drain trunks and its kick stays common mode
+        if net.startswith("clk"):
+            lo = min(lo, 2 * axis - hi)
+        width = QUIET_WIDTH if isolated(net) else TRACK_WIDTH
         rect("metal2", lo, y - width // 2, hi, y + width // 2)
         if net in trunks:
             via2(trunks[net], y)
@@ -272,16 +387,6 @@ def draw_channel(channel, reach, trunks):
 # ==============================================================================
 # Comparator contents
 # ==============================================================================
-
-def unit_row(drain, bits, source, single=None):
-    """0.5/4 um units in pairs sharing a source, between end dummies."""
-    items = [drain]
-    for bit in bits:
-        items += [("bias", 4000), source(bit), ("bias", 4000), drain]
-    if single is not None:
-        items += [("bias", 4000), source(single)]
-    return Segment(500, items, "vss")
-
 
 def comparator(side):
     def n(name):
@@ -358,22 +463,16 @@ def comparator(side):
     # integrating nodes.
     TRIM_DRAIN = {"p": drain_p, "n": drain_n}
 
-    # unit pairs by bit, row by row; bit 0 is one unit at the end of the last
-    pairs = [[5] * 8, [4] * 4 + [5] * 4, [5] * 4 + [3] * 4, [4] * 4 + [2] * 2 + [1]]
-    units = []
-    for index, bits in enumerate(pairs):
-        for rail in ("p", "n"):
-            segment = unit_row(TRIM_DRAIN[rail], bits, source(rail), 0 if index == 3 else None)
-            items = [renamed(i) if isinstance(i, str) else (renamed(i[0]), i[1]) for i in segment.items]
-            units.append(Row("n", [Segment(500, items, "vss")], f"unit_{rail}{index}"))
+    # stripe k + 1 belongs to the bit of its lowest set bit, so every bit is
+    # centred on the bank and bit 0 is the middle stripe
+    order = [5 - ((k & -k).bit_length() - 1) for k in range(1, 64)]
+    bank = Bank([(TRIM_DRAIN[rail], [source(rail)(bit) for bit in order]) for rail in ("p", "n")], bias, "bank")
 
     diode = Row("n", [
         Segment(500, sum([["vss", (bias, 4000), bias, (bias, 4000)] for _ in range(4)], []) + ["vss"], "vss"),
         Segment(8000, ["vss", (bias, 8000), "vss"]),
     ], "diode")
-    units.insert(4, diode)
-    # the unit array sits right under the core, so the integrating nodes stay short
-    return [pmos, nmos, pair, tail_row], units + [switch_p, switch_n, inverter_n, inverter_p]
+    return [pmos, nmos, pair, tail_row], [bank, diode, switch_p, switch_n, inverter_n, inverter_p]
 
 
 # ==============================================================================
@@ -394,23 +493,32 @@ def net_of(item):
 def place(side):
     core, trim = comparator(side)
     rows = core + trim
-    core_width = max(row_length(r) for r in core) + 1000
-    width = max(core_width, max(row_length(r) for r in trim) + 1000)
+    bank = next(r for r in trim if isinstance(r, Bank))
+    width = max(bank.length(), max(row_length(r) for r in rows if r is not bank)) + 1000
     x_rows = 1000 + TRUNK_PITCH * 2 + 1500
     x_res = x_rows + width + 2000
+
+    # the core sits over the gap between the two rails, so both drain routes match
+    centre = x_rows + bank.rail_length(bank.rails[0][1]) + BANK_GAP // 2
 
     # rows top down, each between its gate channel and its diffusion channel
     channels = []
     y = 0
     for row in rows:
-        x0 = x_rows + (core_width - row_length(row)) // 2 if row in core else x_rows
-        gates = {g for s in row.segments for g, _ in s.fingers} | {s.dummy for s in row.segments if s.dummy}
-        top = y - TRACK_MARGIN * 2 - TRACK_PITCH * (len(gates) - 1)
-        bottom = draw_row(row, x0, top, "vss" if row.kind == "n" else "vdd")
+        if row is bank:
+            gates = {drain for drain, _ in bank.rails}
+        else:
+            gates = {g for s in row.segments for g, _ in s.fingers} | {s.dummy for s in row.segments if s.dummy}
+        offsets, span = spread(sorted(gates), TRACK_PITCH)
+        top = y - TRACK_MARGIN * 2 - span
+        if row is bank:
+            bottom = draw_bank(bank, x_rows, top)
+        else:
+            bottom = draw_row(row, centre - row_length(row) // 2, top, "vss" if row.kind == "n" else "vdd")
 
         above = Channel()
         above.pins = list(row.pins_above)
-        above.tracks = {net: top + TRACK_MARGIN + TRACK_PITCH * i for i, net in enumerate(sorted(gates))}
+        above.tracks = {net: top + TRACK_MARGIN + offset for net, offset in offsets.items()}
 
         below = Channel()
         below.pins = list(row.pins_below)
@@ -418,7 +526,8 @@ def place(side):
             draw_resistor(x_res, bottom)
             below.pins.append(("vdd", x_res + RES_WIDTH // 2, bottom + 600))
             below.pins.append((f"bias_{side}", x_res + RES_PITCH * (RES_SEGMENTS - 1) + RES_WIDTH // 2, bottom + 600))
-        names = sorted({net for net, _, _ in below.pins}, key=lambda net: (not quiet(net), net))
+        names = sorted({net for net, _, _ in below.pins},
+                       key=lambda net: (not net.startswith("tail"), not quiet(net), net))
         offsets, span = spread(names, TRACK_PITCH)
         below.tracks = {net: bottom - TRACK_MARGIN - offset for net, offset in offsets.items()}
         y = bottom - TRACK_MARGIN * 2 - span
@@ -430,10 +539,10 @@ def place(side):
             counts[net] = counts.get(net, 0) + 1
     trunk_nets = [net for net, count in counts.items()
                   if (count > 1 or is_port(net)) and net not in ("inp", "inn")]
-    used = place_trunks(trunk_nets, channels)
+    used = place_trunks(trunk_nets, channels, centre, max(row.x1 for row in core))
     reach = {net: 0 for net in SHARED}
     for channel in channels:
-        draw_channel(channel, reach, used)
+        draw_channel(channel, reach, used, centre)
 
     # trunks and labels
     for net, x in used.items():
@@ -450,22 +559,27 @@ def place(side):
     return y
 
 
-def place_trunks(nets, channels):
+def place_trunks(nets, channels, centre, core_right):
     """Puts each trunk near the middle of its pins, clear of the trunks beside it."""
     placed = []
     result = {}
     spans = {net: [c.tracks[net] for c in channels if net in c.tracks] for net in nets}
     pins = {net: sorted(x for c in channels for n, x, _ in c.pins if n == net) for net in nets}
 
-    # supplies at the centre, clocks beyond the core's right end, away from the inputs
+    # supplies at the centre line, clocks beyond the core's right end, away
+    # from the inputs. The tail takes the core's axis first, so that the two
+    # drain trunks land at equal distances either side of it.
     def wanted(net):
         if net in SHARED:
             return 1000
+        if net.startswith("tail"):
+            return centre
         if net.startswith("clk"):
-            return pins[net][-1] + 1500
+            return core_right + 3000
         return pins[net][len(pins[net]) // 2]
 
-    order = sorted(nets, key=lambda net: (net not in SHARED, not quiet(net), not net.startswith("clk"), net))
+    order = sorted(nets, key=lambda net: (net not in SHARED, not net.startswith("tail"), not quiet(net),
+                                          not net.startswith("clk"), net))
     for net in order:
         low, high = min(spans[net]) - TRUNK_PITCH, max(spans[net]) + TRUNK_PITCH
         for step in range(0, 4000):
