@@ -378,6 +378,11 @@ def draw_channel(channel, reach, trunks, axis):
         rect("metal2", lo, y - width // 2, hi, y + width // 2)
         if net in trunks:
             via2(trunks[net], y)
+
+            # a pin pad close to the trunk's pad is joined to it, to avoid a notch
+            for n, x, _ in channel.pins:
+                if n == net and abs(x - trunks[net]) < 700:
+                    rect("metal2", min(x, trunks[net]) - 185, y - VIA1 // 2, max(x, trunks[net]) + 185, y + VIA1 // 2)
     for net, x, y_from in channel.pins:
         y = channel.tracks[net]
         rect("metal1", x - 115, min(y, y_from), x + 115, max(y, y_from))
