@@ -194,6 +194,31 @@ converter. The run that showed it is named where one did.
    rows with 1.5 um of clearance. The drain nodes fell to 57 fF and the
    latch nodes to 11 fF.
 
+5.4 The drain nodes still carried 55 to 57 fF of wiring, 28 fF of it to vss,
+   because each rail's 63 trim units lay in four rows of horizontal fingers
+   about 70 um long, and each drain node ran four such tracks and a trunk.
+   At ss_1v62_m40C the extracted pair took 2.65 ns at 1 mV. Each rail is now
+   one row of 63 vertical stripes (0.5 um wide, the 4 um channel along y) at
+   0.8 um pitch under one bias bar, with the drains joined by a 52 um metal 1
+   bus on the edge nearest the core and a dummy stripe at each end on bias.
+   The two rails sit side by side with the core over the gap between them.
+   The drain nodes carry 16 to 17 fF, and ``cmp`` on the extracted pair at
+   ss_1v62_m40C (2026-12-24) gives 2.39 ns.
+
+5.5 The first redrawn pair had a trip point of -15.5 mV at code 32 at
+   ss_1v62_m40C, which used up the trim range. The clock trunk ran beside the
+   drain_n trunk (1.2 fF), so clk kicked drain_n alone, and the tail trunk
+   had been pushed to the drain_p side (2.9 fF against 1.7 fF). The tail now
+   takes the core's axis with the drain trunks at equal distances either
+   side, its track lies nearest its row, the clock trunk stands 3 um beyond
+   the core, and every clock track reaches as far left of the axis as right
+   of it. The same run now gives -0.04 mV at code 32.
+
+5.6 With the drain trunks moved off their pins, a via 2 pad landed 55 nm from
+   a via 1 pad of the same net on a 0.14 um drain track, and both DRC decks
+   reported metal 2 spacing in the notch. A pin pad within 0.7 um of its
+   trunk's pad is now joined to it.
+
 6 Simulation cost
 =================
 
