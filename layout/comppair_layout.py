@@ -243,13 +243,10 @@ def draw_row(row, x0, y_top, body_net):
 # drain and source on bias, so LVS drops it.
 
 class Bank:
-    kind = "n"
-
     def __init__(self, rails, gate, name):
         self.rails = rails       # (drain net, [source net of each stripe]) per rail, left to right
         self.gate = gate
         self.name = name
-        self.segments = []
         self.pins_above = []
         self.pins_below = []
 
@@ -281,12 +278,12 @@ def bar_contact(x, y):
 
 def draw_bank(bank, x0, y_top):
     """Draws the bank with its drain buses ending at y_top; returns the bottom of its tap."""
-    drain_y = y_top - CONTACT // 2 - 60
-    bar_top = drain_y - CONTACT // 2 - GATE_GAP
+    y1 = y_top
+    bar_top = y1 - DRAIN_EXTENT
     bar_bottom = bar_top - STRIPE_LENGTH
+    y0 = bar_bottom - DRAIN_EXTENT
+    drain_y = bar_top + GATE_GAP + CONTACT // 2
     source_y = bar_bottom - GATE_GAP - CONTACT // 2
-    y1 = drain_y + CONTACT // 2 + 60
-    y0 = source_y - CONTACT // 2 - 60
     x = x0
     for index, (drain, sources) in enumerate(bank.rails):
         left, right = x, x + bank.rail_length(sources)
@@ -410,9 +407,6 @@ def comparator(side):
 
     def source(rail):
         return lambda bit: f"trim_src_{rail}_{side}_{bit}"
-
-    def renamed(net):
-        return bias if net == "bias" else net
 
     # latch, resets and output inverters, mirrored about the comparator axis
     pmos = Row("p", [
