@@ -219,6 +219,18 @@ converter. The run that showed it is named where one did.
    reported metal 2 spacing in the notch. A pin pad within 0.7 um of its
    trunk's pad is now joined to it.
 
+5.7 The trim units draw 16.7 uA from vdd while the pair is reset (idle
+   transient of the extracted pair at tt_1v80_27C, clka and clkb low, codes
+   32, 2026-12-24), because their switches return to vss while reset holds
+   the drains at vdd. Two returns that stop this current were drawn and
+   extracted, and both cut it to 1.7 uA. Returning the switches to the
+   comparator's tail reversed the trim at ff_1v98_125C (-102 mV from code 0
+   to code 63), as in 2.3. Returning them through a clocked foot (4/0.15 um,
+   gated by the comparator's clock) left the foot node at 0.37 V in reset,
+   and at ff_1v98_125C the trim search again ran to code 63 with no trip
+   point at the end codes. The charge of the unit sources swamps the trim
+   current in both cases. The switches still return to vss.
+
 6 Simulation cost
 =================
 
