@@ -273,9 +273,13 @@ below were entered with their fix and cover.
      - medium
      - Found by idle transients of each block: 16.9 uA in the ``comppair``
        trim units, which sink from integrating nodes held at vdd by reset,
-       and about 8 uA in the ``clkgen`` bias branch in both modes. Neither
-       is cut yet.
-     - doc/failures.rst (7.3); ``static_current`` in ``signoff/pending``.
+       and about 8 uA in the ``clkgen`` bias branch in both modes. Two
+       returns of the trim switches that stop the reset current (to the
+       tail, and through a clocked foot) both reversed the trim at ff, so
+       the current is not cut (doc/failures.rst 5.7). The supply by block
+       and mode is in the README, from ``make supply-table``.
+     - doc/failures.rst (5.7, 7.3); ``make supply-table``;
+       ``static_current`` in ``signoff/pending``.
    * - FC5
      - Every ramp started with ``clks`` low, so the operating point was
        taken with the asynchronous loop armed, and ``ramp5mm`` converged only
@@ -319,10 +323,12 @@ findings below.
        ``comparator_pair_yield``. Each integrating node carries about 57 fF
        of wiring.
      - high
-     - Not fixed yet. The drain routes must be shortened (trim bank against
-       its input pair), or the pair and tail widened, then re-extracted.
-     - ``cmp`` on the extracted pair; both rows and ``comppair_decision``
-       stand in ``signoff/pending``.
+     - Each rail's trim bank is one row of vertical unit stripes with a
+       52 um drain bus next to the core, so each drain node carries 16 to
+       17 fF (doc/failures.rst 5.4). The extracted pair decides in 2.39 ns
+       at ss (nominal), and in 2.34 to 2.48 ns over 40 seeds.
+     - ``comparator_decision``, ``comparator_pair_yield`` and
+       ``comppair_decision`` in every ``signoff run``.
    * - XR2
      - The decision-time measure printed 2.65 ns for a comparator that had
        not decided within its 3 ns window.
