@@ -10,10 +10,12 @@ import pathlib
 import re
 import sys
 
-LIMIT = 1.2
+LIMIT  = 1.2
+CENTRE = 32
 
 HELD    = re.compile(r"^held\s+(\S+)\s+(.*)$")
 TRIMMED = re.compile(r"^trimmed at\s+(\S+)\s*$")
+CODE    = re.compile(r"^code_([ab])\s*=\s*(\S+)\s*$")
 
 
 class Garbled(Exception):
@@ -35,11 +37,16 @@ def number(word, line):
 
 
 def read_log(text):
-    """(trim temperature, {temperature: (residual A, residual B)}) in C and mV."""
+    """(trim temperature, (code A, code B), {temperature: (residual A, residual B)}) in C and mV."""
     trimmed = None
+    codes = {}
     held = {}
     for line in text.splitlines():
         line = line.strip()
+        match = CODE.match(line)
+        if match:
+            codes[match.group(1)] = number(match.group(2), line)
+            continue
         match = TRIMMED.match(line)
         if match:
             trimmed = number(match.group(1), line)
@@ -58,11 +65,13 @@ def read_log(text):
         held[temperature] = tuple(number(word, line) for word in words)
     if trimmed is None:
         raise Garbled("no 'trimmed at' line")
+    if set(codes) != {"a", "b"}:
+        raise Garbled("the trim codes of both comparators are needed")
     if trimmed not in held:
         raise Garbled(f"no held residual at the trim temperature {trimmed:g} C")
     if min(held) >= trimmed or max(held) <= trimmed:
         raise Garbled("held residuals are needed on both sides of the trim temperature")
-    return trimmed, held
+    return trimmed, (codes["a"], codes["b"]), held
 
 
 # ==============================================================================
@@ -87,7 +96,16 @@ def crossing(trimmed, points, limit=LIMIT):
     return None
 
 
-def figures(trimmed, held, limit=LIMIT):
+def slope(held, side):
+    """Least-squares slope of one comparator's residual against temperature, mV/C."""
+    temps = sorted(held)
+    mean_temp = sum(temps) / len(temps)
+    mean_resid = sum(held[temp][side] for temp in temps) / len(temps)
+    spread = sum((temp - mean_temp) ** 2 for temp in temps)
+    return sum((temp - mean_temp) * (held[temp][side] - mean_resid) for temp in temps) / spread
+
+
+def figures(trimmed, codes, held, limit=LIMIT):
     """Printed figures, as a list of (name, value)."""
     coldest, hottest = min(held), max(held)
     result = []
@@ -98,6 +116,16 @@ def figures(trimmed, held, limit=LIMIT):
     for side in (0, 1):
         drift = max(abs(held[temperature][side] - held[trimmed][side]) for temperature in held)
         result.append(("resid_drift_mv", drift))
+
+    # The trim step grows with temperature, so the drift of a held residual
+    # scales with the code's distance from the centre. Codes at the centre
+    # carry no such term and give no per-code figure.
+    for side in (0, 1):
+        result.append(("resid_slope_uv_c", slope(held, side) * 1000))
+    for side in (0, 1):
+        distance = codes[side] - CENTRE
+        if distance != 0:
+            result.append(("slope_per_code_uv_c", slope(held, side) * 1000 / distance))
 
     below = [temperature for temperature in held if temperature <= trimmed]
     above = [temperature for temperature in held if temperature >= trimmed]
@@ -118,7 +146,7 @@ def figures(trimmed, held, limit=LIMIT):
 # ==============================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Held-trim residuals of a holdtrim run")
     parser.add_argument("--log", default=None, help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--limit", type=float, default=LIMIT, help="residual limit in mV")
     args = parser.parse_args(argv)
@@ -131,7 +159,7 @@ def main(argv=None):
         path = pathlib.Path(args.log)
         if not path.is_file():
             raise Garbled(f"{path}: no such file")
-        trimmed, held = read_log(path.read_text())
+        trimmed, codes, held = read_log(path.read_text())
     except Garbled as error:
         print(f"holdtrim: {error}", file=sys.stderr)
         return 1
@@ -139,7 +167,7 @@ def main(argv=None):
     for temperature in sorted(held):
         print(f"held at {temperature:g} C: A {held[temperature][0]:.4f} mV, B {held[temperature][1]:.4f} mV")
     names = set()
-    for name, value in figures(trimmed, held, args.limit):
+    for name, value in figures(trimmed, codes, held, args.limit):
         names.add(name)
         print(f"{name} = {value:.4g}")
     for name, side in (("recal_below_c", "below"), ("recal_above_c", "above")):

@@ -13,9 +13,10 @@ import holdtrim  # noqa: E402
 TEMPS = [-40, -15, 0, 27, 50, 75, 100, 125]
 
 
-def log_text(resid_a, resid_b, trimmed=27, temps=TEMPS):
+def log_text(resid_a, resid_b, trimmed=27, temps=TEMPS, codes=(31, 33)):
     """A hold-trim log with residuals given as functions of temperature."""
-    lines = ["Doing analysis at TEMP = 27.000000", f"trimmed at {trimmed}", "code_a = 31"]
+    lines = ["Doing analysis at TEMP = 27.000000", f"trimmed at {trimmed}",
+             f"code_a = {codes[0]}", f"code_b = {codes[1]}"]
     lines += [f"held {temp} {resid_a(temp):.6f} {resid_b(temp):.6f}" for temp in temps]
     return "\n".join(lines) + "\n"
 
@@ -70,6 +71,25 @@ def test_residual_over_limit_at_trim_gives_zero(tmp_path, capsys):
     assert values["recal_below_c"] == [0]
 
 
+def test_slope_per_code(tmp_path, capsys):
+    # 14 codes below the centre, -19.6 uV/C: 1.4 uV/C a code
+    status, values, _ = run(tmp_path, log_text(lambda t: -0.0196 * (t - 27), lambda t: 0.0098 * (t - 27),
+                                               codes=(18, 39)), capsys)
+    assert status == 0
+    assert values["resid_slope_uv_c"] == [pytest.approx(-19.6), pytest.approx(9.8)]
+    assert values["slope_per_code_uv_c"] == [pytest.approx(1.4), pytest.approx(1.4)]
+
+
+def test_slope_against_code_is_negative(tmp_path, capsys):
+    _, values, _ = run(tmp_path, log_text(lambda t: 0.0196 * (t - 27), lambda t: 0.0, codes=(18, 39)), capsys)
+    assert values["slope_per_code_uv_c"] == [pytest.approx(-1.4), pytest.approx(0)]
+
+
+def test_centre_code_gives_no_per_code_figure(tmp_path, capsys):
+    _, values, _ = run(tmp_path, log_text(lambda t: 0.01 * t, lambda t: 0.0, codes=(32, 40)), capsys)
+    assert values["slope_per_code_uv_c"] == [pytest.approx(0)]
+
+
 # ==============================================================================
 # Worst of two comparators, both orders
 # ==============================================================================
@@ -111,6 +131,12 @@ def test_garbled_number_fails(tmp_path, capsys):
 
 def test_one_residual_missing_fails(tmp_path, capsys):
     text = log_text(lambda t: 0.1, lambda t: 0.1).replace("held 0 0.100000 0.100000", "held 0 0.100000")
+    status, _, _ = run(tmp_path, text, capsys)
+    assert status == 1
+
+
+def test_missing_code_fails(tmp_path, capsys):
+    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("code_b = 33\n", "")
     status, _, _ = run(tmp_path, text, capsys)
     assert status == 1
 
