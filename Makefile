@@ -105,6 +105,25 @@ sweep-mismatch: netlists
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
 
+# Comparator runs of doc/runs.rst. They run on the schematic pair; RUNS_NETLIST=
+# (empty) runs them on the extracted pair after make layout.
+RUNS_CONFIG  := runs/runs.toml
+RUNS_NETLIST ?= --schematic
+
+.PHONY: hold-trim cmp-burst calibration-sweep-mismatch
+
+hold-trim: netlists
+	signoff sim $(RUNS_CONFIG) holdtrim --corner tt_1v80_27C,ss_1v62_27C $(RUNS_NETLIST) --samples 0 --out build/runs/holdtrim_nominal -j 2
+	signoff sim $(RUNS_CONFIG) holdtrim --corner tt_1v80_27C,ss_1v62_27C $(RUNS_NETLIST) --samples 5 --out build/runs/holdtrim -j 2
+
+cmp-burst: netlists
+	signoff sim $(RUNS_CONFIG) burst --corner tt_1v80_27C,ss_1v62_m40C $(RUNS_NETLIST) --samples 0 --out build/runs/burst -j 2
+
+# One run a seed holds the input at -1.2, 0 and +1.2 V in turn, so the three
+# searches share the sample's mismatch.
+calibration-sweep-mismatch: netlists
+	signoff sim $(RUNS_CONFIG) calsweep --corner ss_1v62_m40C $(RUNS_NETLIST) --samples 3 --out build/runs/calsweep -j 2
+
 # ==============================================================================
 # Step comparison and calibration sweep
 # ==============================================================================

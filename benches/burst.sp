@@ -160,14 +160,17 @@ let trip = (lo + hi)/2
 * Bursts at 1 mV beyond the trip point, both signs
 * ==============================================================================
 * Every decision of the burst must follow the sign of the overdrive. The bias
-* dip is the lowest bias_a against its value at rest.
+* dip is the lowest bias_a against its value at rest. Each transient stops
+* 0.1 ns before a falling clock edge, because a stop time on the edge aborted
+* with a time step too small. Each decision is read between 0.3 ns and 0.2 ns
+* before its falling edge.
 
 save outpa xdut.bias_a
 let pass = 0
 while pass < 2
   let spacing = spacings[pass]
   let high = highs[pass]
-  let tstop = 0.3e-9 + 4*spacing + high
+  let tstop = 0.3e-9 + 4*spacing + high - 0.1e-9
   alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p $&high $&spacing ]
   let dip = 0
   let wrong = 0
@@ -185,8 +188,8 @@ while pass < 2
     let place = 0
     while place < 5
       let tread = 0.3e-9 + place*spacing + high - 0.2e-9
-      meas tran value find v(outpa) at=$&tread
-      if (value gt vhalf) ne (polarity gt 0)
+      let above = vecmax((v(outpa) gt vhalf) * (time gt tread - 0.1e-9) * (time le tread))
+      if above ne (polarity gt 0)
         let wrong = wrong + 1
       end
       let place = place + 1
@@ -214,8 +217,8 @@ while pass < 2
   alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p $&high $&spacing ]
   let place = 0
   while place < 5
-    let tstop = 0.3e-9 + place*spacing + high
-    let tread = tstop - 0.2e-9
+    let tstop = 0.3e-9 + place*spacing + high - 0.1e-9
+    let tread = tstop - 0.1e-9
     let lo = trip - 0.001
     let hi = trip + 0.001
     let step = 0
@@ -226,8 +229,7 @@ while pass < 2
       alter vsp dc = vpos
       alter vsn dc = vneg
       tran 40p $&tstop
-      meas tran value find v(outpa) at=$&tread
-      let above = value gt vhalf
+      let above = vecmax((v(outpa) gt vhalf) * (time gt tread - 0.1e-9) * (time le tread))
       destroy all
       if above = 1
         let hi = mid
