@@ -96,6 +96,8 @@ compose highs    values 5e-9 35e-9
 let bursttrip = vector(10)
 let burstclip = vector(10)
 let burstdip  = vector(2)
+let platemove = vector(10)
+let tstart    = 0
 let burstbad  = vector(2)
 
 op
@@ -160,12 +162,14 @@ let trip = (lo + hi)/2
 * Bursts at 1 mV beyond the trip point, both signs
 * ==============================================================================
 * Every decision of the burst must follow the sign of the overdrive. The bias
-* dip is the lowest bias_a against its value at rest. Each transient stops
+* dip is the lowest bias_a against its value at rest, and the plate move is
+* the change of the plate difference before each decision from the first,
+* which shows the kickback left on the floating plates. Each transient stops
 * 0.1 ns before a falling clock edge, because a stop time on the edge aborted
 * with a time step too small. Each decision is read between 0.3 ns and 0.2 ns
 * before its falling edge.
 
-save outpa xdut.bias_a
+save outpa xdut.bias_a inp inn
 let pass = 0
 while pass < 2
   let spacing = spacings[pass]
@@ -191,6 +195,10 @@ while pass < 2
       let above = vecmax((v(outpa) gt vhalf) * (time gt tread - 0.1e-9) * (time le tread))
       if above ne (polarity gt 0)
         let wrong = wrong + 1
+      end
+      if polarity > 0
+        let tstart = 0.3e-9 + place*spacing - 0.05e-9
+        let platemove[5*pass + place] = mean((v(inp) - v(inn))*(time gt tstart - 0.1e-9)*(time le tstart))/mean((time gt tstart - 0.1e-9)*(time le tstart))
       end
       let place = place + 1
     end
@@ -263,9 +271,10 @@ while pass < 2
   while place < 5
     let value = bursttrip[5*pass + place]*1000
     let shift = (bursttrip[5*pass + place] - bursttrip[5*pass])*1e6
+    let mid = (platemove[5*pass + place] - platemove[5*pass])*1e6
     let trial = place + 1
     if burstclip[5*pass + place] = 0
-      echo "position $&trial at $&spacing ns: trip $&value mV, shift $&shift uV"
+      echo "position $&trial at $&spacing ns: trip $&value mV, shift $&shift uV, plate moved $&mid uV"
     else
       echo "position $&trial at $&spacing ns: clipped"
     end

@@ -1,0 +1,371 @@
+.. ----------------------------------------------------------------------------
+.. runs.rst  recorded comparator runs outside CI
+.. ----------------------------------------------------------------------------
+
+==============================
+1 Comparator runs outside CI
+==============================
+
+Each comparator of ``comppair`` is trimmed once, at start-up, by a search of
+its 6-bit current trim with the top plates shorted. The runs below measure
+what the sign-off benches do not: how well a trim found at 27 C holds over
+temperature, whether the trip point moves within a burst of decisions, and
+whether the trims found depend on the input held during the calibration.
+
+The runs are benches of ``runs/runs.toml``, a configuration outside
+``signoff/`` that includes the sign-off configuration, so CI never runs them.
+Each has a make target in the section "Longer sweeps" of the Makefile. The
+targets simulate the schematic pair by default (``RUNS_NETLIST=--schematic``),
+and ``RUNS_NETLIST=`` selects the extracted pair after ``make layout``. Every
+figure below comes from a run of 2026-12-24 and names its netlist. Mismatch
+samples are the fixed seeds 1 to N of ``signoff sim --samples N``.
+
+1.1 Trims held over temperature
+===============================
+
+``benches/holdtrim.sp`` searches both trim codes at 27 C, then holds them and
+searches each comparator's trip point at -40, -15, 0, 27, 50, 75, 100 and
+125 C, all in one ngspice run. The temperature is changed by ``option temp``
+between analyses, so the parsed circuit and the sample's mismatch stay. On
+sample 1 at ss, 1.62 V, the operating point (supply current, both bias
+nodes) after ``option temp`` of -40 C and 125 C equals that of a deck parsed
+at the same temperature in every printed digit. ``measure/holdtrim.py``
+reads the residuals from the log, fits their drift against temperature and
+finds the temperature at which a residual reaches 1.2 mV.
+
+The corners are tt_1v80_27C and ss_1v62_27C (ss devices, 1.62 V, high
+resistors and capacitors as at the slow corner). The runs are
+``make hold-trim`` (``build/runs/holdtrim_nominal`` and
+``build/runs/holdtrim``), schematic pair.
+
+The residuals of the nominal circuit and of five seeds are given in the
+following table, in mV, at -40 C, 27 C and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Codes A, B
+     - Pre-trim A, B
+     - A at -40, 27, 125 C
+     - B at -40, 27, 125 C
+   * - tt, nominal
+     - 31, 31
+     - 0.32, 0.32
+     - -0.26, -0.31, -0.33
+     - -0.26, -0.31, -0.33
+   * - tt, 1
+     - 40, 25
+     - -5.99, 4.54
+     - -1.35, -0.46, 0.64
+     - 0.58, -0.18, -1.14
+   * - tt, 2
+     - 25, 32
+     - 4.18, -0.20
+     - 0.11, -0.46, -1.18
+     - 0.15, -0.21, -0.71
+   * - tt, 3
+     - 33, 28
+     - -1.18, 2.03
+     - -0.54, -0.48, -0.44
+     - -0.49, -0.60, -0.67
+   * - tt, 4
+     - 18, 27
+     - 8.87, 3.27
+     - 0.67, -0.69, -2.43
+     - 0.29, -0.21, -0.82
+   * - tt, 5
+     - 29, 24
+     - 1.91, 5.03
+     - 0.48, -0.11, -0.79
+     - 0.39, -0.21, -0.94
+   * - ss, nominal
+     - 31, 31
+     - 0.32, 0.32
+     - -0.22, -0.29, -0.35
+     - -0.22, -0.29, -0.35
+   * - ss, 1
+     - 41, 24
+     - -6.06, 4.56
+     - -1.28, -0.10, 1.50
+     - 0.43, -0.62, -2.04
+   * - ss, 2
+     - 25, 32
+     - 4.28, -0.36
+     - 0.46, -0.20, -1.14
+     - 0.06, -0.36, -1.07
+   * - ss, 3
+     - 33, 28
+     - -1.23, 2.14
+     - -0.62, -0.56, -0.49
+     - -0.26, -0.38, -0.46
+   * - ss, 4
+     - 18, 27
+     - 8.96, 3.32
+     - 1.39, -0.19, -2.39
+     - 0.54, -0.03, -0.82
+   * - ss, 5
+     - 29, 23
+     - 1.82, 5.17
+     - 0.57, -0.14, -1.07
+     - 0.35, -0.49, -1.61
+
+The nominal residual moves by less than 0.07 mV over the whole range. With
+mismatch, the residual drifts in proportion to the distance of the code from
+32, because the trim step referred to the input grows with temperature. The
+held residual reaches 1.2 mV in two of five seeds at tt and three at ss.
+
+The figures of ``measure/holdtrim.py`` over the five seeds are given in the
+following table. The window is the smallest temperature change from 27 C at
+which either residual of a seed reaches 1.2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27C
+     - ss_1v62_27C
+   * - Largest residual at -40 C
+     - 1.35 mV (sample 1)
+     - 1.39 mV (sample 4)
+   * - Largest residual at 125 C
+     - 2.43 mV (sample 4)
+     - 2.39 mV (sample 4)
+   * - Largest drift slope
+     - -18.6 uV/C (sample 4, code 18)
+     - -23.0 uV/C (sample 4, code 18)
+   * - Drift slope per code from 32, codes 5 or more from 32
+     - 1.01 to 1.49 uV/C
+     - 1.35 to 1.88 uV/C
+   * - Smallest window below 27 C
+     - 56.3 C (sample 1)
+     - 59.0 C (sample 4)
+   * - Smallest window above 27 C
+     - 28.0 C (sample 4)
+     - 38.5 C (sample 1)
+
+The same bench on the extracted pair (``signoff sim runs/runs.toml holdtrim
+--corner tt_1v80_27C --samples 0`` and ``--samples 5``, layout of
+``make layout`` at the present commit, capacitance only) gives the residuals
+in the following table, in mV. The drawn pair has a systematic offset of
+-4.2 mV, so its nominal code is 39.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Codes A, B
+     - Pre-trim A, B
+     - A at -40, 27, 125 C
+     - B at -40, 27, 125 C
+   * - tt, nominal
+     - 39, 39
+     - -4.21, -4.21
+     - -0.24, -0.35, -0.25
+     - -0.24, -0.35, -0.25
+   * - tt, 1
+     - 30, 47
+     - 0.64, -8.89
+     - 0.50, -0.42, -1.47
+     - -0.69, -0.52, -0.04
+   * - tt, 2
+     - 47, 27
+     - -8.31, 2.59
+     - -0.77, -0.05, 1.04
+     - 1.07, -0.25, -1.76
+   * - tt, 3
+     - 41, 42
+     - -5.10, -5.64
+     - -0.21, -0.32, -0.13
+     - -0.25, -0.11, 0.33
+   * - tt, 4
+     - 39, 31
+     - -3.93, 0.34
+     - -0.12, -0.05, 0.28
+     - 0.46, -0.33, -1.21
+   * - tt, 5
+     - 36, 45
+     - -2.50, -7.65
+     - -0.02, -0.22, -0.17
+     - -0.54, -0.38, 0.04
+
+The nominal extracted pair sits at code 39, yet its residual moves by only
+0.11 mV over the range, so on the extracted pair the drift follows the random
+part of the offset rather than the distance of the code from 32. The largest held residual is 1.07 mV at -40 C and 1.76 mV
+at 125 C (sample 2), and the smallest window is 57.6 C above 27 C. The
+figure per code from 32 has no meaning there and is not quoted.
+
+A trimmed residual at 27 C lies between one trim step below the trip point
+and zero, because the search keeps the highest code that still reads high at
+zero input. Up to 0.7 mV of the 1.2 mV is therefore spent before the
+temperature moves. On the schematic pair, a die whose pre-trim offset is
+4 sigma (about 16 mV, 25 to 30 codes from 32 at the slow corner) drifts by
+47 to 56 uV/C at the largest measured slope of 1.88 uV/C a code, so its
+residual can reach 1.2 mV after 9 to 11 C. This is an estimate from the
+figures above, not a run of such a die. The datasheet must therefore
+require the calibration to run again when the die temperature has moved by
+more than 8 C from that of the last calibration. The seeds measured, at
+most 14 codes from 32, allowed 28 C on the schematic and 57 C on the
+extracted pair. A trim step that does not grow with temperature, or a
+residual centred on zero at the trim, would widen the window.
+
+1.2 Decision bursts
+===================
+
+``benches/burst.sp`` trims comparator A as ``cmp.sp`` does, finds its trip
+point with one decision, and then fires bursts of five decisions with the
+input held. The plates are fed through 10 Mohm, so they float as on the array
+during a conversion and keep the kickback of every decision. At 5 MS/s the
+decisions are 10 ns apart with the clock high for 5 ns. At 1 MS/s they are
+40 ns apart with the clock high for 35 ns, which keeps the decided latch on
+its parked trim units for most of the interval. Each bit position's trip
+point is searched on its own within +-1 mV of the single-decision trip point,
+to 2 uV.
+
+The runs are ``make cmp-burst`` (``build/runs/burst``), schematic pair, at
+tt_1v80_27C and ss_1v62_m40C, nominal circuit. The trip point of each bit
+position is given in the following table, in mV, with its shift from the
+first decision in uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - tt, 10 ns
+     - tt, 40 ns
+     - ss, 10 ns
+     - ss, 40 ns
+   * - 1
+     - -0.3115
+     - -0.3115
+     - -0.2393
+     - -0.2393
+   * - 2
+     - -0.3076 (+3.9)
+     - -0.2686 (+43.0)
+     - -0.2334 (+5.9)
+     - -0.2100 (+29.3)
+   * - 3
+     - -0.3018 (+9.8)
+     - -0.2490 (+62.5)
+     - -0.2314 (+7.8)
+     - -0.1963 (+43.0)
+   * - 4
+     - -0.2979 (+13.7)
+     - -0.2412 (+70.3)
+     - -0.2295 (+9.8)
+     - -0.1904 (+48.8)
+   * - 5
+     - -0.2939 (+17.6)
+     - -0.2354 (+76.2)
+     - -0.2295 (+9.8)
+     - -0.1846 (+54.7)
+
+The trip point rises with each decision of a burst and moves furthest with
+the long clock of the 1 MS/s mode, by at most 76 uV (0.03 LSB) at the fifth
+decision. The plate difference before each decision moves by no more than
+1.3 uV from the first, so the kickback left on the plates does not explain
+the shift. It comes from the comparator itself, most likely the bias sag,
+which grows with the time the decided latch holds its parked trim units. The bias node of A dips by 80.9 mV (10 ns) and 100.9 mV (40 ns) at
+tt, and by 68.4 mV and 83.1 mV at ss. At 1 mV beyond the trip point, all
+five decisions of each burst followed the sign of the input at both corners
+and both spacings. The shift is far below the 1.2 mV allowed for a residual,
+so the bias sag needs no design change. The bursts were not repeated with
+mismatch or on the extracted pair.
+
+1.3 Calibration at three held inputs
+====================================
+
+During the start-up calibration the switches sample the input, and
+``calshort`` then joins the top plates, so the comparators see zero
+differential at a common mode and injection that follow the input held.
+``benches/calsweep.sp`` runs the trim search of ``ramp5mm`` on the whole
+converter (one cal conversion a trim bit, a majority of five signs) three
+times in one ngspice run, with the input held at -1.2 V, 0 V and +1.2 V, so
+all three searches see the same mismatch sample. ``signoff sim`` runs either
+no sample or at least two, so one sample per held input cannot be run alone.
+The sweep therefore keeps all three inputs inside each run and lets
+``--samples 3`` select the seeds.
+
+The run is ``make calibration-sweep-mismatch`` (``build/runs/calsweep``) at
+ss_1v62_m40C, schematic netlists, seeds 1 to 3, and the nominal circuit
+(``signoff sim runs/runs.toml calsweep --corner ss_1v62_m40C --schematic
+--samples 0``). The trim codes found are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Trim A at -1.2, 0, +1.2 V
+     - Trim B at -1.2, 0, +1.2 V
+     - Spread A, B
+     - Cal conversions without eoc
+   * - nominal
+     - 31, 31, 31
+     - 31, 31, 31
+     - 0, 0
+     - 0
+   * - 1
+     - 34, 34, 34
+     - 28, 28, 28
+     - 0, 0
+     - 0
+   * - 2
+     - 26, 26, 26
+     - 30, 30, 30
+     - 0, 0
+     - 0
+   * - 3
+     - 20, 19, 20
+     - 11, 11, 11
+     - 1, 0
+     - 0
+
+In every seed the trims found at the three inputs agree within one trim
+step, so the row ``calibration_input_agreement`` of ``runs/runs.toml`` (at
+most 1) is met, and every cal conversion raised ``done``. In sample 3 the
+last trim bit of A reads all five signs high at 0 V and all five low at
++-1.2 V, so the held input moves A's trip point by a fraction of a step. The
+runs did not measure that fraction. The sweep was not run on the extracted
+pair.
+
+1.4 Run cost
+============
+
+Every ngspice run uses one thread. The CPU time of each recorded run is given
+in the following table. None of these runs is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Runs
+     - CPU time
+   * - ``make hold-trim``, nominal
+     - schematic
+     - 2
+     - 0.7 min
+   * - ``make hold-trim``, five seeds
+     - schematic
+     - 10
+     - 4.3 min
+   * - holdtrim at tt, nominal and five seeds
+     - extracted
+     - 6
+     - 20.0 min
+   * - ``make cmp-burst``
+     - schematic
+     - 2
+     - 4.6 min
+   * - calsweep, nominal
+     - schematic
+     - 1
+     - 8.9 min
+   * - ``make calibration-sweep-mismatch``
+     - schematic
+     - 3
+     - 30.0 min
+
+A calsweep run costs about 10 CPU-minutes on the schematic, because each of
+its 18 trim steps simulates two conversions of the whole converter.
