@@ -29,7 +29,8 @@ searches each comparator's trip point at -40, -15, 0, 27, 50, 75, 100 and
 between analyses, so the parsed circuit and the sample's mismatch stay. On
 sample 1 at ss, 1.62 V, the operating point (supply current, both bias
 nodes) after ``option temp`` of -40 C and 125 C equals that of a deck parsed
-at the same temperature in every printed digit. ``measure/holdtrim.py``
+at the same temperature in every printed digit. That check was made once,
+with ngspice on copies of the run's deck. ``measure/holdtrim.py``
 reads the residuals from the log, fits their drift against temperature and
 finds the temperature at which a residual reaches 1.2 mV.
 
@@ -113,7 +114,9 @@ following table, in mV, at -40 C, 27 C and 125 C.
 The nominal residual moves by less than 0.07 mV over the whole range. With
 mismatch, the residual drifts in proportion to the distance of the code from
 32, because the trim step referred to the input grows with temperature. The
-held residual reaches 1.2 mV in two of five seeds at tt and three at ss.
+held residual reaches 1.2 mV in two of five seeds at tt and three at ss,
+so the rows ``held_trim_cold`` and ``held_trim_hot`` of ``runs/runs.toml``
+(at most 1.2 mV) are missed and ``make hold-trim`` ends with an error.
 
 The figures of ``measure/holdtrim.py`` over the five seeds are given in the
 following table. The window is the smallest temperature change from 27 C at
@@ -191,9 +194,11 @@ in the following table, in mV. The drawn pair has a systematic offset of
 
 The nominal extracted pair sits at code 39, yet its residual moves by only
 0.11 mV over the range, so on the extracted pair the drift follows the random
-part of the offset rather than the distance of the code from 32. The largest held residual is 1.07 mV at -40 C and 1.76 mV
-at 125 C (sample 2), and the smallest window is 57.6 C above 27 C. The
-figure per code from 32 has no meaning there and is not quoted.
+part of the offset rather than the distance of the code from 32. The largest
+held residual is 1.07 mV at -40 C and 1.76 mV at 125 C (sample 2), and the
+smallest window is 57.6 C above 27 C. The figure per code from 32 has no
+meaning there and is not quoted. This layout is the one now committed, and a
+redrawn pair needs the run again.
 
 A trimmed residual at 27 C lies between one trim step below the trip point
 and zero, because the search keeps the highest code that still reads high at
