@@ -268,15 +268,18 @@ first decision in uV.
 
 The trip point rises with each decision of a burst and moves furthest with
 the long clock of the 1 MS/s mode, by at most 76 uV (0.03 LSB) at the fifth
-decision. The plate difference before each decision moves by no more than
-1.3 uV from the first, so the kickback left on the plates does not explain
-the shift. It comes from the comparator itself, most likely the bias sag,
-which grows with the time the decided latch holds its parked trim units. The bias node of A dips by 80.9 mV (10 ns) and 100.9 mV (40 ns) at
-tt, and by 68.4 mV and 83.1 mV at ss. At 1 mV beyond the trip point, all
-five decisions of each burst followed the sign of the input at both corners
-and both spacings. The shift is far below the 1.2 mV allowed for a residual,
-so the bias sag needs no design change. The bursts were not repeated with
-mismatch or on the extracted pair.
+decision. The bias node of A dips by 80.9 mV (10 ns) and 100.9 mV (40 ns) at
+tt, and by 68.4 mV and 83.1 mV at ss. The plate difference before each
+decision moves by no more than 1.3 uV from the first, so the kickback left on
+the plates does not explain the shift, which therefore comes from the
+comparator itself. The shift grows with the time that the decided latch
+holds its parked trim units, as a bias sag would, but the runs do not
+separate the bias sag from other memory of the latch.
+
+At 1 mV beyond the trip point, all five decisions of each burst followed the
+sign of the input at both corners and both spacings. The shift is far below
+the 1.2 mV allowed for a residual, so it needs no design change. The bursts
+were not repeated with mismatch or on the extracted pair.
 
 1.3 Calibration at three held inputs
 ====================================
@@ -286,11 +289,11 @@ During the start-up calibration the switches sample the input, and
 differential at a common mode and injection that follow the input held.
 ``benches/calsweep.sp`` runs the trim search of ``ramp5mm`` on the whole
 converter (one cal conversion a trim bit, a majority of five signs) three
-times in one ngspice run, with the input held at -1.2 V, 0 V and +1.2 V, so
-all three searches see the same mismatch sample. ``signoff sim`` runs either
-no sample or at least two, so one sample per held input cannot be run alone.
-The sweep therefore keeps all three inputs inside each run and lets
-``--samples 3`` select the seeds.
+times in one ngspice run, with the differential input held at -1.2 V, 0 V
+and +1.2 V, so all three searches see the same mismatch sample.
+``signoff sim`` runs either no sample or at least two, so one sample per held
+input cannot be run alone. The sweep therefore keeps all three inputs inside
+each run and lets ``--samples 3`` select the seeds.
 
 The run is ``make calibration-sweep-mismatch`` (``build/runs/calsweep``) at
 ss_1v62_m40C, schematic netlists, seeds 1 to 3, and the nominal circuit
@@ -331,8 +334,9 @@ step, so the row ``calibration_input_agreement`` of ``runs/runs.toml`` (at
 most 1) is met, and every cal conversion raised ``done``. In sample 3 the
 last trim bit of A reads all five signs high at 0 V and all five low at
 +-1.2 V, so the held input moves A's trip point by a fraction of a step. The
-runs did not measure that fraction. The sweep was not run on the extracted
-pair.
+runs did not measure that fraction. Sample 3 also trims B to code 11, 21
+codes from 32, further out than any seed of the held-trim runs. The sweep
+was not run on the extracted pair.
 
 1.4 Run cost
 ============
