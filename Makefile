@@ -105,8 +105,8 @@ sweep-mismatch: netlists
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
 
-# Comparator runs of doc/runs.rst. They run on the schematic pair; RUNS_NETLIST=
-# (empty) runs them on the extracted pair after make layout.
+# Comparator runs recorded in doc/runs.rst. They simulate the schematic pair,
+# and RUNS_NETLIST= (empty) selects the extracted pair after make layout.
 RUNS_CONFIG  := runs/runs.toml
 RUNS_NETLIST ?= --schematic
 
@@ -122,6 +122,7 @@ cmp-burst: netlists
 # One run a seed holds the input at -1.2, 0 and +1.2 V in turn, so the three
 # searches share the sample's mismatch.
 calibration-sweep-mismatch: netlists
+	signoff sim $(RUNS_CONFIG) calsweep --corner ss_1v62_m40C $(RUNS_NETLIST) --samples 0 --out build/runs/calsweep_nominal -j 2
 	signoff sim $(RUNS_CONFIG) calsweep --corner ss_1v62_m40C $(RUNS_NETLIST) --samples 3 --out build/runs/calsweep -j 2
 
 # ==============================================================================

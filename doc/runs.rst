@@ -295,10 +295,10 @@ and +1.2 V, so all three searches see the same mismatch sample.
 input cannot be run alone. The sweep therefore keeps all three inputs inside
 each run and lets ``--samples 3`` select the seeds.
 
-The run is ``make calibration-sweep-mismatch`` (``build/runs/calsweep``) at
-ss_1v62_m40C, schematic netlists, seeds 1 to 3, and the nominal circuit
-(``signoff sim runs/runs.toml calsweep --corner ss_1v62_m40C --schematic
---samples 0``). The trim codes found are given in the following table.
+The run is ``make calibration-sweep-mismatch`` (``build/runs/calsweep_nominal``
+and ``build/runs/calsweep``) at ss_1v62_m40C, schematic netlists, the nominal
+circuit and seeds 1 to 3. The trim codes found are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -367,11 +367,11 @@ in the following table. None of these runs is part of CI.
      - schematic
      - 2
      - 4.6 min
-   * - calsweep, nominal
+   * - ``make calibration-sweep-mismatch``, nominal
      - schematic
      - 1
-     - 8.9 min
-   * - ``make calibration-sweep-mismatch``
+     - 10.0 min
+   * - ``make calibration-sweep-mismatch``, three seeds
      - schematic
      - 3
      - 30.0 min
