@@ -278,8 +278,45 @@ separate the bias sag from other memory of the latch.
 
 At 1 mV beyond the trip point, all five decisions of each burst followed the
 sign of the input at both corners and both spacings. The shift is far below
-the 1.2 mV allowed for a residual, so it needs no design change. The bursts
-were not repeated with mismatch or on the extracted pair.
+the 1.2 mV allowed for a residual, so it needs no design change.
+
+The same bench on the extracted pair at tt (``signoff sim runs/runs.toml
+burst --corner tt_1v80_27C --samples 0``, ``build/runs/burst_extracted``,
+layout at the present commit) trims A to code 39 and gives the trip points in
+the following table, in mV, with the shift from the first decision in uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - Extracted, tt, 10 ns
+     - Extracted, tt, 40 ns
+   * - 1
+     - -0.3623
+     - -0.3623
+   * - 2
+     - -0.1104 (+252.0)
+     - -0.3408 (+21.5)
+   * - 3
+     - -0.1045 (+257.8)
+     - -0.4814 (-119.1)
+   * - 4
+     - -0.1084 (+253.9)
+     - -0.5615 (-199.2)
+   * - 5
+     - -0.0986 (+263.7)
+     - -0.6084 (-246.1)
+
+On the drawn pair the first decision leaves a plate difference of about
+-65 uV, which the schematic does not show, and the trip point of the later
+decisions moves by up to 264 uV (0.11 LSB). At 10 ns the move comes at once
+after the first decision. At 40 ns it grows in the opposite direction. The
+bias node dips by 88.6 mV and 101.3 mV. Every decision at 1 mV beyond the
+trip point was still right. The move is a fifth of the 1.2 mV residual
+limit, and a redrawn pair must be run again, because the kickback of the
+layout sets it. The bursts were not run with mismatch, nor on the extracted
+pair at ss, where the present layout does not decide within the 3 ns of the
+trim search.
 
 1.3 Calibration at three held inputs
 ====================================
@@ -367,6 +404,10 @@ in the following table. None of these runs is part of CI.
      - schematic
      - 2
      - 4.6 min
+   * - burst at tt
+     - extracted
+     - 1
+     - 16.9 min
    * - ``make calibration-sweep-mismatch``, nominal
      - schematic
      - 1
