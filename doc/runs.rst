@@ -315,8 +315,8 @@ bias node dips by 88.6 mV and 101.3 mV. Every decision at 1 mV beyond the
 trip point was still right. The move is a fifth of the 1.2 mV residual
 limit, and a redrawn pair must be run again, because the kickback of the
 layout sets it. The bursts were not run with mismatch, nor on the extracted
-pair at ss, where the present layout does not decide within the 3 ns of the
-trim search.
+pair at ss, where the present layout does not decide 1 mV within the 3 ns
+window of ``cmp``.
 
 1.3 Calibration at three held inputs
 ====================================
