@@ -80,8 +80,9 @@ until the part that carries it is built.
      - high
      - Trim devices match the input pair in type and bias; step at most
        1 mV at every corner; input pair of 2 um^2 or more.
-     - ``cmp.trim_step_mv`` at every corner, ``comparator_residual``; the
-       hold-trim run across temperature is pending.
+     - ``cmp.trim_step_mv`` at every corner, ``comparator_residual``;
+       ``make hold-trim`` (doc/runs.rst 1.1), where held trims miss 1.2 mV
+       at 125 C (``hold_trim_drift`` in ``signoff/pending``).
    * - DR8
      - The CPU table left out the fault reruns and the drawn block's checks.
      - medium
@@ -192,8 +193,9 @@ the plan and a description of these changes, and reported the findings below.
        code 14, trip point -9.3 mV), run outside the project's benches, moved
        the fifth decision's trip point by 5 uV from the first; the bias dips
        68 mV during each decision and recovers before the next.
-     - ``ramp5_mismatch`` (whole converter, 5 seeds, 0.85 LSB); a burst mode
-       of the ``cmp`` bench is pending (``cmp_burst``).
+     - ``ramp5_mismatch`` (whole converter, 5 seeds); ``make cmp-burst``
+       (doc/runs.rst), where the fifth decision's trip point moves by at
+       most 76 uV on the schematic pair and 264 uV on the first drawn pair.
    * - CR3
      - ``start`` written as ``NOT clks AND clks delayed`` is a 2 ns pulse,
        so ``clka`` would never fire after bit 8.
