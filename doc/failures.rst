@@ -231,6 +231,16 @@ converter. The run that showed it is named where one did.
    point at the end codes. The charge of the unit sources swamps the trim
    current in both cases. The switches still return to vss.
 
+5.8 With the redrawn pair, ``ramp5mm`` at ss_1v62_m40C (2026-12-24) left 1
+   to 3 of the 6 cal-mode conversions without ``done`` at the next sample in
+   4 of 5 seeds. A cal conversion waits ten extra starved stages for
+   ``calshort`` and then makes ten decisions at zero input, which took 132
+   to 139 ns of the 145 ns before the next sample in a hand run of the same
+   deck. Each decision lasted 3.4 to 5.9 ns, and the longer ones come when
+   the trim sits at the trip point. The ramp codes of the same seeds are
+   within 0.84 LSB. Not fixed yet; a shorter ``calshort`` wait, or a
+   calibration clock that waits for ``eoc``, would restore the slack.
+
 6 Simulation cost
 =================
 
