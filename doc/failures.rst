@@ -235,8 +235,9 @@ converter. The run that showed it is named where one did.
    to 3 of the 6 cal-mode conversions without ``done`` at the next sample in
    4 of 5 seeds. A cal conversion waits ten extra starved stages for
    ``calshort`` and then makes ten decisions at zero input, which took 132
-   to 139 ns of the 145 ns before the next sample in a hand run of the same
-   deck. Each decision lasted 3.4 to 5.9 ns, and the longer ones come when
+   to 139 ns of the 145 ns before the next sample when seed 5's deck was
+   run by hand (outside signoff, it drew other mismatch and missed no done).
+   Each decision lasted 3.4 to 5.9 ns, and the longer ones come when
    the trim sits at the trip point. The ramp codes of the same seeds are
    within 0.84 LSB. Not fixed yet; a shorter ``calshort`` wait, or a
    calibration clock that waits for ``eoc``, would restore the slack.
