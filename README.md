@@ -76,10 +76,10 @@ project's own rows. The schematic column comes from the CI run of the
 previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
-`signoff sim signoff/beisar.toml cmp` runs of 2026-12-24 on the drawn
-comparator pair (`make layout`, capacitance only), with 40 seeds at ss. Of the ramps on the extracted pair, only the first two seeds
-of `ramp5mm` had finished in a `signoff run` of 2026-12-24 on a clean clone
-when this table was written; the other ramps are not recorded here yet. The corner named is the worst one run. Rows
+`signoff sim` runs of 2026-12-24 on the redrawn comparator pair (`make
+layout`, capacitance only): `cmp` at the three corners and with 40 seeds at
+ss, and `ramp5mm` with its 5 seeds at ss. The other ramps on the extracted
+pair are not recorded here yet. The corner named is the worst one run. Rows
 marked open stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted | Worst corner | Status |
@@ -88,16 +88,17 @@ marked open stand in `signoff/pending`.
 | ramp5 slack | 0 ns | 55.8 ns | not recorded | ss_1v62_m40C | met on schematic |
 | ramp1 code error | 2 LSB | 0.46 LSB | not recorded | ss_1v62_m40C | met on schematic |
 | ramp1 slack | 0 ns | 236.7 ns | not recorded | ss_1v62_m40C | met on schematic |
-| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.75 LSB (seeds 1 and 2) | ss_1v62_m40C | met in the seeds run |
-| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 46.6 ns (seeds 1 and 2) | ss_1v62_m40C | met in the seeds run |
-| Supply at 5 MS/s | 500 uA | 75.7 uA | not recorded | tt_1v80_27C | met on schematic |
-| Supply at 1 MS/s | 150 uA | 35.4 uA | not recorded | tt_1v80_27C | met on schematic |
-| Comparator decision time | 2.5 ns | 1.71 ns | above 2.5 ns (no decision within 3 ns) | ss_1v62_m40C | open |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.586 mV | ss_1v62_m40C | met |
-| Comparator pair yield, 40 seeds | 0.975 | 1.0 | 0 | ss_1v62_m40C | open |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.00 mV, 3.99 mV | ss_1v62_m40C | measured |
-| Trim step (project row) | 1 mV | 0.93 mV | 0.738 mV | ff_1v98_125C | met |
-| Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | not recorded | ss_1v62_m40C | met on schematic |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.84 LSB | ss_1v62_m40C | met |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 43.5 ns | ss_1v62_m40C | met |
+| Cal-mode conversions without done, 5 seeds | 0 | 0 | 3 (4 seeds miss 1 to 3) | ss_1v62_m40C | open |
+| Supply at 5 MS/s | 500 uA | 75.7 uA | 80.2 uA (supply5, 4 conversions) | tt_1v80_27C | met |
+| Supply at 1 MS/s | 150 uA | 35.4 uA | 36.0 uA (supply1, 3 conversions) | tt_1v80_27C | met |
+| Comparator decision time | 2.5 ns | 1.71 ns | 2.39 ns | ss_1v62_m40C | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C | met |
+| Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 (decisions 2.34 to 2.48 ns) | ss_1v62_m40C | met |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.05 mV, 4.23 mV | ss_1v62_m40C | measured |
+| Trim step (project row) | 1 mV | 0.93 mV | 0.81 mV | ff_1v98_125C | met |
+| Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
 | Bootstrap device voltage (project row, s) | 1.98 V | 2.05 V | | ff_1v98_125C | open |
 | calshort residue (project row) | 100 uV | 16.7 uV | | ss_1v62_m40C | met |
@@ -107,12 +108,37 @@ marked open stand in `signoff/pending`.
 | outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | not recorded | ss_1v62_m40C | unmet |
 
-The extracted pair decides in 1.94 ns at tt and 1.55 ns at ff, but at the
-slow corner it does not decide 1 mV within the bench's 3 ns window, because
-each integrating node carries about 57 fF of wiring (doc/failures.rst,
-section 5). The layout must shorten those routes. The crossing corners are
-in doc/crossings.rst and the cost and accuracy of the converter benches in
-doc/simulation.rst.
+Each rail's trim bank is one row of 63 vertical unit stripes whose drain bus
+runs next to the core, so each integrating node carries 16 to 17 fF of
+wiring (doc/failures.rst, 5.4). The extracted pair decides in 1.67 ns at tt
+and 1.31 ns at ff. On the drawn pair, a cal-mode conversion at ss leaves
+only a few nanoseconds before the next sample, and a run of decisions at the
+trip point can use them up (doc/failures.rst, 5.8). Trims found at 27 C and
+held drift past 1.2 mV at 125 C, so a recalibration rule is needed
+(doc/runs.rst, section 1.1). The crossing corners are in doc/crossings.rst,
+the comparator runs outside CI in doc/runs.rst, and the cost and accuracy of
+the converter benches in doc/simulation.rst.
+
+The supply current of each block comes from `make supply-table`, which runs
+the converter with one supply source a block (extracted pair, tt_1v80_27C,
+2026-12-24, every conversion but the first counted).
+
+| Block | 5 MS/s, uA | 1 MS/s, uA |
+|---|---|---|
+| comppair | 33.4 | 20.1 |
+| clkgen | 22.6 | 11.1 |
+| sarreg | 4.8 | 0.95 |
+| cdac drivers | 1.8 | 0.36 |
+| outreg | 1.1 | 0.21 |
+| bootsw, both | 0.86 | 0.17 |
+| calshort | 0.0001 | 0.00003 |
+| vref | 15.5 | 3.1 |
+| Total | 80.2 | 36.0 |
+
+About 17 uA of the comparator pair's current flows while it is reset,
+through trim units whose switches return to vss, and about 8 uA of the clock
+generator's is its bias branch. Both are static, so they set most of the
+current at 1 MS/s (doc/failures.rst, 5.7).
 
 In `ramp5mm` the trims are found by the bench's own search (one cal-mode
 conversion of the whole converter a trim bit, with +-1.1 V on the input in
@@ -173,7 +199,9 @@ configuration (`make unit` runs the quick tests alone):
 `make layout` draws the comparator pair in Magic and `make layout-png` its
 picture. `make crossings`, `make compare-step` and `make calibration-sweep`
 run the crossing corners, the step comparison and the calibration input sweep
-outside CI. `make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
+outside CI. `make hold-trim`, `make cmp-burst` and `make
+calibration-sweep-mismatch` run the comparator runs of doc/runs.rst, and
+`make supply-table` the supply current of each block. `make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
 sweeps. `.ci/run` installs what it needs, rebuilds every netlist, runs the
 tests and `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
@@ -191,5 +219,6 @@ The following table lists where each part lives.
 | measure/ | Measurement of the ramp records, and plots |
 | signoff/ | Sign-off configurations (`beisar`, `comppair`), locked limits and the pending list |
 | crossings/ | Configuration of the crossing corners, run by `make crossings` outside CI |
+| runs/ | Configuration of the comparator runs outside CI |
 | tests/faults/ | Planted faults, each a patch applied to a copy |
 | doc/ | Design review, design failures, simulation cost, crossings and plots |
