@@ -246,11 +246,15 @@ below were entered with their fix and cover.
        A six-conversion ramp then takes 0.60 (tt) to 0.79 (ss) of the first
        deck's analysis time, with codes equal to a 0.05 ns run. KLU with a
        relative pivot of 1e-2 was faster but moved a code at ss, so it is not
-       used. Waiting between bits at 1 MS/s is not yet cheaper.
+       used. A step limit held only around decisions moved codes by up to
+       15 LSB (doc/failures.rst 6.5). Mismatch samples of ``cmp`` skip the
+       trim characterisation. Waiting between bits at 1 MS/s is not yet
+       cheaper.
      - ``make compare-step`` (doc/simulation.rst, section 2); the CPU table
-       printed by ``make cpu-table`` in CI and kept in the README. The
-       budget of 120 CPU-minutes is open (``ci_budget`` in
-       ``signoff/pending``).
+       and the whole run's CPU time printed by ``.ci/run`` and kept in the
+       README. With the drawn pair the whole run took 266.5 CPU-minutes
+       (clean clone of 8d77a4a, 2026-12-24), so the budget of 120
+       CPU-minutes is open (``ci_budget`` in ``signoff/pending``).
    * - FC2
      - The bootstrap circuit put 2.09 V across its transfer PMOS at ff,
        1.98 V, 125 C, on the track edge.

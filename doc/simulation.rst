@@ -253,3 +253,38 @@ conversion in time at 8 MS/s, so its stretch rows have no value.
      - 7.4
      - 0.49
      - 55.5
+
+6 Run times with the drawn pair
+===============================
+
+Every bench simulates the extracted comparator pair since it was drawn. The
+pair has 698 devices against 132 in its schematic, because every trim unit
+and switch finger is a device of its own, and removing every wiring
+capacitor from its netlist changed a decision run's time by 5%. Mismatch
+samples of ``cmp`` stop after the residual search, since only the nominal
+runs are held to the trim step, range and span, and decisions are timed
+with 5 ps steps, which gave the same decision time to 2 ps at tt.
+
+The table gives the ngspice time of each ramp run in ``.ci/run`` on a clean
+clone of commit 8d77a4a (2026-12-24, 8 cores, from each log's elapsed time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v80_27C (s)
+     - ss_1v62_m40C (s)
+     - ff_1v98_125C (s)
+   * - ramp5, 33 conversions
+     - 1215
+     - 1334
+     - 1282
+   * - ramp1, 9 conversions
+     - 1216
+     - 1369
+     - 1276
+
+The five ``ramp5mm`` seeds took 738 to 857 s each and the 40 ``cmp`` samples
+42.8 CPU-minutes with the three nominal runs. The whole run took 266.5
+CPU-minutes.
+

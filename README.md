@@ -76,37 +76,36 @@ project's own rows. The schematic column comes from the CI run of the
 previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
-`signoff sim` runs of 2026-12-24 on the redrawn comparator pair (`make
-layout`, capacitance only): `cmp` at the three corners and with 40 seeds at
-ss, and `ramp5mm` with its 5 seeds at ss. The other ramps on the extracted
-pair are not recorded here yet. The corner named is the worst one run. Rows
-marked open stand in `signoff/pending`.
+`.ci/run` on a clean clone of commit 8d77a4a (2026-12-24), where every bench
+simulates the drawn comparator pair (capacitance only) with the other blocks
+as schematics. The corner named is the worst one run. Rows marked open stand
+in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted | Worst corner | Status |
 |---|---|---|---|---|---|
-| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | not recorded | tt_1v80_27C | met on schematic |
-| ramp5 slack | 0 ns | 55.8 ns | not recorded | ss_1v62_m40C | met on schematic |
-| ramp1 code error | 2 LSB | 0.46 LSB | not recorded | ss_1v62_m40C | met on schematic |
-| ramp1 slack | 0 ns | 236.7 ns | not recorded | ss_1v62_m40C | met on schematic |
+| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | 0.90 LSB | tt_1v80_27C | met |
+| ramp5 slack | 0 ns | 55.8 ns | 47.9 ns | ss_1v62_m40C | met |
+| ramp1 code error | 2 LSB | 0.46 LSB | 0.63 LSB | ss_1v62_m40C | met |
+| ramp1 slack | 0 ns | 236.7 ns | 208.6 ns | ss_1v62_m40C | met |
 | Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.84 LSB | ss_1v62_m40C | met |
 | Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 43.5 ns | ss_1v62_m40C | met |
-| Cal-mode conversions without done, 5 seeds | 0 | 0 | 3 (4 seeds miss 1 to 3) | ss_1v62_m40C | open |
-| Supply at 5 MS/s | 500 uA | 75.7 uA | 80.2 uA (supply5, 4 conversions) | tt_1v80_27C | met |
-| Supply at 1 MS/s | 150 uA | 35.4 uA | 36.0 uA (supply1, 3 conversions) | tt_1v80_27C | met |
-| Comparator decision time | 2.5 ns | 1.71 ns | 2.39 ns | ss_1v62_m40C | met |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C | met |
-| Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 (decisions 2.34 to 2.48 ns) | ss_1v62_m40C | met |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.05 mV, 4.23 mV | ss_1v62_m40C | measured |
+| Cal-mode conversions without done, 5 seeds | 0 | 0 | 3 (4 seeds miss 1 to 3) | ss_1v62_m40C sample 5 | open |
+| Supply at 5 MS/s | 500 uA | 75.7 uA | 79.8 uA | tt_1v80_27C | met |
+| Supply at 1 MS/s | 150 uA | 35.4 uA | 36.0 uA | tt_1v80_27C | met |
+| Comparator decision time | 2.5 ns | 1.71 ns | 2.40 ns | ss_1v62_m40C | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C sample 2 | met |
+| Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 | ss_1v62_m40C | met |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.07 mV, 4.24 mV | ss_1v62_m40C | measured |
 | Trim step (project row) | 1 mV | 0.93 mV | 0.81 mV | ff_1v98_125C | met |
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
 | Bootstrap device voltage (project row, s) | 1.98 V | 2.05 V | | ff_1v98_125C | open |
 | calshort residue (project row) | 100 uV | 16.7 uV | | ss_1v62_m40C | met |
 | Weight ratio error (project row) | 0.01% | 7e-5% | | ff_1v98_125C | met |
-| Trip point, double-rail writes (project row) | 0 | 0 | not recorded | all | met on schematic |
-| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | not recorded | ss_1v62_m40C | met on schematic |
+| Trip point, double-rail writes (project row) | 0 | 0 | 0 | tt_1v80_27C | met |
+| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.020 LSB | ss_1v62_m40C | met |
 | outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
-| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | not recorded | ss_1v62_m40C | unmet |
+| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | conversions unfinished | ss_1v62_m40C | unmet |
 
 Each rail's trim bank is one row of 63 vertical unit stripes whose drain bus
 runs next to the core, so each integrating node carries 16 to 17 fF of
@@ -120,8 +119,9 @@ the comparator runs outside CI in doc/runs.rst, and the cost and accuracy of
 the converter benches in doc/simulation.rst.
 
 The supply current of each block comes from `make supply-table`, which runs
-the converter with one supply source a block (extracted pair, tt_1v80_27C,
-2026-12-24, every conversion but the first counted).
+four conversions at 5 MS/s and three at 1 MS/s with one supply source a block
+(extracted pair, tt_1v80_27C, 2026-12-24, every conversion but the first
+counted). Its totals are within 0.5% of the ramps' figures above.
 
 | Block | 5 MS/s, uA | 1 MS/s, uA |
 |---|---|---|
@@ -165,19 +165,39 @@ the comparators' integration phase needs (doc/failures.rst, 1.1). The output
 register of static latches and the start in track cut a six-conversion ramp to
 0.60 (tt) and 0.79 (ss) of the earlier deck's analysis time, with codes equal
 to a 0.05 ns run (`make compare-step`, doc/simulation.rst). KLU was faster
-still but moved a code at the slow corner, so the benches keep the sparse
-solver. The waiting between bits at 1 MS/s is not yet cheaper.
+still but moved a code at the slow corner, and a step limit held only around
+decisions moved codes by up to 15 LSB (doc/failures.rst, 6.3 and 6.5), so
+neither is used. The waiting between bits at 1 MS/s is not yet cheaper.
 
-The CI run of the earlier release spent 170 to 185 CPU-minutes in ngspice
-(ramp5 28 to 31 s a conversion, ramp1 104 to 118 s). Runs of the present
-benches on the schematic pair (`signoff sim`, 2026-12-24, doc/simulation.rst)
-put the four ramp benches at about 123 CPU-minutes (ramp5 39, ramp1 36, ramp8
-11, ramp5mm 37). `.ci/run` now prints the
-run time of every bench of `signoff run signoff/beisar.toml` (`make
-cpu-table`). A whole run with the extracted pair has not finished on this
-machine yet, so the table and its sum against the budget of 120 CPU-minutes
-are not recorded here, and the budget stands open in `signoff/pending`
-(`ci_budget`).
+The drawn comparator pair has 698 devices against 132 in its schematic,
+because every trim unit and switch finger is a device of its own. A ramp5
+run at ff took 21 minutes with it against 15 minutes on the schematic pair,
+and a ramp1 run at ss 23 minutes against 14 (doc/simulation.rst, section 5). Mismatch samples of `cmp` stop
+after the residual search, since only the nominal runs are held to the trim
+step, range and span. The table below is what `.ci/run` printed for the
+clean clone of commit 8d77a4a on 2026-12-24, on a machine of 8 cores. Each
+time runs from a run's deck to its log. The planted faults' reruns are not in
+the table but are in the whole-run figure, which `.ci/run` takes from the
+shell's own `times`.
+
+| Bench | Runs | Longest run, s | CPU minutes |
+|---|---|---|---|
+| ramp5mm | 5 | 857 | 67.2 |
+| ramp1 | 3 | 1369 | 64.4 |
+| ramp5 | 3 | 1334 | 63.8 |
+| cmp | 43 | 97 | 42.8 |
+| ramp8 | 1 | 789 | 13.1 |
+| trip | 3 | 104 | 5.1 |
+| comppair/cmp | 3 | 90 | 4.2 |
+| cdac | 3 | 14 | 0.7 |
+| outreg | 3 | 5 | 0.2 |
+| calshort | 3 | 4 | 0.2 |
+| ron | 3 | 3 | 0.1 |
+| Total | 73 | | 261.9 |
+
+The whole run took 266.5 CPU-minutes and 45 minutes on 8 cores, against the
+budget of 120 CPU-minutes, so on 2 cores it would need about 135 minutes.
+The budget stands open in `signoff/pending` (`ci_budget`).
 
 ## 5 Use
 
