@@ -148,8 +148,8 @@ which either residual of a seed reaches 1.2 mV.
      - 38.5 C (sample 1)
 
 The same bench on the extracted pair (``signoff sim runs/runs.toml holdtrim
---corner tt_1v80_27C --samples 0`` and ``--samples 5``, layout of
-``make layout`` at the present commit, capacitance only) gives the residuals
+--corner tt_1v80_27C --samples 0`` and ``--samples 5``, the first drawn
+pair of commit 923c7e7, capacitance only) gives the residuals
 in the following table, in mV. The drawn pair has a systematic offset of
 -4.2 mV, so its nominal code is 39.
 
@@ -197,8 +197,8 @@ The nominal extracted pair sits at code 39, yet its residual moves by only
 part of the offset rather than the distance of the code from 32. The largest
 held residual is 1.07 mV at -40 C and 1.76 mV at 125 C (sample 2), and the
 smallest window is 57.6 C above 27 C. The figure per code from 32 has no
-meaning there and is not quoted. This layout is the one now committed, and a
-redrawn pair needs the run again.
+meaning there and is not quoted. The trim banks have since been redrawn
+(doc/failures.rst, 5.4), and the redrawn pair has not been run here.
 
 A trimmed residual at 27 C lies between one trim step below the trip point
 and zero, because the search keeps the highest code that still reads high at
@@ -282,7 +282,7 @@ the 1.2 mV allowed for a residual, so it needs no design change.
 
 The same bench on the extracted pair at tt (``signoff sim runs/runs.toml
 burst --corner tt_1v80_27C --samples 0``, ``build/runs/burst_extracted``,
-layout at the present commit) trims A to code 39 and gives the trip points in
+first drawn pair of commit 923c7e7) trims A to code 39 and gives the trip points in
 the following table, in mV, with the shift from the first decision in uV.
 
 .. list-table::
@@ -313,10 +313,10 @@ decisions moves by up to 264 uV (0.11 LSB). At 10 ns the move comes at once
 after the first decision. At 40 ns it grows in the opposite direction. The
 bias node dips by 88.6 mV and 101.3 mV. Every decision at 1 mV beyond the
 trip point was still right. The move is a fifth of the 1.2 mV residual
-limit, and a redrawn pair must be run again, because the kickback of the
-layout sets it. The bursts were not run with mismatch, nor on the extracted
-pair at ss, where the present layout does not decide 1 mV within the 3 ns
-window of ``cmp``.
+limit. The kickback is set by the layout, and the redrawn pair has not been
+run here. The bursts were not run with mismatch, nor on the extracted pair at
+ss, where the first drawn pair did not decide 1 mV within the 3 ns window of
+``cmp``.
 
 1.3 Calibration at three held inputs
 ====================================
@@ -397,7 +397,7 @@ in the following table. None of these runs is part of CI.
      - 10
      - 4.3 min
    * - holdtrim at tt, nominal and five seeds
-     - extracted
+     - first drawn pair
      - 6
      - 20.0 min
    * - ``make cmp-burst``
@@ -405,7 +405,7 @@ in the following table. None of these runs is part of CI.
      - 2
      - 4.6 min
    * - burst at tt
-     - extracted
+     - first drawn pair
      - 1
      - 16.9 min
    * - ``make calibration-sweep-mismatch``, nominal
