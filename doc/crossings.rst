@@ -127,5 +127,39 @@ point as unwritten after 12 ns (``missed_writes = 1``), which no row judges,
 because the converter ends such a decision when ``clks`` rises. The trim step
 of 0.98 mV at ff, 1.62 V and 125 C leaves 2% of margin against its row.
 
-The ``ramp5`` runs at ff_1v98_m40C_high and ss_1v62_m40C_low have not been
-run yet, and stand in ``signoff/pending``.
+The two ``ramp5`` runs at the passive crossings (``signoff sim
+crossings/crossings.toml ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low
+-j 2``, drawn pair extracted, other blocks schematic, 2026-12-24) gave the
+figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_1v98_m40C_high
+     - ss_1v62_m40C_low
+     - Limit
+   * - Code error (LSB)
+     - 0.78
+     - 0.76
+     - 2
+   * - Slack (ns)
+     - 90.3
+     - 77.8
+     - 0
+   * - MSB settling error before bit 8 (LSB)
+     - 0.0002
+     - 1.07
+     - 0.5
+   * - Supply and reference (uA)
+     - 87.1
+     - 69.4
+     - 500
+   * - ngspice time a conversion (s)
+     - 79.8
+     - 35.9
+
+Every code stays within 0.8 LSB of the best-fit line, but at ss devices with
+low passives the MSB step is still 1.07 LSB from its final value just before
+the bit-8 decision, against the project row's 0.5 LSB. Its cause has not been
+analysed, and the miss stands in ``signoff/pending``.
