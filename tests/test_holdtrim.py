@@ -117,33 +117,17 @@ def test_no_held_lines_fails(tmp_path, capsys):
     assert status == 1 and not values
 
 
-def test_clipped_search_fails(tmp_path, capsys):
-    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("held 125 0.100000 0.100000", "held 125 clipped")
-    status, _, _ = run(tmp_path, text, capsys)
-    assert status == 1
-
-
-def test_garbled_number_fails(tmp_path, capsys):
-    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("held 50 0.100000", "held 50 0.1x0000")
-    status, _, _ = run(tmp_path, text, capsys)
-    assert status == 1
-
-
-def test_one_residual_missing_fails(tmp_path, capsys):
-    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("held 0 0.100000 0.100000", "held 0 0.100000")
-    status, _, _ = run(tmp_path, text, capsys)
-    assert status == 1
-
-
-def test_missing_code_fails(tmp_path, capsys):
-    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("code_b = 33\n", "")
-    status, _, _ = run(tmp_path, text, capsys)
-    assert status == 1
-
-
-def test_no_trim_temperature_fails(tmp_path, capsys):
-    text = log_text(lambda t: 0.1, lambda t: 0.1).replace("trimmed at 27\n", "")
-    status, _, _ = run(tmp_path, text, capsys)
+@pytest.mark.parametrize("before, after", [
+    ("held 125 0.100000 0.100000", "held 125 clipped"),
+    ("held 50 0.100000", "held 50 0.1x0000"),
+    ("held 0 0.100000 0.100000", "held 0 0.100000"),
+    ("code_b = 33\n", ""),
+    ("trimmed at 27\n", ""),
+], ids=["clipped search", "garbled number", "one residual missing", "missing code", "no trim temperature"])
+def test_garbled_log_fails(tmp_path, capsys, before, after):
+    text = log_text(lambda t: 0.1, lambda t: 0.1)
+    assert before in text
+    status, _, _ = run(tmp_path, text.replace(before, after), capsys)
     assert status == 1
 
 
