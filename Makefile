@@ -151,16 +151,6 @@ compare-step: netlists
 # and +1.2 V; both trim codes must agree within one step. signoff sim takes no
 # single sample, so this runs without mismatch.
 
-# Supply current of each block at tt, 5 MS/s and 1 MS/s
-supply-table: netlists build/supply/beisar_core_probed.spice
-	@status=0; for bench in supply5 supply1; do \
-	  signoff sim benches/supply.toml $$bench --corner tt_1v80_27C --out build/supply/$$bench -j 1 || status=1; \
-	done; exit $$status
-
-build/supply/beisar_core_probed.spice: cells/beisar_core.spice benches/supply_core.py
-	mkdir -p build/supply
-	$(PYTHON) benches/supply_core.py $< > $@
-
 calibration-sweep: netlists
 	@rm -f build/calsweep/codes.txt; status=0; \
 	signoff sim benches/compare.toml calsweep --corner ss_1v62_m40C --at cal_fixed=-1.2,0,1.2 --out build/calsweep -j 3 || status=1; \
@@ -174,6 +164,16 @@ calibration-sweep: netlists
 	  END {if (bad || NR != 3 || ha - la > 1 || hb - lb > 1) {print "trims disagree, or a run failed"; exit 1} \
 	  print "trims agree within one step"}' build/calsweep/codes.txt || status=1; \
 	exit $$status
+
+# Supply current of each block at tt, 5 MS/s and 1 MS/s
+supply-table: netlists build/supply/beisar_core_probed.spice
+	@status=0; for bench in supply5 supply1; do \
+	  signoff sim benches/supply.toml $$bench --corner tt_1v80_27C --out build/supply/$$bench -j 1 || status=1; \
+	done; exit $$status
+
+build/supply/beisar_core_probed.spice: cells/beisar_core.spice benches/supply_core.py
+	mkdir -p build/supply
+	$(PYTHON) benches/supply_core.py $< > $@
 
 # ==============================================================================
 # Crossing corners
