@@ -48,7 +48,7 @@ cells/cdac.sch: cells/cdac_sch.py
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/comppair.mag
+layout: build/layout/comppair.mag build/layout/comppair_merged.spice
 
 build/layout/comppair.mag: layout/comppair_layout.py
 	@mkdir -p $(dir $@)
@@ -56,6 +56,11 @@ build/layout/comppair.mag: layout/comppair_layout.py
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) comppair.tcl > magic.log 2>&1
 	@grep -qi 'error' $(dir $@)magic.log && { cat $(dir $@)magic.log; rm -f $@; exit 1; } || true
 	@test -s $@
+
+# The netlist that every bench simulates: Magic's capacitance-only extraction
+# with the parallel units of each trim bit merged (layout/extract_merged.py)
+build/layout/comppair_merged.spice: build/layout/comppair.mag build/netlists/comppair.spice layout/extract_merged.py
+	$(PYTHON) layout/extract_merged.py build/layout/comppair.mag build/netlists/comppair.spice $@
 
 build/layout/comppair.gds: build/layout/comppair.mag
 	cd $(dir $@) && printf 'load comppair\ngds write comppair.gds\nquit -noprompt\n' > gds.tcl
