@@ -117,6 +117,10 @@ def settling_error(time, plates, step, decide):
     Three reads split the window from 0.3 ns after the bit-9 write to 0.3 ns before clkb starts to rise (the
     comparator's tail already pulls on the plates then) into two equal spans. A window under 1.2 ns gives nan.
     A last change under 50 uV is the simulator's interpolation noise, and is taken as it is.
+
+    A last change against the step, and no larger than the first, is settled plates wobbling within the
+    simulator's tolerance (a few hundred uV at the default reltol) or a decaying ringing. What is left is then at
+    most that change, so it is taken as it is, where the clamp below would report nine times the wobble.
     """
     if math.isnan(step) or math.isnan(decide) or decide - step < 1.2e-9:
         return math.nan
@@ -126,6 +130,8 @@ def settling_error(time, plates, step, decide):
     if abs(last) < 50e-6:
         return abs(last)
     ratio = last / first if first else 0.0
+    if first and -1 <= ratio < 0:
+        return abs(last)
     if not 0 < ratio < 0.9:
         ratio = 0.9
     return abs(last) * ratio / (1 - ratio)

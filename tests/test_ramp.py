@@ -28,7 +28,11 @@ def ideal_codes(inputs, full_scale=1.186):
 
 
 def write_record(path, inputs, codes, eoc_after=None, q_codes=None, settle=None, skip=1):
-    """A wrdata-style record of skip + len(inputs) conversions, the first ones at inputs[0]."""
+    """A wrdata-style record of skip + len(inputs) conversions, the first ones at inputs[0].
+
+    settle holds (step, window, tau) of each MSB step, and optionally a flat bump (height, time after the write)
+    of 0.5 ns on the plates.
+    """
     count = skip + len(inputs)
     eoc_after = eoc_after or [120e-9] * len(inputs)
     q_codes = q_codes or codes
@@ -62,7 +66,11 @@ def write_record(path, inputs, codes, eoc_after=None, q_codes=None, settle=None,
         columns["xdut.written"][(time >= step) & (time < decide + 4e-9)] = VDD
         inside = (time >= sample) & (time < sample + HOLD)
         elapsed = np.clip(time - step, 0.0, None)
-        tail = all_settle[index][0] * np.exp(-elapsed / all_settle[index][2])
+        amplitude, _, tau, *bump = all_settle[index]
+        tail = amplitude * np.exp(-elapsed / tau)
+        if bump:
+            height, after = bump
+            tail += np.where(np.abs(time - step - after) < 0.25e-9, height, 0.0)
         plates = np.where(time > step, 0.3 + tail, 0.3 + all_settle[index][0])
         columns["xdut.topp"] = np.where(inside, 0.9 + plates / 2, columns["xdut.topp"])
         columns["xdut.topn"] = np.where(inside, 0.9 - plates / 2, columns["xdut.topn"])
@@ -151,6 +159,22 @@ def test_settling_takes_the_largest_error(tmp_path, capsys, worst):
     settle[worst] = (0.6, 5e-9, 1e-9)
     status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
     assert values["settle_err_lsb"] == pytest.approx(0.6 * math.exp(-4.7) / ramp.LSB, rel=0.1)
+
+
+@pytest.mark.parametrize("step", [0.6, -0.6])
+def test_settled_wobble_is_taken_as_it_is(tmp_path, capsys, step):
+    inputs = levels()
+    wobble = -math.copysign(0.3e-3, step)
+    settle = [(step, 4e-9, 0.1e-9, wobble, 2e-9)] * 8
+    status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
+    assert values["settle_err_lsb"] == pytest.approx(0.3e-3 / ramp.LSB, rel=0.1)
+
+
+def test_late_jump_larger_than_the_first_change_is_extrapolated(tmp_path, capsys):
+    inputs = levels()
+    settle = [(0.6, 4e-9, 0.03e-9, 3e-3, 3.7e-9)] * 8
+    status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes(inputs), settle=settle), 8, capsys)
+    assert values["settle_err_lsb"] == pytest.approx(9 * 3e-3 / ramp.LSB, rel=0.1)
 
 
 def test_settling_window_too_short(tmp_path, capsys):
