@@ -172,6 +172,27 @@ converter. The run that showed it is named where one did.
 4.5 With ``dlygate4sd1_1`` on the flag clock, ``eoc`` rose only 0.14 ns after
    the last ``q`` change. ``dlygate4sd3_1`` gives 0.34 to 0.44 ns.
 
+4.6 ``ramp5`` at the passive crossing ss_1v62_m40C_low (drawn pair,
+   2026-12-24) printed an MSB settling error of 1.07 LSB, against 0.021 LSB
+   at ss_1v62_m40C. The time from the bit-9 write to ``clkb`` was 3.78 to
+   3.87 ns there, against 6.84 to 6.91 ns at ss_1v62_m40C, because t_set is
+   set by the starved bias current of a res_high_po and by MIM loads, so it
+   follows both the resistor and the capacitor corner. Three-conversion
+   copies of the deck gave 5.56 ns with low resistors and high capacitors
+   and 5.17 ns with typical passives. The array follows the capacitors
+   alone, and at the crossing the MSB step was within 0.15 LSB of its final
+   value 2.0 ns after the write. A copy of the deck in which comparator B
+   never fires showed the true error at the moment ``clkb`` would rise:
+   0.047 LSB at +1.14 V and 0.044 LSB at -0.04 V on the crossing, 0.046 and
+   0.052 LSB at ss_1v62_m40C. The figure came from the measure. Once
+   settled, the plate difference wobbles by 0.1 to 0.3 mV within the
+   simulator's tolerance, and a last read against the step forced the
+   extrapolation ratio to 0.9, which printed nine times the wobble.
+   ``measure/ramp.py`` now takes such a reversal as it is when it is no
+   larger than the first change. The same crossing run then gives
+   0.118 LSB, with the circuit unchanged. The resistor dependence of t_set
+   remains and takes about a fifth of the window at low resistors.
+
 5 Comparator pair layout
 ========================
 
