@@ -7,6 +7,7 @@ BEISAR ramp with mismatch, trim search then 16 conversions at 5 MS/s
 .include ../tests/cases/ramp5mm_input.spice
 .param vdd=1.8 vref=1.2 mode=0
 .include ramp_body.inc
+.include ramp_steps.inc
 
 * ==============================================================================
 * Calibration, then the ramp
@@ -26,6 +27,7 @@ rfixed probe_fixed 0 1meg
 
 * working vectors live in the const plot, so they outlive each transient
 let period = 0
+let idle_limit = 0
 let conversions = 0
 let cal_stop = 0
 let ramp_stop = 0
@@ -48,9 +50,10 @@ let alternate = 0
 let bit = 5
 let sign = 1
 
-save v(probe_fixed)
+save v(probe_fixed) v(probe_idle_limit)
 op
 let period = v(probe_period) * 1e-9
+let idle_limit = v(probe_idle_limit) * 1e-9
 let conversions = v(probe_count)
 let level = 1.1
 let alternate = 1
@@ -86,7 +89,7 @@ while bit ge -1
   let cal_input = sign * level
   alterparam calin = $&cal_input
   reset
-  tran 0.2n $&cal_stop
+  tran 0.2n $&cal_stop 0 $&idle_limit
 
   * signs of the second conversion, read just before clks rises again
   let at = length(time) - 1
@@ -113,7 +116,7 @@ end
 alterparam calmode = 0
 alterparam calin = 0
 reset
-tran 0.2n $&ramp_stop
+tran 0.2n $&ramp_stop 0 $&idle_limit
 wrdata ramp.txt $record
 print code_a code_b cal_missed
 rusage all

@@ -82,4 +82,5 @@ save v(probe_count) v(probe_period) v(vdd) i(vdd) i(vrefs) $record
 set wr_vecnames
 set wr_singlescale
 option numdgt=7
+option klu pivrel=1e-2
 .endc

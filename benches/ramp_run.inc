@@ -2,8 +2,8 @@
 * ramp_run.inc  one ramp transient, record and supply current
 * ------------------------------------------------------------------------------
 
-.param step_limit=0.2n
-.tran {step_limit} {period * (conversions + 1) + 5n}
+.include ramp_steps.inc
+.tran {step_limit} {period * (conversions + 1) + 5n} 0 {idle_limit}
 
 .control
 run

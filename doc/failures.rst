@@ -314,6 +314,37 @@ converter. The run that showed it is named where one did.
    pre-trim search stops at 0.19 mV. Before the shorter pre-trim search, a
    mismatch sample at ss took 53 s alone (seed 8, 5 ps decision steps).
 
+6.7 The drawn pair cost its devices
+   Simulated as Magic writes it, the pair is 698 devices, and every ramp
+   took about 1.5 times as long as on the schematic pair. The pair is now
+   extracted by ``layout/extract_merged.py``: Magic's capacitance-only
+   netlist, with the parallel copies of each device (the units of one trim
+   bit, the fingers of one transistor) written as one device with ``m`` and
+   the kit's ``mult`` and their junction areas summed. It has 174 devices
+   and the same 1,241 fF of wiring. A nominal ``cmp`` run at ss_1v62_m40C
+   took 21.5 s against 118 s, with every printed figure equal
+   (2026-12-24). Each trim bit now draws its mismatch once, with its sigma
+   divided by the square root of its unit count, as in the schematic.
+
+6.8 The sampled value depended on where the steps fell
+   With steps of up to 0.2 ns through the switch-off edge, the plate
+   difference sampled in ``ramp6`` was up to 0.17 mV (tt) and 0.035 mV (ss)
+   from that of a 0.05 ns run, and a window that only moved where the steps
+   fell on that edge changed it by up to 0.31 mV (drawn pair, 2026-12-24).
+   The ramp benches now hold 0.05 ns steps from 0.5 ns before ``clks``
+   falls for 3 ns (``benches/ramp_steps.inc``), and the sampled values are
+   within 0.011 mV (tt) and 0.005 mV (ss) of the 0.05 ns run.
+
+6.9 A near-tie decision at tt differs from the 0.05 ns run
+   In ``ramp6`` at tt on the drawn pair, the fifth conversion (0.590 V)
+   leaves 0.12 to 0.24 mV on the plates for comparator B's second
+   decision, which is where B trips. Its decision then depends on the step
+   during regeneration. The committed deck gives code 767 where the 0.05 ns
+   run gives 768, although its sampled value is within 0.011 mV of the
+   0.05 ns run's, and a trial deck whose sampled value was 0.06 mV away gave
+   768. The other eleven codes at tt and ss are equal, so ``make
+   compare-step`` fails at tt. The case is kept as it is.
+
 7 Corners
 =========
 

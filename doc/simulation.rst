@@ -9,13 +9,21 @@ BEISAR simulation cost
 1 Converter benches
 ===================
 
-Every converter bench is one single-thread ngspice run of ``beisar_core``
-with the default sparse solver, trapezoidal integration and a 0.2 ns step
-limit. The sample clock is high from time zero, so the operating point is
-taken in track with every latch reset, and the first conversion is never
-counted because the bootstrap capacitors charge only while holding. The saved
-vectors are listed once in ``benches/ramp_body.inc``. ``measure/ramp.py``
-fails a run whose operating point fell back to ngspice's transient one.
+Every converter bench is one single-thread ngspice run of ``beisar_core`` with
+KLU (relative pivot 1e-2) and trapezoidal integration. Steps are held to 0.2
+ns from 2 ns before each track phase for 22 ns, and from 5 ns before each
+sample edge until ``eoc`` rises, and to 0.05 ns for 3 ns around each sample
+edge. Between ``eoc`` and the next track phase, and in the middle of a long
+track phase, they may grow to 2 ns (``benches/ramp_steps.inc``). The limits
+are set by probe capacitors, driven by sines that the truncation-error control
+follows, and the probes are not connected to the converter. The comparator
+pair is the project's own extraction, with the parallel units of each trim bit
+merged (doc/failures.rst, 6.7). The sample clock is high from time zero, so
+the operating point is taken in track with every latch reset, and the first
+conversion is never counted because the bootstrap capacitors charge only while
+holding. The saved vectors are listed once in ``benches/ramp_body.inc``.
+``measure/ramp.py`` fails a run whose operating point fell back to ngspice's
+transient one.
 
 The output register is ten static latches of kit transistors (120
 transistors in all, against 314 for the standard-cell register it replaced).
