@@ -113,9 +113,10 @@ meas tran vref_charge integ i(vrefr) from=9n to=28n
 let crowbar_fc = abs(vref_charge) * 1e15
 print crowbar_fc
 
-* Differential settling 4.5 ns after the bit-9 input edge
+* Differential settling 3.5 ns after the bit-9 input edge, inside the 3.78 ns
+* from write to the next decision at ss devices with low passives
 let difference = v(topp) - v(topn)
-meas tran step_early find difference at=14.55n
+meas tran step_early find difference at=13.55n
 meas tran step_final find difference at=60n
 meas tran vref_idle find v(vrefs) at=9n
 meas tran vref_min min v(vrefs) from=10n to=20n

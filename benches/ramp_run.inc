@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------------------
 
 .include ramp_steps.inc
-.tran {step_limit} {period * (conversions + 1) + 5n} 0 {idle_limit}
+
+* The print step sets the first step to a tenth of it. It stays 0.2 ns in the
+* 0.05 ns reference too, because KLU stalled on a first step of 5 ps.
+.tran 0.2n {period * (conversions + 1) + 5n} 0 {idle_limit}
 
 .control
 run

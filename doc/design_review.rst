@@ -64,9 +64,10 @@ until the part that carries it is built.
      - medium
      - t_set starts from ``written`` and its starved stages are loaded by MIM
        units.
-     - ``ramp5.settle_err_lsb`` (project row) at every corner, 0.21 LSB at
-       worst (ss); ``cdac.settle_err_mv``; the crossing of fast transistors
-       with high capacitors is pending.
+     - ``ramp5.settle_err_lsb`` (project row) at every corner;
+       ``cdac.settle_err_mv``; both passive crossings in doc/crossings.rst,
+       where ss devices with low passives give 0.118 LSB (doc/failures.rst,
+       4.6).
    * - DR6
      - ``done`` and ``d[0]`` come from the same write, so a flip-flop setup
        of 0.35 ns can miss the last bit.

@@ -149,6 +149,89 @@ about 0.4 of the first deck at tt, and its operating point converged by
 dynamic gmin stepping, but at ss its first counted code was one above that of
 both 0.05 ns runs. KLU is therefore not used.
 
+With the drawn pair, the runs of 2026-12-24 below used ``ramp6`` with every
+block but the pair as a schematic. Each is one ``signoff sim
+benches/compare.toml ramp6 --corner CORNER -j 1`` run, with ``--at
+step_limit=0.05n`` for the fine step. The transient iteration count measures
+the work, since the machine was shared and each iteration evaluates every
+device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Codes
+     - Iterations
+     - Analysis (s)
+   * - 0.2 ns everywhere, sparse, Magic's netlist of the pair (698 devices)
+     - tt
+     - 85 255 426 597 767 938
+     - 30,688
+     - 284.8
+   * - 0.2 ns everywhere, sparse, merged pair (174 devices)
+     - tt
+     - 85 255 426 597 767 938
+     - 30,703
+     - 188.5
+   * - Same
+     - ss
+     - 86 256 426 597 767 937
+     - 31,830
+     - 237.2
+   * - 0.05 ns everywhere, sparse, merged pair
+     - tt
+     - 85 255 426 597 **768** 938
+     - 84,914
+     - 569.7
+   * - Same
+     - ss
+     - 86 256 426 597 767 937
+     - 91,174
+     - 450.0
+   * - Committed: step windows, 0.05 ns edge, KLU, merged pair
+     - tt
+     - 85 255 426 597 767 938
+     - 26,908
+     - 99.7
+   * - Same
+     - ss
+     - 86 256 426 597 767 937
+     - 30,879
+     - 121.3
+   * - Same
+     - ff
+     - 84 255 425 597 768 938
+     - 24,843
+     - 99.0
+   * - Committed windows with the sparse solver
+     - tt
+     - 85 255 426 597 767 938
+     - 26,950
+     - 142.0
+   * - Same
+     - ss
+     - 86 256 426 597 767 937
+     - 30,956
+     - 166.1
+
+At tt the fifth code differs from the 0.05 ns run in every deck of the table,
+because comparator B decides that conversion 0.12 to 0.24 mV from its trip
+(doc/failures.rst, 6.9), so ``make compare-step`` fails there. The sampled
+plate differences of the committed deck are within 0.011 mV (tt) and
+0.005 mV (ss) of the 0.05 ns run's, against 0.17 mV and 0.035 mV for the 0.2
+ns deck (6.8). KLU gave the codes of the sparse solver with 0.70 (tt) and
+0.73 (ss) of its analysis time.
+
+At 1 MS/s, ``ramp1`` at tt (``signoff sim signoff/beisar.toml ramp1 --corner
+tt_1v80_27C -j 1``) converts most of each period with nothing moving. The
+0.2 ns deck took 135,021 iterations (715.8 s) and the committed deck 67,348
+(241.3 s). A 0.05 ns run took 475,477 (2,266 s) and gave the codes 64 191 319
+447 576 704 831 959. The committed deck gave 575 for the fifth, where
+comparator B decides 0.03 to 0.08 mV from its trip, and the 0.2 ns deck 575
+and 832. The committed deck's sampled values are within 0.013 mV of the
+0.05 ns run's, and the 0.2 ns deck's within 0.19 mV.
+
 3 First conversion after a start in track
 =========================================
 
