@@ -72,7 +72,7 @@ C {lab_pin.sym} 560 200 0 0 {name=ls31 lab=shrt}
 C {lab_pin.sym} 640 200 0 1 {name=ls32 lab=shrtb}
 C {lab_pin.sym} 600 160 0 0 {name=ls33 lab=vdd}
 C {lab_pin.sym} 600 240 0 0 {name=ls34 lab=vss}
-T {start of the first decision: one starved stage after clks falls, ten more in cal so calshort settles} 0 330 0 0 0.2 0.2 {}
+T {start of the first decision: one starved stage after clks falls, seven more in cal so calshort settles} 0 330 0 0 0.2 0.2 {}
 C {gates/gate_inv.sym} 0 400 0 0 {name=XK1}
 C {lab_pin.sym} -40 400 0 0 {name=lk11 lab=clks}
 C {lab_pin.sym} 40 400 0 1 {name=lk12 lab=clksb}
@@ -169,47 +169,15 @@ C {lab_pin.sym} 1210 640 0 1 {name=lc7s lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 700 0 0 {name=XCM7[1:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 670 0 0 {name=lcm7t lab=vss}
 C {lab_pin.sym} 1260 730 0 0 {name=lcm7b lab=c7}
-C {starved.sym} 1400 600 0 0 {name=XC8}
-C {lab_pin.sym} 1360 600 0 0 {name=lc8a lab=c7}
-C {lab_pin.sym} 1440 600 0 1 {name=lc8y lab=c8}
-C {lab_pin.sym} 1390 560 0 0 {name=lc8p lab=pbias}
-C {lab_pin.sym} 1390 640 0 0 {name=lc8n lab=nbias}
-C {lab_pin.sym} 1410 560 0 1 {name=lc8v lab=vdd}
-C {lab_pin.sym} 1410 640 0 1 {name=lc8s lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 700 0 0 {name=XCM8[1:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1460 670 0 0 {name=lcm8t lab=vss}
-C {lab_pin.sym} 1460 730 0 0 {name=lcm8b lab=c8}
-C {starved.sym} 1600 600 0 0 {name=XC9}
-C {lab_pin.sym} 1560 600 0 0 {name=lc9a lab=c8}
-C {lab_pin.sym} 1640 600 0 1 {name=lc9y lab=c9}
-C {lab_pin.sym} 1590 560 0 0 {name=lc9p lab=pbias}
-C {lab_pin.sym} 1590 640 0 0 {name=lc9n lab=nbias}
-C {lab_pin.sym} 1610 560 0 1 {name=lc9v lab=vdd}
-C {lab_pin.sym} 1610 640 0 1 {name=lc9s lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 700 0 0 {name=XCM9[1:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1660 670 0 0 {name=lcm9t lab=vss}
-C {lab_pin.sym} 1660 730 0 0 {name=lcm9b lab=c9}
-C {starved.sym} 1800 600 0 0 {name=XC10}
-C {lab_pin.sym} 1760 600 0 0 {name=lc10a lab=c9}
-C {lab_pin.sym} 1840 600 0 1 {name=lc10y lab=c10}
-C {lab_pin.sym} 1790 560 0 0 {name=lc10p lab=pbias}
-C {lab_pin.sym} 1790 640 0 0 {name=lc10n lab=nbias}
-C {lab_pin.sym} 1810 560 0 1 {name=lc10v lab=vdd}
-C {lab_pin.sym} 1810 640 0 1 {name=lc10s lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 700 0 0 {name=XCM10[1:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 670 0 0 {name=lcm10t lab=vss}
-C {lab_pin.sym} 1860 730 0 0 {name=lcm10b lab=c10}
+T {seven stages: 27 ns at ss, 1.62 V, -40 C, and 15 ns with ss
+devices, low resistors and low MIM, where calshort needs 13.5 ns
+to bring 1.2 V below 100 uV} 1400 580 0 0 0.15 0.15 {}
 T {cal wait done; in normal mode calb passes start at once} 0 730 0 0 0.2 0.2 {}
 C {gates/gate_inv.sym} 0 800 0 0 {name=XQ3}
-C {lab_pin.sym} -40 800 0 0 {name=lq31 lab=c10}
-C {lab_pin.sym} 40 800 0 1 {name=lq32 lab=c11}
+C {lab_pin.sym} -40 800 0 0 {name=lq31 lab=c7}
+C {lab_pin.sym} 40 800 0 1 {name=lq32 lab=caldone}
 C {lab_pin.sym} 0 760 0 0 {name=lq33 lab=vdd}
 C {lab_pin.sym} 0 840 0 0 {name=lq34 lab=vss}
-C {gates/gate_inv.sym} 200 800 0 0 {name=XQ4}
-C {lab_pin.sym} 160 800 0 0 {name=lq41 lab=c11}
-C {lab_pin.sym} 240 800 0 1 {name=lq42 lab=caldone}
-C {lab_pin.sym} 200 760 0 0 {name=lq43 lab=vdd}
-C {lab_pin.sym} 200 840 0 0 {name=lq44 lab=vss}
 C {gates/gate_inv.sym} 400 800 0 0 {name=XQ5}
 C {lab_pin.sym} 360 800 0 0 {name=lq51 lab=caldone}
 C {lab_pin.sym} 440 800 0 1 {name=lq52 lab=caldoneb}
