@@ -99,8 +99,15 @@ C {lab_pin.sym} 560 400 0 0 {name=lq21 lab=st1}
 C {lab_pin.sym} 640 400 0 1 {name=lq22 lab=st2}
 C {lab_pin.sym} 600 360 0 0 {name=lq23 lab=vdd}
 C {lab_pin.sym} 600 440 0 0 {name=lq24 lab=vss}
+C {gates/gate_nand2.sym} -250 600 0 0 {name=XG1}
+C {lab_pin.sym} -290 600 0 0 {name=lg11 lab=st2}
+C {lab_pin.sym} -290 620 0 0 {name=lg12 lab=cal}
+C {lab_pin.sym} -210 600 0 1 {name=lg13 lab=calgob}
+C {lab_pin.sym} -250 560 0 0 {name=lg14 lab=vdd}
+C {lab_pin.sym} -250 660 0 0 {name=lg15 lab=vss}
+T {gated by cal, so the chain and its bias stay still in normal mode} -300 520 0 0 0.15 0.15 {}
 C {starved.sym} 0 600 0 0 {name=XC1}
-C {lab_pin.sym} -40 600 0 0 {name=lc1a lab=st2}
+C {lab_pin.sym} -40 600 0 0 {name=lc1a lab=calgob}
 C {lab_pin.sym} 40 600 0 1 {name=lc1y lab=c1}
 C {lab_pin.sym} -10 560 0 0 {name=lc1p lab=pbias}
 C {lab_pin.sym} -10 640 0 0 {name=lc1n lab=nbias}
@@ -172,17 +179,12 @@ C {lab_pin.sym} 1260 730 0 0 {name=lcm7b lab=c7}
 T {seven stages: 27 ns at ss, 1.62 V, -40 C, and 15 ns with ss
 devices, low resistors and low MIM, where calshort needs 13.5 ns
 to bring 1.2 V below 100 uV} 1400 580 0 0 0.15 0.15 {}
-T {cal wait done; in normal mode calb passes start at once} 0 730 0 0 0.2 0.2 {}
+T {cal wait done; in normal mode caldoneb stays high and calok passes start at once} 0 730 0 0 0.2 0.2 {}
 C {gates/gate_inv.sym} 0 800 0 0 {name=XQ3}
 C {lab_pin.sym} -40 800 0 0 {name=lq31 lab=c7}
-C {lab_pin.sym} 40 800 0 1 {name=lq32 lab=caldone}
+C {lab_pin.sym} 40 800 0 1 {name=lq32 lab=caldoneb}
 C {lab_pin.sym} 0 760 0 0 {name=lq33 lab=vdd}
 C {lab_pin.sym} 0 840 0 0 {name=lq34 lab=vss}
-C {gates/gate_inv.sym} 400 800 0 0 {name=XQ5}
-C {lab_pin.sym} 360 800 0 0 {name=lq51 lab=caldone}
-C {lab_pin.sym} 440 800 0 1 {name=lq52 lab=caldoneb}
-C {lab_pin.sym} 400 760 0 0 {name=lq53 lab=vdd}
-C {lab_pin.sym} 400 840 0 0 {name=lq54 lab=vss}
 C {gates/gate_nand2.sym} 600 800 0 0 {name=XO1}
 C {lab_pin.sym} 560 800 0 0 {name=lo11 lab=cal}
 C {lab_pin.sym} 560 820 0 0 {name=lo12 lab=caldoneb}
