@@ -242,6 +242,57 @@ converter. The run that showed it is named where one did.
    within 0.84 LSB. Not fixed yet; a shorter ``calshort`` wait, or a
    calibration clock that waits for ``eoc``, would restore the slack.
 
+5.9 The cal conversions of 5.8 lost their slack to the wait before the
+   first decision. After ``clks`` fell, ``clkgen`` waited ten starved
+   stages (c1 to c10) so that ``calshort`` settled, which took 36.9 ns
+   from the short to the first ``clka`` at ss_1v62_m40C, while the short
+   needs about 17 ns there to bring 1.2 V below 100 uV. The stage delay
+   follows the resistor corner of the bias and the short does not, so the
+   crossing of ss devices with low resistors and low MIM
+   (ss_1v62_m40C_low) sets the count. There the short needs about 13.5 ns,
+   and five stages would give 11.2 ns and leave 354 uV. The wait now has
+   seven stages, fed by a NAND of st2 and ``cal``, so the chain stays still
+   in normal conversions, where it drew on the bias that the settling
+   stages share.
+
+   The ``calshort`` bench formerly read the plates a fixed 20 ns after the
+   short closed, later than the ten-stage wait at ff_1v98_125C (14.9 ns).
+   It now runs ``clkgen`` in cal at 5 MS/s and reads the plates at the
+   first ``clka``, and it prints that wait as ``wait_ns``. The table gives
+   its figures on 2026-12-24 (schematic, crossings from
+   ``crossings/crossings.toml``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wait
+        - Residue
+      * - tt_1v80_27C
+        - 14.9 ns
+        - 0.003 uV
+      * - ss_1v62_m40C
+        - 26.8 ns
+        - 0.63 uV
+      * - ff_1v98_125C
+        - 10.7 ns
+        - 1.3 uV
+      * - ss_1v62_m40C_low
+        - 14.7 ns
+        - 43.5 uV
+      * - ss_1v62_m40C_typ
+        - 20.1 ns
+        - 5.8 uV
+
+   ``ramp5mm`` at ss_1v62_m40C (2026-12-24, extracted pair) then raised
+   ``done`` in every cal conversion of seeds 1 to 5 (``cal_missed`` = 0).
+   The same decks run again outside ``signoff``, with its start-up file
+   so that they drew the same mismatch, put the longest cal conversion at
+   131.5 ns of the 145 ns (seed 2), and the first ``clka`` at 26.6
+   to 27.9 ns after ``clks`` fell. With the chain still in normal
+   conversions, ``ramp5`` at ss_1v62_m40C (2026-12-24) gives 0.62 LSB of
+   code error and 48.4 ns of slack.
+
 6 Simulation cost
 =================
 
