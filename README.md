@@ -234,7 +234,7 @@ The following table lists where each part lives.
 |---|---|
 | cells/*.sch | Leaf cells in xschem; cdac, comppair and sarreg are typed out by their *_sch.py scripts, the gates by gates/gates.py |
 | cells/beisar_core.spice | The converter core joining the leaf cells |
-| layout/ | The Magic script that draws `comppair`, and the script of its picture |
+| layout/ | The Magic script that draws `comppair`, its extraction with merged units, and the script of its picture |
 | benches/ | ngspice benches of the blocks and the converter |
 | measure/ | Measurement of the ramp records, and plots |
 | signoff/ | Sign-off configurations (`beisar`, `comppair`), locked limits and the pending list |
