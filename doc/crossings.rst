@@ -60,6 +60,10 @@ The table gives the worst figure of each row over the five crossings, from
 on 2026-12-24, schematic netlists. The runs are ``crossings.sim.ron``,
 ``crossings.sim.cdac``, ``crossings.sim.calshort``, ``crossings.sim.trip``,
 ``crossings.sim.outreg`` and ``crossings.sim.cmp`` under ``build/signoff/``.
+The calshort row comes from the run after the calibration wait was cut to
+seven stages, whose bench reads the plates at the first ``clka`` (doc/failures.rst,
+5.9). The cdac row was read 4.5 ns after the driver edge, before the bench
+moved its read to 3.5 ns, and has not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +95,8 @@ on 2026-12-24, schematic netlists. The runs are ``crossings.sim.ron``,
      - met
    * - calshort_residue
      - 100 uV
-     - 5.46 uV
-     - ss_1v62_m40C_typ
+     - 43.5 uV
+     - ss_1v62_m40C_low
      - met
    * - trip_single_rail
      - 0

@@ -46,9 +46,10 @@ until the part that carries it is built.
        vip = 0.3 V and trims at the wrong common mode; the DAC moves during it.
      - high
      - Both switches track in cal, ``calshort`` joins the plates after they
-       open, ``clkgen`` waits ten starved stages more before ``clka``, and
+       open, ``clkgen`` waits seven starved stages more before ``clka``, and
        ``sarreg`` holds the drivers.
-     - ``calshort`` bench (plate difference after 20 ns from +-1.2 V);
+     - ``calshort`` bench (plate difference at the first ``clka`` that
+       ``clkgen`` gives, from +-1.2 V, doc/failures.rst 5.9);
        ``ramp5mm`` calibrates with +-1.1 V on the input in alternate steps.
        The -1.2/0/+1.2 V trim agreement run is pending.
    * - DR4

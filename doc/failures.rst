@@ -260,8 +260,7 @@ converter. The run that showed it is named where one did.
    run by hand (outside signoff, it drew other mismatch and missed no done).
    Each decision lasted 3.4 to 5.9 ns, and the longer ones come when
    the trim sits at the trip point. The ramp codes of the same seeds are
-   within 0.84 LSB. Not fixed yet; a shorter ``calshort`` wait, or a
-   calibration clock that waits for ``eoc``, would restore the slack.
+   within 0.84 LSB. The wait is now shorter (5.9).
 
 5.9 The cal conversions of 5.8 lost their slack to the wait before the
    first decision. After ``clks`` fell, ``clkgen`` waited ten starved

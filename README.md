@@ -61,7 +61,7 @@ block clocked on the rising edge of `clks` always sees it.
 
 With `mode` = 1 each bias copy of the starved stages carries an eighth of the
 current, and t_set grows to about 40 ns for 1 MS/s. With `cal` = 1, `calshort`
-joins the top plates after the switches open, `clkgen` waits ten starved
+joins the top plates after the switches open, `clkgen` waits seven starved
 stages more before the first decision, and `sarreg` holds the drivers in their
 tracking state, so every decision is the sign of a comparator's own offset.
 
@@ -100,7 +100,7 @@ in `signoff/pending`.
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
 | Bootstrap device voltage (project row, s) | 1.98 V | 2.05 V | | ff_1v98_125C | open |
-| calshort residue (project row) | 100 uV | 16.7 uV | | ss_1v62_m40C | met |
+| calshort residue at the first clka (project row, s) | 100 uV | 1.3 uV | | ff_1v98_125C | met |
 | Weight ratio error (project row) | 0.01% | 7e-5% | | ff_1v98_125C | met |
 | Trip point, double-rail writes (project row) | 0 | 0 | 0 | tt_1v80_27C | met |
 | MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.020 LSB | ss_1v62_m40C | met |
