@@ -61,9 +61,9 @@ on 2026-12-24, schematic netlists. The runs are ``crossings.sim.ron``,
 ``crossings.sim.cdac``, ``crossings.sim.calshort``, ``crossings.sim.trip``,
 ``crossings.sim.outreg`` and ``crossings.sim.cmp`` under ``build/signoff/``.
 The calshort row comes from the run after the calibration wait was cut to
-seven stages, whose bench reads the plates at the first ``clka`` (doc/failures.rst,
-5.9). The cdac row was read 4.5 ns after the driver edge, before the bench
-moved its read to 3.5 ns, and has not been run again.
+seven stages, whose bench reads the plates at the first ``clka``
+(doc/failures.rst, 5.9). The cdac row was read 4.5 ns after the driver edge,
+before the bench moved its read to 3.5 ns, and has not been run again.
 
 .. list-table::
    :header-rows: 1
