@@ -245,18 +245,20 @@ below were entered with their fix and cover.
      - high
      - The output register is ten static latches of kit transistors (120
        transistors against 314), and the converter benches start in track.
-       A six-conversion ramp then takes 0.60 (tt) to 0.79 (ss) of the first
-       deck's analysis time, with codes equal to a 0.05 ns run. KLU with a
-       relative pivot of 1e-2 was faster but moved a code at ss, so it is not
-       used. A step limit held only around decisions moved codes by up to
-       15 LSB (doc/failures.rst 6.5). Mismatch samples of ``cmp`` skip the
-       trim characterisation. Waiting between bits at 1 MS/s is not yet
-       cheaper.
-     - ``make compare-step`` (doc/simulation.rst, section 2); the CPU table
-       and the whole run's CPU time printed by ``.ci/run`` and kept in the
-       README. With the drawn pair the whole run took 266.5 CPU-minutes
-       (clean clone of 8d77a4a, 2026-12-24), so the budget of 120
-       CPU-minutes is open (``ci_budget`` in ``signoff/pending``).
+       The pair is simulated from the project's own extraction, with the
+       parallel units of each trim bit merged (174 devices against 698,
+       doc/failures.rst 6.7). The ramps let their steps grow to 2 ns between
+       ``eoc`` and the next track phase and in the middle of a long track
+       phase, hold 0.05 ns through the switch-off edge, and use KLU with a
+       relative pivot of 1e-2 (6.8, doc/simulation.rst section 1), so waiting
+       at 1 MS/s takes half the iterations. Mismatch samples of ``cmp`` skip
+       the trim characterisation.
+     - ``make compare-step`` (doc/simulation.rst, section 2): codes equal at
+       ss, and at tt except one conversion where comparator B decides within
+       0.24 mV of its trip (listed as ``step_comparison``, 6.9). The CPU
+       table and the whole run's CPU time printed by ``.ci/run`` and kept in
+       the README: 106.4 CPU-minutes on a clean clone of f6b5f5d
+       (2026-12-25), against 266.5 before.
    * - FC2
      - The bootstrap circuit put 2.09 V across its transfer PMOS at ff,
        1.98 V, 125 C, on the track edge.

@@ -334,7 +334,7 @@ converter. The run that showed it is named where one did.
    KLU with a relative pivot of 1e-2 cut a six-conversion ramp to about 0.4
    of the first deck's time, and its codes equalled a 0.05 ns run at tt. At
    ss its first counted code was 88 where both 0.05 ns runs (sparse and KLU)
-   gave 87. The benches keep the sparse solver.
+   gave 87. The benches kept the sparse solver until 6.10.
 
 6.4 A single sample cannot be simulated alone
    ``signoff sim`` takes ``--samples`` of 0 or at least 2 and one ``--at``,
@@ -394,6 +394,15 @@ converter. The run that showed it is named where one did.
    0.05 ns run's, and a trial deck whose sampled value was 0.06 mV away gave
    768. The other eleven codes at tt and ss are equal, so ``make
    compare-step`` fails at tt. The case is kept as it is.
+
+6.10 KLU stalled on a 5 ps first step
+   With the step windows of 6.8 and the merged pair, KLU with a relative
+   pivot of 1e-2 gave the sparse solver's codes in ``ramp6`` at tt and ss
+   with 0.70 and 0.73 of its analysis time, and the ramps now use it. A
+   0.05 ns reference run then stopped at 0.5 ps (time step too small, on a
+   trim source's branch), because the first step is a tenth of the print
+   step. The print step stays 0.2 ns in every ramp, so the first step is
+   20 ps, and the reference runs at tt and ss finished.
 
 7 Corners
 =========

@@ -147,7 +147,8 @@ with the latches. The committed deck therefore takes about 0.60 of the first
 deck's analysis time at tt and 0.79 at ss, with 18% fewer time points. KLU with a relative pivot of 1e-2 cut the analysis time to
 about 0.4 of the first deck at tt, and its operating point converged by
 dynamic gmin stepping, but at ss its first counted code was one above that of
-both 0.05 ns runs. KLU is therefore not used.
+both 0.05 ns runs. KLU was therefore not used until the runs with the drawn
+pair below.
 
 With the drawn pair, the runs of 2026-12-24 below used ``ramp6`` with every
 block but the pair as a schematic. Each is one ``signoff sim
@@ -348,16 +349,14 @@ conversion in time at 8 MS/s, so its stretch rows have no value.
 6 Run times with the drawn pair
 ===============================
 
-Every bench simulates the extracted comparator pair since it was drawn. The
-pair has 698 devices against 132 in its schematic, because every trim unit
-and switch finger is a device of its own, and removing every wiring
-capacitor from its netlist changed a decision run's time by 5%. Mismatch
-samples of ``cmp`` stop after the residual search, since only the nominal
-runs are held to the trim step, range and span, and decisions are timed
-with 5 ps steps, which gave the same decision time to 2 ps at tt.
+Every bench simulates the drawn comparator pair, from the project's own
+extraction with the parallel units of each trim bit merged (174 devices).
+Mismatch samples of ``cmp`` stop after the residual search, since only the
+nominal runs are held to the trim step, range and span, and decisions are
+timed with 5 ps steps, which gave the same decision time to 2 ps at tt.
 
-The table gives the ngspice time of each ramp run in ``.ci/run`` on a clean
-clone of commit 8d77a4a (2026-12-24, 8 cores, from each log's elapsed time).
+The table gives the time of each ramp run in ``.ci/run`` on a clean clone of
+commit f6b5f5d (2026-12-25, 8 cores), from each run's deck to its log.
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +366,15 @@ clone of commit 8d77a4a (2026-12-24, 8 cores, from each log's elapsed time).
      - ss_1v62_m40C (s)
      - ff_1v98_125C (s)
    * - ramp5, 33 conversions
-     - 1215
-     - 1334
-     - 1282
+     - 457
+     - 558
+     - 497
    * - ramp1, 9 conversions
-     - 1216
-     - 1369
-     - 1276
+     - 235
+     - 456
+     - 203
 
-The five ``ramp5mm`` seeds took 738 to 857 s each and the 40 ``cmp`` samples
-42.8 CPU-minutes with the three nominal runs. The whole run took 266.5
-CPU-minutes.
-
+The five ``ramp5mm`` seeds took 474 to 530 s each, ``ramp8`` 411 s and the
+43 ``cmp`` runs 9.2 CPU-minutes. The whole run took 106.4 CPU-minutes,
+against 266.5 with Magic's netlist of the pair and the earlier deck (clean
+clone of 8d77a4a, 2026-12-24).

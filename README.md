@@ -76,26 +76,27 @@ project's own rows. The schematic column comes from the CI run of the
 previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
-`.ci/run` on a clean clone of commit 8d77a4a (2026-12-24), where every bench
-simulates the drawn comparator pair (capacitance only) with the other blocks
-as schematics. The corner named is the worst one run. Rows marked open stand
-in `signoff/pending`.
+`.ci/run` on a clean clone of commit f6b5f5d (2026-12-25), where every bench
+simulates the drawn comparator pair (the project's own capacitance-only
+extraction, with the parallel units of each trim bit merged) with the other
+blocks as schematics. The corner named is the worst one of that run. Rows
+marked open stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted | Worst corner | Status |
 |---|---|---|---|---|---|
-| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | 0.90 LSB | tt_1v80_27C | met |
-| ramp5 slack | 0 ns | 55.8 ns | 47.9 ns | ss_1v62_m40C | met |
-| ramp1 code error | 2 LSB | 0.46 LSB | 0.63 LSB | ss_1v62_m40C | met |
-| ramp1 slack | 0 ns | 236.7 ns | 208.6 ns | ss_1v62_m40C | met |
-| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.84 LSB | ss_1v62_m40C | met |
-| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 43.5 ns | ss_1v62_m40C | met |
-| Cal-mode conversions without done, 5 seeds | 0 | 0 | 3 (4 seeds miss 1 to 3) | ss_1v62_m40C sample 5 | open |
-| Supply at 5 MS/s | 500 uA | 75.7 uA | 79.8 uA | tt_1v80_27C | met |
-| Supply at 1 MS/s | 150 uA | 35.4 uA | 36.0 uA | tt_1v80_27C | met |
+| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | 0.90 LSB | ff_1v98_125C | met |
+| ramp5 slack | 0 ns | 55.8 ns | 49.1 ns | ss_1v62_m40C | met |
+| ramp1 code error | 2 LSB | 0.46 LSB | 0.82 LSB | tt_1v80_27C | met |
+| ramp1 slack | 0 ns | 236.7 ns | 211.1 ns | ss_1v62_m40C | met |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.75 LSB | ss_1v62_m40C sample 5 | met |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 46.6 ns | ss_1v62_m40C sample 2 | met |
+| Cal-mode conversions without done, 5 seeds (project row) | 0 | 0 | 0 | ss_1v62_m40C | met |
+| Supply at 5 MS/s | 500 uA | 75.7 uA | 78.1 uA | tt_1v80_27C | met |
+| Supply at 1 MS/s | 150 uA | 35.4 uA | 35.5 uA | tt_1v80_27C | met |
 | Comparator decision time | 2.5 ns | 1.71 ns | 2.40 ns | ss_1v62_m40C | met |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C sample 2 | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C sample 26 | met |
 | Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 | ss_1v62_m40C | met |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.07 mV, 4.24 mV | ss_1v62_m40C | measured |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.37 mV, 4.54 mV | ss_1v62_m40C | measured |
 | Trim step (project row) | 1 mV | 0.93 mV | 0.81 mV | ff_1v98_125C | met |
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
@@ -103,17 +104,17 @@ in `signoff/pending`.
 | calshort residue at the first clka (project row, s) | 100 uV | 1.3 uV | | ff_1v98_125C | met |
 | Weight ratio error (project row) | 0.01% | 7e-5% | | ff_1v98_125C | met |
 | Trip point, double-rail writes (project row) | 0 | 0 | 0 | tt_1v80_27C | met |
-| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.020 LSB | ss_1v62_m40C | met |
+| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.018 LSB | ss_1v62_m40C | met |
 | outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | conversions unfinished | ss_1v62_m40C | unmet |
 
 Each rail's trim bank is one row of 63 vertical unit stripes whose drain bus
-runs next to the core, so each integrating node carries 16 to 17 fF of
-wiring (doc/failures.rst, 5.4). The extracted pair decides in 1.67 ns at tt
-and 1.31 ns at ff. On the drawn pair, a cal-mode conversion at ss leaves
-only a few nanoseconds before the next sample, and a run of decisions at the
-trip point can use them up (doc/failures.rst, 5.8). Trims found at 27 C and
-held drift past 1.2 mV at 125 C, so a recalibration rule is needed
+runs next to the core, so each integrating node carries 16 to 17 fF of wiring
+(doc/failures.rst, 5.4). The extracted pair decides in 1.67 ns at tt and 1.32
+ns at ff. A cal-mode conversion waits seven starved stages for `calshort`
+before its first decision, and the longest one at ss took 131.5 ns of the 145
+ns before the next sample (doc/failures.rst, 5.8 and 5.9). Trims found at 27 C
+and held drift past 1.2 mV at 125 C, so a recalibration rule is needed
 (doc/runs.rst, section 1.1). The crossing corners are in doc/crossings.rst,
 the comparator runs outside CI in doc/runs.rst, and the cost and accuracy of
 the converter benches in doc/simulation.rst.
@@ -121,7 +122,10 @@ the converter benches in doc/simulation.rst.
 The supply current of each block comes from `make supply-table`, which runs
 four conversions at 5 MS/s and three at 1 MS/s with one supply source a block
 (extracted pair, tt_1v80_27C, 2026-12-24, every conversion but the first
-counted). Its totals are within 0.5% of the ramps' figures above.
+counted). Its totals were within 0.5% of the ramps' figures of that day. The
+calibration wait has since been gated off in normal conversions, and the
+ramps' totals fell to 78.1 uA at 5 MS/s and 35.5 uA at 1 MS/s, but the block
+table has not been run again.
 
 | Block | 5 MS/s, uA | 1 MS/s, uA |
 |---|---|---|
@@ -160,44 +164,43 @@ poly), with comparator A on the left and B on the right of its axis.
 
 ## 4 Simulation time
 
-Each ramp is one single-thread ngspice run with a 0.2 ns step limit, which
-the comparators' integration phase needs (doc/failures.rst, 1.1). The output
-register of static latches and the start in track cut a six-conversion ramp to
-0.60 (tt) and 0.79 (ss) of the earlier deck's analysis time, with codes equal
-to a 0.05 ns run (`make compare-step`, doc/simulation.rst). KLU was faster
-still but moved a code at the slow corner, and a step limit held only around
-decisions moved codes by up to 15 LSB (doc/failures.rst, 6.3 and 6.5), so
-neither is used. The waiting between bits at 1 MS/s is not yet cheaper.
+Each ramp is one single-thread ngspice run with KLU. Its steps are held to
+0.2 ns while the plates settle at the start of track, from 5 ns before each
+sample edge until `eoc` rises, and to 0.05 ns through the switch-off edge, but
+they may grow to 2 ns between `eoc` and the next track phase and in the middle
+of a long track phase (`benches/ramp_steps.inc`, doc/simulation.rst). The
+comparator pair is simulated from the project's own extraction, in which the
+parallel units of each trim bit are one device (174 devices against 698 in
+Magic's netlist, doc/failures.rst, 6.7). A six-conversion ramp at tt then
+takes 26,908 transient iterations and 99.7 s against 30,688 iterations and
+284.8 s for the earlier deck on Magic's netlist, and a 1 MS/s ramp at tt
+67,348 iterations against 135,021 for the earlier deck on the merged pair
+(doc/simulation.rst, section 2). The codes equal those of a 0.05 ns run at
+ss, and at tt except one conversion where comparator B decides within 0.24 mV
+of its trip (`make compare-step` fails there, doc/failures.rst, 6.9).
 
-The drawn comparator pair has 698 devices against 132 in its schematic,
-because every trim unit and switch finger is a device of its own. A ramp5
-run at ff took 21 minutes with it against 15 minutes on the schematic pair,
-and a ramp1 run at ss 23 minutes against 14 (doc/simulation.rst, section 5). Mismatch samples of `cmp` stop
-after the residual search, since only the nominal runs are held to the trim
-step, range and span. The table below is what `.ci/run` printed for the
-clean clone of commit 8d77a4a on 2026-12-24, on a machine of 8 cores. Each
-time runs from a run's deck to its log. The planted faults' reruns are not in
-the table but are in the whole-run figure, which `.ci/run` takes from the
-shell's own `times`.
+The table below is what `.ci/run` printed for the clean clone of commit
+f6b5f5d on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
+deck to its log. The planted faults' reruns are not in the table but are in
+the whole-run figure, which `.ci/run` takes from the shell's own `times`.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 857 | 67.2 |
-| ramp1 | 3 | 1369 | 64.4 |
-| ramp5 | 3 | 1334 | 63.8 |
-| cmp | 43 | 97 | 42.8 |
-| ramp8 | 1 | 789 | 13.1 |
-| trip | 3 | 104 | 5.1 |
-| comppair/cmp | 3 | 90 | 4.2 |
-| cdac | 3 | 14 | 0.7 |
-| outreg | 3 | 5 | 0.2 |
-| calshort | 3 | 4 | 0.2 |
-| ron | 3 | 3 | 0.1 |
-| Total | 73 | | 261.9 |
+| ramp5mm | 5 | 529 | 42.0 |
+| ramp5 | 3 | 558 | 25.2 |
+| ramp1 | 3 | 456 | 14.9 |
+| cmp | 43 | 20 | 9.2 |
+| ramp8 | 1 | 410 | 6.8 |
+| trip | 3 | 55 | 2.4 |
+| calshort | 3 | 33 | 1.4 |
+| comppair/cmp | 3 | 22 | 1.1 |
+| cdac | 3 | 20 | 0.9 |
+| outreg | 3 | 6 | 0.3 |
+| ron | 3 | 5 | 0.2 |
+| Total | 73 | | 104.5 |
 
-The whole run took 266.5 CPU-minutes and 45 minutes on 8 cores, against the
-budget of 120 CPU-minutes, so on 2 cores it would need about 135 minutes.
-The budget stands open in `signoff/pending` (`ci_budget`).
+The whole run took 106.4 CPU-minutes and 18 minutes on 8 cores, within the
+budget of 120 CPU-minutes, so on 2 cores it needs about 55 minutes.
 
 ## 5 Use
 
