@@ -137,7 +137,36 @@ def rewrite(text, cell, ports):
     if not ends:
         raise SystemExit("extract_merged: Magic wrote no .ends line")
     end = ends[-1]
-    return "\n".join(kept[:end] + merged + kept[end:]) + "\n"
+    start = next(i for i, line in enumerate(kept) if line.lower().startswith(".subckt")) + 1
+    body = canonical(kept[start:end] + merged)
+    return "\n".join(kept[:start] + body + kept[end:]) + "\n"
+
+
+def canonical(elements):
+    """Elements sorted and renumbered by their nodes and values.
+
+    Magic writes the same cell in a different order on every run, and the order
+    moves ngspice's pivots enough to change codes, so the netlist is put in one
+    order.
+    """
+    def key(line):
+        words = line.split()
+        if words[0][0] in "cC":
+            return ("C", *sorted(words[1:3]), *words[3:])
+        return ("X", *words[1:])
+
+    elements = [line for line in elements if line.split()]
+    strange = [line for line in elements if line[0] not in "cCxX"]
+    if strange:
+        raise SystemExit(f"extract_merged: an unexpected line in the cell: {strange[0]}")
+    ordered = sorted(elements, key=key)
+    count = {"C": 0, "X": 0}
+    renamed = []
+    for line in ordered:
+        kind = key(line)[0]
+        renamed.append(f"{kind}{count[kind]} " + line.split(None, 1)[1])
+        count[kind] += 1
+    return renamed
 
 
 def main():

@@ -31,31 +31,44 @@ C0 d vss 1.5f
 
 
 def devices(text):
+    """Device lines by their terminals and length, as (name, parameters) lists."""
     found = {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0] == "X":
-            found[words[0]] = (words[1:5], dict(w.split("=") for w in words[6:] if "=" in w))
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            found.setdefault((*words[1:5], params.get("l")), []).append((words[0], params))
     return found
 
 
 def test_parallel_units_become_one_device_with_summed_junctions():
     found = devices(extract_merged.rewrite(EXTRACTED, "unit", PORTS))
-    nodes, params = found["X0"]
-    assert nodes == ["d", "g", "x", "vss"]
+    units = found[("d", "g", "x", "vss", "4")]
+    assert len(units) == 1
+    params = units[0][1]
     assert params["m"] == "3" and params["mult"] == "3"
     # drain: 0.1 + 0.1 (X1's source side) + 0.2, source: 0.3 each
     assert float(params["ad"]) == pytest.approx(0.4 / 3, rel=1e-5)
     assert float(params["as"]) == pytest.approx(0.3)
     assert float(params["pd"]) == pytest.approx(4 / 3, rel=1e-5)
-    assert "X1" not in found and "X2" not in found
+    assert ("x", "g", "d", "vss", "4") not in found
 
 
 def test_devices_that_differ_stay_apart():
     found = devices(extract_merged.rewrite(EXTRACTED, "unit", PORTS))
-    assert "m" not in found["X3"][1] and "m" not in found["X4"][1]
-    assert found["X4"][1]["l"] == "2"
-    assert "X5 x vss vss sky130_fd_pr__res_high_po_0p35 l=67.5" in extract_merged.rewrite(EXTRACTED, "unit", PORTS)
+    other_gate = found[("d", "x", "vss", "vss", "4")]
+    other_length = found[("d", "g", "x", "vss", "2")]
+    assert len(other_gate) == 1 and "m" not in other_gate[0][1]
+    assert len(other_length) == 1 and "m" not in other_length[0][1]
+    assert found[("x", "vss", "vss", "sky130_fd_pr__res_high_po_0p35", "67.5")]
+
+
+def test_the_netlist_does_not_depend_on_magics_order():
+    lines = extract_merged.joined(EXTRACTED)
+    body = lines[2:-1]
+    reordered = "\n".join(lines[:2] + body[::-1] + lines[-1:]) + "\n"
+    renamed = reordered.replace("X0 ", "X9 ").replace("C0 ", "C7 ")
+    assert extract_merged.rewrite(renamed, "unit", PORTS) == extract_merged.rewrite(EXTRACTED, "unit", PORTS)
 
 
 def test_subcircuit_line_takes_the_schematic_port_order():
