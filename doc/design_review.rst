@@ -257,7 +257,7 @@ below were entered with their fix and cover.
        ss, and at tt except one conversion where comparator B decides within
        0.24 mV of its trip (listed as ``step_comparison``, 6.9). The CPU
        table and the whole run's CPU time printed by ``.ci/run`` and kept in
-       the README: 106.4 CPU-minutes on a clean clone of f6b5f5d
+       the README: 101.0 CPU-minutes on a clean clone of 121130f
        (2026-12-25), against 266.5 before.
    * - FC2
      - The bootstrap circuit put 2.09 V across its transfer PMOS at ff,

@@ -405,15 +405,19 @@ converter. The run that showed it is named where one did.
    20 ps, and the reference runs at tt and ss finished.
 
 6.11 Magic's order of the same netlist moved codes
-   Two CI runs of the same commit (f6b5f5d and 87fca58, 2026-12-25) gave
+   Two CI runs of the same circuits and benches (commits f6b5f5d and
+   87fca58, which differ only in docs, 2026-12-25) gave
    ramp5 at ff 0.90 and 1.03 LSB of code error, with ten of 32 codes one
    apart, and 0.4 ns of slack apart at ss. Their pair netlists had the same
    devices and the same capacitance on every pair of nets, but Magic writes
    its elements in a different order on every run, and the order moves the
    solver's pivots and so the adaptive steps. With a relative tolerance of
-   1e-3, that moves a decision near its trip by a code. The extraction
-   script now sorts and renumbers the elements, so the same layout always
-   gives the same netlist and the same figures.
+   1e-3, that moves a decision near its trip by a code. The order also
+   decides which device takes which draw of a seeded mismatch sample. The
+   extraction script now sorts and renumbers the elements, so the same
+   layout always gives the same netlist. In the CI run of 121130f the
+   pre-trim sigmas are 3.40 and 3.87 mV, against 4.37 and 4.54 mV before,
+   for that reason.
 
 7 Corners
 =========

@@ -356,7 +356,7 @@ nominal runs are held to the trim step, range and span, and decisions are
 timed with 5 ps steps, which gave the same decision time to 2 ps at tt.
 
 The table gives the time of each ramp run in ``.ci/run`` on a clean clone of
-commit f6b5f5d (2026-12-25, 8 cores), from each run's deck to its log.
+commit 121130f (2026-12-25, 8 cores), from each run's deck to its log.
 
 .. list-table::
    :header-rows: 1
@@ -366,15 +366,15 @@ commit f6b5f5d (2026-12-25, 8 cores), from each run's deck to its log.
      - ss_1v62_m40C (s)
      - ff_1v98_125C (s)
    * - ramp5, 33 conversions
-     - 457
-     - 558
-     - 497
+     - 482
+     - 496
+     - 448
    * - ramp1, 9 conversions
-     - 235
-     - 456
-     - 203
+     - 236
+     - 444
+     - 209
 
-The five ``ramp5mm`` seeds took 474 to 530 s each, ``ramp8`` 411 s and the
-43 ``cmp`` runs 9.2 CPU-minutes. The whole run took 106.4 CPU-minutes,
+The five ``ramp5mm`` seeds took 447 to 502 s each, ``ramp8`` 446 s and the
+43 ``cmp`` runs 7.9 CPU-minutes. The whole run took 101.0 CPU-minutes,
 against 266.5 with Magic's netlist of the pair and the earlier deck (clean
 clone of 8d77a4a, 2026-12-24).

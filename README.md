@@ -76,7 +76,7 @@ project's own rows. The schematic column comes from the CI run of the
 previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
-`.ci/run` on a clean clone of commit f6b5f5d (2026-12-25), where every bench
+`.ci/run` on a clean clone of commit 121130f (2026-12-25), where every bench
 simulates the drawn comparator pair (the project's own capacitance-only
 extraction, with the parallel units of each trim bit merged) with the other
 blocks as schematics. The corner named is the worst one of that run. Rows
@@ -84,19 +84,19 @@ marked open stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted | Worst corner | Status |
 |---|---|---|---|---|---|
-| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | 0.90 LSB | ff_1v98_125C | met |
-| ramp5 slack | 0 ns | 55.8 ns | 49.1 ns | ss_1v62_m40C | met |
+| ramp5 code error (function_tt, three corners) | 2 LSB | 0.73 LSB | 0.91 LSB | tt_1v80_27C | met |
+| ramp5 slack | 0 ns | 55.8 ns | 48.6 ns | ss_1v62_m40C | met |
 | ramp1 code error | 2 LSB | 0.46 LSB | 0.82 LSB | tt_1v80_27C | met |
-| ramp1 slack | 0 ns | 236.7 ns | 211.1 ns | ss_1v62_m40C | met |
-| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.75 LSB | ss_1v62_m40C sample 5 | met |
-| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 46.6 ns | ss_1v62_m40C sample 2 | met |
+| ramp1 slack | 0 ns | 236.7 ns | 206.3 ns | ss_1v62_m40C | met |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.85 LSB | 0.75 LSB | ss_1v62_m40C sample 3 | met |
+| Slack with mismatch, 5 seeds | 0 ns | 53.0 ns | 47.1 ns | ss_1v62_m40C sample 2 | met |
 | Cal-mode conversions without done, 5 seeds (project row) | 0 | 0 | 0 | ss_1v62_m40C | met |
 | Supply at 5 MS/s | 500 uA | 75.7 uA | 78.1 uA | tt_1v80_27C | met |
 | Supply at 1 MS/s | 150 uA | 35.4 uA | 35.5 uA | tt_1v80_27C | met |
 | Comparator decision time | 2.5 ns | 1.71 ns | 2.40 ns | ss_1v62_m40C | met |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.49 mV | ss_1v62_m40C sample 26 | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.45 mV | ss_1v62_m40C sample 21 | met |
 | Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 | ss_1v62_m40C | met |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 4.37 mV, 4.54 mV | ss_1v62_m40C | measured |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 3.40 mV, 3.87 mV | ss_1v62_m40C | measured |
 | Trim step (project row) | 1 mV | 0.93 mV | 0.81 mV | ff_1v98_125C | met |
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
@@ -104,7 +104,7 @@ marked open stand in `signoff/pending`.
 | calshort residue at the first clka (project row, s) | 100 uV | 1.3 uV | | ff_1v98_125C | met |
 | Weight ratio error (project row) | 0.01% | 7e-5% | | ff_1v98_125C | met |
 | Trip point, double-rail writes (project row) | 0 | 0 | 0 | tt_1v80_27C | met |
-| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.018 LSB | ss_1v62_m40C | met |
+| MSB settling error before bit 8 (project row) | 0.5 LSB | 0.21 LSB | 0.021 LSB | ss_1v62_m40C | met |
 | outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | conversions unfinished | ss_1v62_m40C | unmet |
 
@@ -180,27 +180,27 @@ ss, and at tt except one conversion where comparator B decides within 0.24 mV
 of its trip (`make compare-step` fails there, doc/failures.rst, 6.9).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-f6b5f5d on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
+121130f on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
 deck to its log. The planted faults' reruns are not in the table but are in
 the whole-run figure, which `.ci/run` takes from the shell's own `times`.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 529 | 42.0 |
-| ramp5 | 3 | 558 | 25.2 |
-| ramp1 | 3 | 456 | 14.9 |
-| cmp | 43 | 20 | 9.2 |
-| ramp8 | 1 | 410 | 6.8 |
-| trip | 3 | 55 | 2.4 |
-| calshort | 3 | 33 | 1.4 |
-| comppair/cmp | 3 | 22 | 1.1 |
-| cdac | 3 | 20 | 0.9 |
+| ramp5mm | 5 | 502 | 40.0 |
+| ramp5 | 3 | 497 | 23.8 |
+| ramp1 | 3 | 444 | 14.8 |
+| cmp | 43 | 20 | 7.9 |
+| ramp8 | 1 | 446 | 7.4 |
+| trip | 3 | 61 | 2.4 |
+| calshort | 3 | 21 | 1.0 |
+| comppair/cmp | 3 | 16 | 0.8 |
+| cdac | 3 | 13 | 0.6 |
 | outreg | 3 | 6 | 0.3 |
 | ron | 3 | 5 | 0.2 |
-| Total | 73 | | 104.5 |
+| Total | 73 | | 99.2 |
 
-The whole run took 106.4 CPU-minutes and 18 minutes on 8 cores, within the
-budget of 120 CPU-minutes, so on 2 cores it needs about 55 minutes.
+The whole run took 101.0 CPU-minutes and 18 minutes on 8 cores, within the
+budget of 120 CPU-minutes, so on 2 cores it needs about 52 minutes.
 
 ## 5 Use
 
