@@ -155,7 +155,9 @@ block but the pair as a schematic. Each is one ``signoff sim
 benches/compare.toml ramp6 --corner CORNER -j 1`` run, with ``--at
 step_limit=0.05n`` for the fine step. The transient iteration count measures
 the work, since the machine was shared and each iteration evaluates every
-device.
+device. Each run took the pair's netlist in the order that Magic wrote it
+that time, before the extraction script fixed the order (doc/failures.rst,
+6.11), and the comparison has not been run again since.
 
 .. list-table::
    :header-rows: 1
