@@ -1,0 +1,126 @@
+// -----------------------------------------------------------------------------
+// beisar_cal.sv  start-up trim search of both comparators
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module beisar_cal #(
+  parameter int CONVERSIONS = 9,   // cal conversions voted on for each trim bit
+  parameter int SKIPPED     = 2,   // conversions ignored after reset
+  parameter int MISS_LIMIT  = 4    // conversions without eoc tolerated in one trim bit
+) (
+  input  logic       clks,
+  input  logic       rst_n,
+  input  logic       eoc,
+  input  logic [9:0] q,
+  output logic       cal,
+  output logic [5:0] trima,
+  output logic [5:0] trimb,
+  output logic       busy,
+  output logic       done,
+  output logic       fail
+);
+
+  // ===========================================================================
+  // Widths and state
+  // ===========================================================================
+
+  localparam int VOTES       = 5 * CONVERSIONS;
+  localparam int TALLY_BITS  = $clog2(VOTES + 1);
+  localparam int COUNT_BITS  = $clog2(CONVERSIONS + 1);
+  localparam int MISS_BITS   = $clog2(MISS_LIMIT + 1);
+  localparam int SKIP_BITS   = $clog2(SKIPPED + 1);
+
+  logic [SKIP_BITS-1:0]    skipped;
+  logic [COUNT_BITS-1:0]   count;
+  logic [MISS_BITS-1:0]    misses;
+  logic [2:0]              bit_index;
+  logic [TALLY_BITS-1:0]   tally_a, tally_b;
+
+  // ===========================================================================
+  // Votes of one cal conversion
+  // ===========================================================================
+  // Comparator A decides bits 9, 7, 5, 3 and 1, comparator B the even bits.
+  // With the plates shorted every decision is the sign of that comparator's
+  // offset at the trial code, and a 1 means its trip point is still below
+  // zero, so the trial bit is kept.
+
+  logic [2:0]            ones_a, ones_b;
+  logic [TALLY_BITS-1:0] total_a, total_b;
+  logic                  keep_a, keep_b;
+  logic                  last_vote;
+
+  assign ones_a = 3'(q[9]) + 3'(q[7]) + 3'(q[5]) + 3'(q[3]) + 3'(q[1]);
+  assign ones_b = 3'(q[8]) + 3'(q[6]) + 3'(q[4]) + 3'(q[2]) + 3'(q[0]);
+
+  assign total_a = tally_a + TALLY_BITS'(ones_a);
+  assign total_b = tally_b + TALLY_BITS'(ones_b);
+
+  assign keep_a = 2 * int'(total_a) > VOTES;
+  assign keep_b = 2 * int'(total_b) > VOTES;
+
+  assign last_vote = int'(count) == CONVERSIONS - 1;
+
+  // ===========================================================================
+  // Search
+  // ===========================================================================
+  // Everything moves on the rising edge of clks, while the switches track, so
+  // the trims and cal have the whole tracking phase to settle before the next
+  // conversion. eoc is held until clks falls, so a conversion that ended is
+  // always seen here.
+
+  always_ff @(posedge clks or negedge rst_n) begin
+    if (!rst_n) begin
+      cal       <= 1'b1;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+      skipped   <= '0;
+      count     <= '0;
+      misses    <= '0;
+      bit_index <= 3'd5;
+      tally_a   <= '0;
+      tally_b   <= '0;
+      trima     <= 6'd32;
+      trimb     <= 6'd32;
+    end else if (cal) begin
+
+      // power-up conversions
+      if (int'(skipped) < SKIPPED) begin
+        skipped <= skipped + 1'b1;
+
+      // conversion lost, so the same trial runs again
+      end else if (!eoc) begin
+        misses <= misses + 1'b1;
+        if (int'(misses) >= MISS_LIMIT) begin
+          cal  <= 1'b0;
+          fail <= 1'b1;
+        end
+
+      end else if (!last_vote) begin
+        count   <= count + 1'b1;
+        tally_a <= total_a;
+        tally_b <= total_b;
+
+      // decide this bit, try the next one
+      end else begin
+        count            <= '0;
+        misses           <= '0;
+        tally_a          <= '0;
+        tally_b          <= '0;
+        trima[bit_index] <= keep_a;
+        trimb[bit_index] <= keep_b;
+        if (bit_index == 3'd0) begin
+          cal  <= 1'b0;
+          done <= 1'b1;
+        end else begin
+          trima[bit_index - 3'd1] <= 1'b1;
+          trimb[bit_index - 3'd1] <= 1'b1;
+          bit_index               <= bit_index - 3'd1;
+        end
+      end
+    end
+  end
+
+  assign busy = cal;
+
+endmodule
