@@ -7,7 +7,8 @@
 module beisar_cal #(
   parameter int CONVERSIONS = 9,   // cal conversions voted on for each trim bit
   parameter int SKIPPED     = 2,   // conversions ignored after reset
-  parameter int MISS_LIMIT  = 4    // conversions without eoc tolerated in one trim bit
+  parameter int MISS_LIMIT  = 4,   // conversions without eoc tolerated in one trim bit
+  parameter bit ROUNDING    = 1    // last step: the code or the one above, whichever trips nearer zero
 ) (
   input  logic       clks,
   input  logic       rst_n,
@@ -26,8 +27,8 @@ module beisar_cal #(
   // ===========================================================================
 
   localparam int VOTES       = 5 * CONVERSIONS;
-  localparam int TALLY_BITS  = $clog2(VOTES + 1);
-  localparam int COUNT_BITS  = $clog2(CONVERSIONS + 1);
+  localparam int TALLY_BITS  = $clog2(2 * VOTES + 1);
+  localparam int COUNT_BITS  = $clog2(2 * CONVERSIONS + 1);
   localparam int MISS_BITS   = $clog2(MISS_LIMIT + 1);
   localparam int SKIP_BITS   = $clog2(SKIPPED + 1);
 
@@ -35,6 +36,8 @@ module beisar_cal #(
   logic [COUNT_BITS-1:0]   count;
   logic [MISS_BITS-1:0]    misses;
   logic [2:0]              bit_index;
+  logic                    rounding;
+  logic [5:0]              code_a, code_b;
   logic [TALLY_BITS-1:0]   tally_a, tally_b;
 
   // ===========================================================================
@@ -42,13 +45,15 @@ module beisar_cal #(
   // ===========================================================================
   // Comparator A decides bits 9, 7, 5, 3 and 1, comparator B the even bits.
   // With the plates shorted every decision is the sign of that comparator's
-  // offset at the trial code, and a 1 means its trip point is still below
+  // offset at its trim code, and a 1 means that its trip point is still below
   // zero, so the trial bit is kept.
 
   logic [2:0]            ones_a, ones_b;
   logic [TALLY_BITS-1:0] total_a, total_b;
-  logic                  keep_a, keep_b;
-  logic                  last_vote;
+  logic                  keep_a, keep_b, above_a, above_b;
+  logic                  can_round_a, can_round_b;
+  logic                  last_search, last_round, odd_next;
+  logic [COUNT_BITS-1:0] count_next;
 
   assign ones_a = 3'(q[9]) + 3'(q[7]) + 3'(q[5]) + 3'(q[3]) + 3'(q[1]);
   assign ones_b = 3'(q[8]) + 3'(q[6]) + 3'(q[4]) + 3'(q[2]) + 3'(q[0]);
@@ -59,7 +64,20 @@ module beisar_cal #(
   assign keep_a = 2 * int'(total_a) > VOTES;
   assign keep_b = 2 * int'(total_b) > VOTES;
 
-  assign last_vote = int'(count) == CONVERSIONS - 1;
+  // The rounding step alternates the found code c and c + 1. Noise dithers
+  // both decisions, and the ones of the two codes together pass half the
+  // votes exactly when the trip points of c and c + 1 straddle zero closer to
+  // c + 1. Without noise the count ties and c is kept.
+  assign above_a = int'(total_a) > VOTES;
+  assign above_b = int'(total_b) > VOTES;
+
+  assign can_round_a = code_a != 6'd63;
+  assign can_round_b = code_b != 6'd63;
+
+  assign count_next  = count + 1'b1;
+  assign odd_next    = count_next[0];
+  assign last_search = int'(count) == CONVERSIONS - 1;
+  assign last_round  = int'(count) == 2 * CONVERSIONS - 1;
 
   // ===========================================================================
   // Search
@@ -78,6 +96,9 @@ module beisar_cal #(
       count     <= '0;
       misses    <= '0;
       bit_index <= 3'd5;
+      rounding  <= 1'b0;
+      code_a    <= '0;
+      code_b    <= '0;
       tally_a   <= '0;
       tally_b   <= '0;
       trima     <= 6'd32;
@@ -96,27 +117,47 @@ module beisar_cal #(
           fail <= 1'b1;
         end
 
-      end else if (!last_vote) begin
-        count   <= count + 1'b1;
+      // votes of a trial bit
+      end else if (!rounding && !last_search) begin
+        count   <= count_next;
         tally_a <= total_a;
         tally_b <= total_b;
 
       // decide this bit, try the next one
-      end else begin
+      end else if (!rounding) begin
         count            <= '0;
         misses           <= '0;
         tally_a          <= '0;
         tally_b          <= '0;
         trima[bit_index] <= keep_a;
         trimb[bit_index] <= keep_b;
-        if (bit_index == 3'd0) begin
-          cal  <= 1'b0;
-          done <= 1'b1;
-        end else begin
+        if (bit_index != 3'd0) begin
           trima[bit_index - 3'd1] <= 1'b1;
           trimb[bit_index - 3'd1] <= 1'b1;
           bit_index               <= bit_index - 3'd1;
+        end else if (ROUNDING) begin
+          rounding <= 1'b1;
+          code_a   <= {trima[5:1], keep_a};
+          code_b   <= {trimb[5:1], keep_b};
+        end else begin
+          cal  <= 1'b0;
+          done <= 1'b1;
         end
+
+      // votes of c and c + 1 in turn
+      end else if (!last_round) begin
+        count   <= count_next;
+        tally_a <= total_a;
+        tally_b <= total_b;
+        trima   <= code_a + 6'(odd_next && can_round_a);
+        trimb   <= code_b + 6'(odd_next && can_round_b);
+
+      // codes held
+      end else begin
+        trima <= code_a + 6'(above_a && can_round_a);
+        trimb <= code_b + 6'(above_b && can_round_b);
+        cal   <= 1'b0;
+        done  <= 1'b1;
       end
     end
   end
