@@ -443,3 +443,44 @@ converter. The run that showed it is named where one did.
    reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
    of the starved bias keeps about 8 uA in both modes, because mode 1
    changes only the copy ratio. Neither is cut yet.
+
+9 Calibration logic
+===================
+
+9.1 A plain search left residuals up to a step and more
+   Each trim bit of the first ``beisar_cal`` kept its trial when most of the
+   45 signs of nine cal conversions were ones, so the search ends on the
+   highest code whose trip point is below zero and leaves up to one step.
+   Noise near the trip point adds to that, because a trial that trips just
+   below zero can lose its vote. ``cal_tb`` on the model with the model's
+   hand-written test parameters (0.8 mV steps, 2026-12-25), 24 seeds at
+   each rate, gave a worst residual of 1.15 mV with 1 mV steps and 0.5 mV
+   rms of noise against the 1.2 mV limit. The search now ends with nine
+   more conversions at the found code c and nine at c + 1 in turn. Noise
+   dithers both, and their ones pass half of the 90 signs exactly when the
+   trip points of c and c + 1 straddle zero nearer c + 1, which is then
+   kept. The same runs give 0.67 mV. Without noise the count ties and c is
+   kept, as before.
+
+9.2 Icarus reports a known concatenation of ports as unknown
+   ``$isunknown({cal, busy, done, fail, trima, trimb})`` returned 1 in
+   Icarus while every bit was 0 or 1, so the first reset test counted 244
+   unknown outputs. The test now reduces the outputs with XOR and compares
+   the result with ``1'bx``. Dropping the reset of one trim register gives
+   96 unknown outputs in the same test, so the check still works.
+
+9.3 The stock flow drops the clock waveform at global route
+   ``clks`` is high for a quarter of the period. The global route step of
+   ORFS (``write_ref_sdc.tcl``) creates the clock again with its period
+   alone, so from ``5_1_grt.sdc`` on the falling edge sat at half the
+   period and the port delays that counted from it moved by 50 ns. Every
+   port delay now counts from the rising edge, and the slack report reads
+   the project's own SDC.
+
+9.4 eoc taken at the end of the window failed setup
+   The first constraints let ``eoc`` and ``q`` change up to 5 ns before
+   ``clks`` rises. The path from ``q`` through the vote adders to the trim
+   registers takes about 9 ns at ss_100C_1v60, which gave -4.1 ns of setup
+   slack. The longest cal conversion measured on transistors ended 18.5 ns
+   before ``clks`` rose at 5 MS/s, so the latest change is now 15 ns before
+   the edge, and the slow corner has 4.6 ns of slack.
