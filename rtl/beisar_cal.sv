@@ -29,8 +29,8 @@ module beisar_cal #(
   localparam int VOTES       = 5 * CONVERSIONS;
   localparam int TALLY_BITS  = $clog2(2 * VOTES + 1);
   localparam int COUNT_BITS  = $clog2(2 * CONVERSIONS + 1);
-  localparam int MISS_BITS   = $clog2(MISS_LIMIT + 1);
-  localparam int SKIP_BITS   = $clog2(SKIPPED + 1);
+  localparam int MISS_BITS   = $clog2(MISS_LIMIT + 2);
+  localparam int SKIP_BITS   = $clog2(SKIPPED + 2);
 
   logic [SKIP_BITS-1:0]    skipped;
   logic [COUNT_BITS-1:0]   count;
