@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings cal-tb cal-flow clean
 
 all: netlists layout
 
@@ -197,6 +197,18 @@ crossings: netlists
 	    | tee build/crossings/$$bench.txt || status=1; done; \
 	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
 	  | tee build/crossings/ramp5.txt || status=1; exit $$status
+
+# ==============================================================================
+# Calibration logic
+# ==============================================================================
+# The self-checking bench on the model after the parameter runs at tt, and the
+# ORFS flow with its slack at the slow and fast corners
+
+cal-tb: netlists layout
+	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C -j 2
+
+cal-flow:
+	signoff sim $(CONFIG) cal_flow --corner tt_1v80_27C -j 2
 
 clean:
 	rm -rf build

@@ -206,8 +206,7 @@ def main(argv=None):
     for variant, seed, rate in case_list():
         name = f"{variant}_s{seed}_r{rate}"
         case_file = work / "cal_tb" / f"{variant}_s{seed}.txt"
-        if not case_file.exists():
-            case_file.write_text(case_params(pairs, variant, seed))
+        case_file.write_text(case_params(pairs, variant, seed))
         log = work / "cal_tb" / f"{name}.log"
         model_seed = seed + (500 if rate == 1 else 0) + 1
         command = ["vvp", "-n", str(bench_image), f"+params={case_file}", f"+seed={model_seed}",
