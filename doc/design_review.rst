@@ -288,7 +288,7 @@ below were entered with their fix and cover.
        tail, and through a clocked foot) both reversed the trim at ff, so
        the current is not cut (doc/failures.rst 5.7). The calibration wait
        chain of ``clkgen`` no longer switches in normal conversions (5.9).
-       The supply by block and mode is in the README, from ``make
+       The supply by block and mode is in the README and the datasheet, from ``make
        supply-table``.
      - doc/failures.rst (5.7, 7.3); ``make supply-table``;
        ``static_current`` in ``signoff/pending``.

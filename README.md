@@ -121,23 +121,20 @@ the converter benches in doc/simulation.rst.
 
 The supply current of each block comes from `make supply-table`, which runs
 four conversions at 5 MS/s and three at 1 MS/s with one supply source a block
-(extracted pair, tt_1v80_27C, 2026-12-24, every conversion but the first
-counted). Its totals were within 0.5% of the ramps' figures of that day. The
-calibration wait has since been gated off in normal conversions, and the
-ramps' totals fell to 78.1 uA at 5 MS/s and 35.5 uA at 1 MS/s, but the block
-table has not been run again.
+(extracted pair, tt_1v80_27C, 2026-12-25, every conversion but the first
+counted). Its totals are within 0.8% of the ramps' figures.
 
 | Block | 5 MS/s, uA | 1 MS/s, uA |
 |---|---|---|
 | comppair | 33.4 | 20.1 |
-| clkgen | 22.6 | 11.1 |
+| clkgen | 20.9 | 10.6 |
 | sarreg | 4.8 | 0.95 |
 | cdac drivers | 1.8 | 0.36 |
-| outreg | 1.1 | 0.21 |
+| outreg | 1.4 | 0.21 |
 | bootsw, both | 0.86 | 0.17 |
-| calshort | 0.0001 | 0.00003 |
-| vref | 15.5 | 3.1 |
-| Total | 80.2 | 36.0 |
+| calshort | 0.0001 | 0.00004 |
+| vref | 15.6 | 3.1 |
+| Total | 78.7 | 35.5 |
 
 About 17 uA of the comparator pair's current flows while it is reset,
 through trim units whose switches return to vss, and about 8 uA of the clock
