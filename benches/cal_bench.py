@@ -210,7 +210,7 @@ def main(argv=None):
         log = work / "cal_tb" / f"{name}.log"
         model_seed = seed + (500 if rate == 1 else 0) + 1
         command = ["vvp", "-n", str(bench_image), f"+params={case_file}", f"+seed={model_seed}",
-                   f"+rate={rate}", f"+case={variant}"]
+                   f"+rate={rate}", f"+case={name}"]
         ran = run(command, log)
         try:
             found = figures(log.read_text(), ["failures", "worst_resid_mv"])

@@ -131,7 +131,7 @@ module cal_tb;
 
   task automatic miss(string scenario, string what);
     failures++;
-    $display("FAIL %s seed %0d %s: %s", case_name, seed, scenario, what);
+    $display("FAIL %s (noise seed %0d) %s: %s", case_name, seed, scenario, what);
   endtask
 
   task automatic check_codes(string scenario);
@@ -142,7 +142,7 @@ module cal_tb;
     end
     residual_a = trip_at_mv(0, trima);
     residual_b = trip_at_mv(1, trimb);
-    $display("result %s seed %0d %s: codes %0d %0d residuals %.4f %.4f mV difference %.4f mV",
+    $display("result %s (noise seed %0d) %s: codes %0d %0d residuals %.4f %.4f mV difference %.4f mV",
              case_name, seed, scenario, trima, trimb, residual_a, residual_b, residual_a - residual_b);
     if (!done || fail || cal || busy)
       miss(scenario, $sformatf("ended with done %b fail %b cal %b busy %b", done, fail, cal, busy));
@@ -273,15 +273,14 @@ module cal_tb;
     if (count != MISS_LIMIT + 1)
       miss("stuck", $sformatf("fail after %0d conversions without eoc, %0d expected", count, MISS_LIMIT + 1));
     check_held("stuck", 3);
-    $display("result %s seed %0d stuck: fail after %0d conversions without eoc", case_name, seed, count);
+    $display("result %s (noise seed %0d) stuck: fail after %0d conversions without eoc", case_name, seed, count);
   endtask
 
   // ===========================================================================
   // Main
   // ===========================================================================
-  // +params names the parameter file of the case, +seed the model's noise seed
-  // (it also sets where the sequences interrupt a search), +rate 5 or 1 the
-  // starting rate in MS/s, and +case the name of the case for the log.
+  // +seed is the model's noise seed, and it also sets where the sequences
+  // interrupt a search. +rate is the starting rate in MS/s.
 
   initial begin
     string path;
@@ -299,7 +298,7 @@ module cal_tb;
     other_period = rate == 5 ? PERIOD_1 : PERIOD_5;
     place = 3 + (seed * 7) % (LENGTH - 8);
 
-    $display("case %s seed %0d rate %0d MS/s: trips %.4f %.4f mV, steps %.4f %.4f mV, noise %.1f %.1f uV",
+    $display("case %s (noise seed %0d) at %0d MS/s: trips %.4f %.4f mV, steps %.4f %.4f mV, noise %.1f %.1f uV",
              case_name, seed, rate, trip_mv[0], trip_mv[1], trim_mv[0][0], trim_mv[1][0],
              noise_uv[0], noise_uv[1]);
     if ($test$plusargs("noiseless"))
