@@ -12,7 +12,7 @@ module cal_reset_tb;
 
   localparam real PERIOD     = 200.0;
   localparam real TRACK      = 50.0;
-  localparam real CONVERSION = 95.0;   // clks falling to eoc, slow corner with margin
+  localparam real CONVERSION = 95.0;   // clks falling to eoc
   localparam real RELEASE    = 1.0;    // rst_n after the clks rising edge, as a synchroniser gives
 
   // Trip points of the stand-in comparators in uV at code 32, and the step of
