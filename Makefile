@@ -116,7 +116,7 @@ sweep-cmp: netlists
 RUNS_CONFIG  := runs/runs.toml
 RUNS_NETLIST ?= --schematic
 
-.PHONY: hold-trim cmp-burst calibration-sweep-mismatch
+.PHONY: hold-trim cmp-burst calibration-sweep-mismatch cal-cosim
 
 hold-trim: netlists
 	signoff sim $(RUNS_CONFIG) holdtrim --corner tt_1v80_27C,ss_1v62_27C $(RUNS_NETLIST) --samples 0 --out build/runs/holdtrim_nominal -j 2
@@ -151,6 +151,13 @@ compare-step: netlists
 	    echo "$$corner: codes equal:" $$(tail -n +2 $$deck | cut -d, -f2); \
 	  else echo "$$corner: codes differ"; paste -d' ' <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine); status=1; fi; \
 	done; exit $$status
+
+# beisar_cal through d_cosim on the converter with the drawn pair, two seeds at
+# the slow corner (doc/runs.rst, section 2). Each takes about an hour.
+cal-cosim: netlists layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/calcosim.vvp benches/calcosim_top.sv rtl/beisar_cal.sv
+	signoff sim $(RUNS_CONFIG) calcosim --corner ss_1v62_m40C --samples 2 --out build/cosim/run -j 2
 
 # The trim search of ramp5mm at the slow corner, with the input held at -1.2, 0
 # and +1.2 V; both trim codes must agree within one step. signoff sim takes no
