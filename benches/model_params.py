@@ -1,0 +1,444 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_params.py  block runs that give beisar_model its parameters
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS   = os.path.join(ROOT, "benches", "params")
+CORE    = os.path.join(ROOT, "cells", "beisar_core.spice")
+GROUPS  = ("array", "comparators", "timing")
+
+SIDES       = ("p", "n")
+COMPARATORS = ("a", "b")
+WEIGHTS     = tuple(range(9, 1, -1))
+TRIM_BITS   = tuple(range(6))
+LEVELS      = ("1mv", "10mv", "100mv")
+
+# The noise density is integrated from here, because slower noise is offset
+# over a record of the model.
+NOISE_LOW_HZ = 1e3
+
+TIMING_NAMES = ("t_clka_ns", "t_clka_cal_ns", "t_write_ns", "t_set_mode0_ns",
+                "t_set_mode1_ns", "t_eoc_ns")
+
+# Figures that --print reports to signoff
+PRINTED = ("cap_p_a_9_ff", "cap_p_rest_ff", "ron_ohm", "trip_a_mv", "trip_b_mv",
+           "trim_a_bit0_mv", "noise_a_uv", "tdec_a_1mv_ns", "t_set_mode0_ns",
+           "t_set_mode1_ns", "t_eoc_ns")
+
+
+class ParamError(Exception):
+    pass
+
+
+# ==============================================================================
+# Names
+# ==============================================================================
+
+def group_names(group):
+    names = []
+    if group == "array":
+        for side in SIDES:
+            for k in WEIGHTS:
+                names += [f"cap_{side}_a_{k}_ff", f"cap_{side}_b_{k}_ff"]
+            names += [f"cap_{side}_1_ff", f"cap_{side}_rest_ff"]
+        names.append("ron_ohm")
+    elif group == "comparators":
+        for c in COMPARATORS:
+            names.append(f"trip_{c}_mv")
+            names += [f"trim_{c}_bit{n}_mv" for n in TRIM_BITS]
+            names.append(f"noise_{c}_uv")
+            names += [f"tdec_{c}_{level}_ns" for level in LEVELS]
+    elif group == "timing":
+        names += list(TIMING_NAMES)
+    else:
+        raise ParamError(f"unknown group {group}")
+    return names
+
+
+def all_names():
+    return ["temp_k", "vdd_v"] + [n for g in GROUPS for n in group_names(g)]
+
+
+# ==============================================================================
+# Reading a run
+# ==============================================================================
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def number(text, where):
+    if not re.fullmatch(NUMBER, text):
+        raise ParamError(f"{where}: '{text}' is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ParamError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def check_log(name, log):
+    """Fail a run whose log shows an error, an abort or a failed search."""
+    for line in log.splitlines():
+        if line.startswith("PARAM_FAIL "):
+            raise ParamError(f"{name}: {line[len('PARAM_FAIL '):]}")
+        if re.match(r"\s*(Error|ERROR)\b", line) or "fatal error" in line:
+            raise ParamError(f"{name}: ngspice: {line.strip()}")
+        if "simulation(s) aborted" in line or "Timestep too small" in line:
+            raise ParamError(f"{name}: ngspice: {line.strip()}")
+        if "Transient op failed" in line or "gmin stepping failed" in line.lower():
+            pass
+    counts = re.findall(r"^PARAM_FAILURES (\S+)", log, re.M)
+    if len(counts) != 1:
+        raise ParamError(f"{name}: the deck did not finish (no failure count)")
+    if number(counts[0], name) != 0:
+        raise ParamError(f"{name}: {counts[0]} searches or decisions failed")
+
+
+def read_values(name, log):
+    """Lines 'PARAM name value', each name once."""
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith("PARAM "):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise ParamError(f"{name}: unreadable line '{line}'")
+        if fields[1] in values:
+            raise ParamError(f"{name}: {fields[1]} printed twice")
+        values[fields[1]] = number(fields[2], f"{name} {fields[1]}")
+    return values
+
+
+def read_raw(name, log):
+    """Lines 'PARAM_RAW key [index] value' as {key: value} or {(key, index): value}."""
+    raw = {}
+    for line in log.splitlines():
+        if not line.startswith("PARAM_RAW "):
+            continue
+        fields = line.split()
+        if len(fields) == 3:
+            key = fields[1]
+        elif len(fields) == 4:
+            key = (fields[1], number(fields[2], f"{name} {fields[1]}"))
+        else:
+            raise ParamError(f"{name}: unreadable line '{line}'")
+        if key in raw:
+            raise ParamError(f"{name}: {key} printed twice")
+        raw[key] = number(fields[-1], f"{name} {fields[1]}")
+    return raw
+
+
+def need(raw, key, name):
+    if key not in raw:
+        raise ParamError(f"{name}: {key} missing")
+    return raw[key]
+
+
+# ==============================================================================
+# Fitting
+# ==============================================================================
+
+def fit_array(raw):
+    """Weights in fF, and the rest of each plate: its whole capacitance while
+    a comparator decides, less the switched units."""
+    values = {}
+    for side in SIDES:
+        switched = 0.0
+        for k in WEIGHTS:
+            for half in "ab":
+                value = need(raw, f"cap_{side}_{k}{half}", "array")
+                if value <= 0:
+                    raise ParamError(f"array: cap_{side}_{k}{half} is {value}")
+                values[f"cap_{side}_{half}_{k}_ff"] = value
+                switched += value
+        unit = need(raw, f"cap_{side}_1", "array")
+        values[f"cap_{side}_1_ff"] = unit
+        switched += unit
+        total = need(raw, f"creset_{side}", "array") + need(raw, f"cdecide_{side}", "array")
+        rest = total - switched
+        if rest <= 0:
+            raise ParamError(f"array: side {side} rest {rest:.3f} fF is not positive")
+        values[f"cap_{side}_rest_ff"] = rest
+    values["ron_ohm"] = need(raw, "ron_ohm", "array")
+    return values
+
+
+def noise_rms(spectrum, window):
+    """Input-referred rms voltage of a density spectrum (V/rtHz against Hz)
+    seen through an integration of length window: the integral of
+    S(f) sinc^2(pi f window) from NOISE_LOW_HZ up."""
+    if window <= 0:
+        raise ParamError(f"noise: integration window {window} s")
+    points = sorted((f, d) for f, d in spectrum if f >= NOISE_LOW_HZ)
+    if len(points) < 2:
+        raise ParamError("noise: fewer than two points in the spectrum")
+    if points[0][0] > NOISE_LOW_HZ * 1.01:
+        raise ParamError("noise: the spectrum starts above the lower limit")
+
+    def weighted(f, d):
+        x = math.pi * f * window
+        sinc = 1.0 if x == 0 else math.sin(x) / x
+        return d * d * sinc * sinc
+
+    # Between points the density is taken as a power law and the window
+    # weight is evaluated on a fine log grid, so lobes of sinc^2 are followed.
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(points, points[1:]):
+        if d0 <= 0 or d1 <= 0:
+            raise ParamError("noise: density not positive")
+        slope = math.log(d1 / d0) / math.log(f1 / f0)
+        steps = 64
+        previous = None
+        for i in range(steps + 1):
+            f = f0 * (f1 / f0) ** (i / steps)
+            value = weighted(f, d0 * (f / f0) ** slope)
+            if previous is not None:
+                total += 0.5 * (value + previous[1]) * (f - previous[0])
+            previous = (f, value)
+    return math.sqrt(total)
+
+
+def fit_comparators(values, raw):
+    out = {}
+    for c in COMPARATORS:
+        out[f"trip_{c}_mv"] = need(values, f"trip_{c}_mv", "comparators")
+        for n in TRIM_BITS:
+            out[f"trim_{c}_bit{n}_mv"] = need(values, f"trim_{c}_bit{n}_mv", "comparators")
+        for level in LEVELS:
+            value = need(values, f"tdec_{c}_{level}_ns", "comparators")
+            if value <= 0:
+                raise ParamError(f"comparators: tdec_{c}_{level}_ns is {value}")
+            out[f"tdec_{c}_{level}_ns"] = value
+        window = need(raw, f"tint_{c}", "comparators")
+        spectrum = [(key[1], value) for key, value in raw.items()
+                    if isinstance(key, tuple) and key[0] == f"noise_{c}"]
+        out[f"noise_{c}_uv"] = noise_rms(spectrum, window) * 1e6
+    return out
+
+
+def fit_timing(raw):
+    """Delays in ns from the event times of one conversion."""
+    def event(kind, n):
+        return need(raw, (kind, n), "timing") * 1e9
+
+    clks = event("clks_fall", 1)
+
+    # A decides bits 9, 7, 5, 3, 1 and B bits 8, 6, 4, 2, 0, all as 1
+    write, settle = [], []
+    for n in range(1, 6):
+        write.append(event("written_rise", n) - event("outpa_rise", n))
+        write.append(event("written_fall", n) - event("outpb_rise", n))
+        settle.append(event("clkb_rise", n) - event("written_rise", n))
+        if n < 5:
+            settle.append(event("clka_rise", n + 1) - event("written_fall", n))
+
+    out = {
+        "t_clka_ns":      event("clka_rise", 1) - clks,
+        "t_clka_cal_ns":  event("clka_cal_rise", 1) - clks,
+        "t_write_ns":     sum(write) / len(write),
+        "t_set_mode0_ns": sum(settle) / len(settle),
+        "t_set_mode1_ns": event("clkb_mode1_rise", 1) - event("written_mode1_rise", 1),
+        "t_eoc_ns":       event("eoc_rise", 1) - event("outpb_rise", 5),
+    }
+    for name, value in list(out.items()) + [("write", min(write)), ("settle", min(settle))]:
+        if value <= 0:
+            raise ParamError(f"timing: {name} is {value:.4g} ns, events out of order")
+    return out
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def core_wiring(path=CORE):
+    """Top-plate wiring estimates of the core, in F."""
+    wiring = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 4 and fields[0].lower() in ("cwtopp", "cwtopn"):
+                wiring[fields[0].lower()] = fields[3]
+    if set(wiring) != {"cwtopp", "cwtopn"}:
+        raise ParamError(f"{path}: top-plate wiring estimates not found")
+    return wiring
+
+
+PROBE_NODES = ("drain_p_a", "drain_n_a", "latch_p_a", "latch_n_a",
+               "drain_p_b", "drain_n_b", "latch_p_b", "latch_n_b")
+
+
+def probe_subckt(netlist):
+    """comppair_probe: the comppair of the netlist with its drain and latch
+    nodes brought out as ports, for the noise deck."""
+    match = re.search(r"^\.subckt\s+comppair\s+(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not match:
+        raise ParamError("netlist: no .subckt comppair")
+    lines = match.group(1).split("\n")
+    ports = lines.pop(0)
+    while lines and lines[0].startswith("+"):
+        ports += " " + lines.pop(0)[1:]
+    body = "\n".join(lines)
+    for node in PROBE_NODES:
+        if not re.search(rf"(?<![\w#.]){node}(?![\w#])", body):
+            raise ParamError(f"netlist: comppair has no node {node}")
+    return (f".subckt comppair_probe {ports.strip()} {' '.join(PROBE_NODES)}\n"
+            f"{body}.ends comppair_probe\n")
+
+
+def write_deck(path, block, lines):
+    with open(os.path.join(DECKS, block)) as handle:
+        text = handle.read().split("\n", 1)
+    with open(path, "w") as handle:
+        handle.write(text[0] + "\n")
+        for line in lines:
+            handle.write(line + "\n")
+        handle.write(text[1])
+
+
+def run_deck(directory, name, block, lines):
+    deck = os.path.join(directory, f"params_{name}.sp")
+    log = os.path.join(directory, f"params_{name}.log")
+    write_deck(deck, block, lines)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        status = subprocess.call(["ngspice", "-b", deck], cwd=directory,
+                                 stdout=handle, stderr=subprocess.STDOUT,
+                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if status != 0:
+        raise ParamError(f"{name}: ngspice exited with {status} (see {log})")
+    check_log(name, text)
+    return text, cpu
+
+
+# ==============================================================================
+# Parameter file
+# ==============================================================================
+
+def format_file(values, corner, seed):
+    lines = ["# ------------------------------------------------------------------------------",
+             "# BEISAR model parameters from block runs (benches/model_params.py)",
+             "# ------------------------------------------------------------------------------",
+             f"# corner {corner}, sample {seed or 'nominal'}; noise_c_uv is an estimate from",
+             "# .noise in the integration phase, since ngspice has no periodic noise analysis",
+             ""]
+    width = max(len(n) for n in values)
+    for name in all_names():
+        if name in values:
+            lines.append(f"{name:<{width}}  {values[name]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_file(path):
+    """The parameter file as {name: value}; for tests and other scripts."""
+    values = {}
+    with open(path) as handle:
+        for number_, line in enumerate(handle, 1):
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            fields = line.split()
+            if len(fields) != 2:
+                raise ParamError(f"{path}:{number_}: unreadable line")
+            if fields[0] in values:
+                raise ParamError(f"{path}:{number_}: {fields[0]} twice")
+            values[fields[0]] = number(fields[1], f"{path}:{number_}")
+    return values
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise ParamError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {n: os.environ[n] for n in names}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block runs for the BEISAR model's parameters")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--only", default=",".join(GROUPS),
+                        help="comma-separated groups: " + ", ".join(GROUPS))
+    parser.add_argument("--print", action="store_true", dest="report",
+                        help="print a few parameters as signoff figures")
+    args = parser.parse_args(argv)
+
+    try:
+        groups = [g for g in args.only.split(",") if g]
+        for group in groups:
+            if group not in GROUPS:
+                raise ParamError(f"unknown group {group}")
+        env = environment()
+        directory = env["SIGNOFF_DIR"]
+        header = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+
+        values = {"temp_k": number(env["SIGNOFF_TEMP"], "SIGNOFF_TEMP") + 273.15,
+                  "vdd_v": number(env["SIGNOFF_VDD"], "SIGNOFF_VDD")}
+        times = []
+
+        if "array" in groups:
+            wiring = core_wiring()
+            lines = header + [f".param cwire_topp={wiring['cwtopp']} cwire_topn={wiring['cwtopn']}"]
+            log, cpu = run_deck(directory, "array", "array.sp", lines)
+            times.append(("array", cpu))
+            values.update(fit_array(read_raw("array", log)))
+
+        if "comparators" in groups:
+            log, cpu = run_deck(directory, "comparators", "comparators.sp", header)
+            times.append(("comparators", cpu))
+            probe = os.path.join(directory, "comppair_probe.spice")
+            with open(probe, "w") as handle:
+                handle.write(probe_subckt(netlist))
+            noise_log, noise_cpu = run_deck(directory, "noise", "noise.sp",
+                                            header + [f".include {probe}"])
+            times.append(("noise", noise_cpu))
+            raw = read_raw("comparators", log)
+            raw.update(read_raw("noise", noise_log))
+            values.update(fit_comparators(read_values("comparators", log), raw))
+
+        if "timing" in groups:
+            log, cpu = run_deck(directory, "timing", "timing.sp", header)
+            times.append(("timing", cpu))
+            values.update(fit_timing(read_raw("timing", log)))
+
+        expected = ["temp_k", "vdd_v"] + [n for g in groups for n in group_names(g)]
+        missing = [n for n in expected if n not in values]
+        if missing:
+            raise ParamError("no value for " + ", ".join(missing))
+
+        with open(args.out, "w") as handle:
+            handle.write(format_file(values, os.environ.get("SIGNOFF_CORNER", "?"),
+                                     os.environ.get("SIGNOFF_SEED", "")))
+    except (ParamError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+
+    summary = ", ".join(f"{name} {cpu:.1f} s" for name, cpu in times)
+    print(f"model_params: CPU time {summary}, total {sum(c for _, c in times):.1f} s",
+          file=sys.stderr)
+    if args.report:
+        for name in PRINTED:
+            if name in values:
+                print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
