@@ -93,8 +93,6 @@ def check_log(name, log):
             raise ParamError(f"{name}: ngspice: {line.strip()}")
         if "simulation(s) aborted" in line or "Timestep too small" in line:
             raise ParamError(f"{name}: ngspice: {line.strip()}")
-        if "Transient op failed" in line or "gmin stepping failed" in line.lower():
-            pass
     counts = re.findall(r"^PARAM_FAILURES (\S+)", log, re.M)
     if len(counts) != 1:
         raise ParamError(f"{name}: the deck did not finish (no failure count)")
