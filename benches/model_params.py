@@ -356,6 +356,44 @@ def read_file(path):
 
 
 # ==============================================================================
+# Check against the cmp bench
+# ==============================================================================
+# The contract's decision is 1 when the plate difference less the trip,
+# trip_c_mv plus the signed steps of the bits that differ from code 32, is
+# positive. cmp finds its trip at code 32 and the move from code 0 to 63 on
+# the same transistors, so both must agree with the file.
+
+def read_cmp(log):
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(number(match.group(2), "cmp"))
+    return figures
+
+
+def compare_cmp(figures, values, trip_tolerance_mv=0.1, span_tolerance=0.03):
+    """Differences from the cmp bench's figures; raises on a mismatch."""
+    lines = []
+    for c in COMPARATORS:
+        key = f"pre_{c}_mv"
+        if key not in figures:
+            raise ParamError(f"cmp: {key} missing")
+        difference = values[f"trip_{c}_mv"] - figures[key][0]
+        lines.append(f"trip_{c}: file {values[f'trip_{c}_mv']:.4f} mV, cmp {figures[key][0]:.4f} mV")
+        if abs(difference) > trip_tolerance_mv:
+            raise ParamError(f"trip_{c} differs from cmp by {difference:.4f} mV")
+    if "trim_span_mv" not in figures:
+        raise ParamError("cmp: trim_span_mv missing")
+    measured = figures["trim_span_mv"][0]
+    predicted = min(sum(values[f"trim_{c}_bit{n}_mv"] for n in TRIM_BITS) for c in COMPARATORS)
+    lines.append(f"span 0 to 63: file {predicted:.3f} mV, cmp {measured:.3f} mV")
+    if predicted * measured <= 0 or abs(predicted / measured - 1) > span_tolerance:
+        raise ParamError(f"trim span {predicted:.3f} mV against cmp's {measured:.3f} mV")
+    return lines
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -369,12 +407,28 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs for the BEISAR model's parameters")
-    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--out", help="parameter file to write")
+    parser.add_argument("--check-cmp", nargs=2, metavar=("CMP_LOG", "PARAMS"),
+                        help="compare a parameter file with a cmp run at the same corner")
     parser.add_argument("--only", default=",".join(GROUPS),
                         help="comma-separated groups: " + ", ".join(GROUPS))
     parser.add_argument("--print", action="store_true", dest="report",
                         help="print a few parameters as signoff figures")
     args = parser.parse_args(argv)
+
+    if args.check_cmp:
+        try:
+            with open(args.check_cmp[0]) as handle:
+                figures = read_cmp(handle.read())
+            for line in compare_cmp(figures, read_file(args.check_cmp[1])):
+                print(line)
+        except (ParamError, OSError) as error:
+            print(f"model_params: {error}", file=sys.stderr)
+            return 1
+        print("trip and trim steps agree with cmp")
+        return 0
+    if not args.out:
+        parser.error("--out is needed")
 
     try:
         groups = [g for g in args.only.split(",") if g]

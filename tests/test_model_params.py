@@ -251,3 +251,40 @@ def test_contract_names():
     assert "cap_n_b_2_ff" in names and "cap_p_rest_ff" in names
     assert "trim_b_bit5_mv" in names and "tdec_a_100mv_ns" in names
     assert len([n for n in names if n.startswith("cap_")]) == 2 * (16 + 2)
+
+
+# ==============================================================================
+# Check against cmp
+# ==============================================================================
+
+def cmp_values(step=0.6, trip=-0.13):
+    values = {}
+    for c in mp.COMPARATORS:
+        values[f"trip_{c}_mv"] = trip
+        for n in mp.TRIM_BITS:
+            values[f"trim_{c}_bit{n}_mv"] = step * 2 ** n
+    return values
+
+
+CMP_LOG = "pre_a_mv = -0.09375\npre_b_mv = -0.09375\ncode_a = 32\ntrim_span_mv = 38.5\n"
+
+
+def test_cmp_agrees():
+    figures = mp.read_cmp(CMP_LOG)
+    assert figures["pre_a_mv"] == [-0.09375]
+    assert len(mp.compare_cmp(figures, cmp_values(step=38.5 / 63))) == 3
+
+
+@pytest.mark.parametrize("values", [
+    cmp_values(step=-38.5 / 63),        # reversed trim
+    cmp_values(step=2 * 38.5 / 63),     # steps twice too large
+    cmp_values(step=38.5 / 63, trip=0.13),  # trip of the wrong sign
+])
+def test_cmp_disagrees(values):
+    with pytest.raises(mp.ParamError):
+        mp.compare_cmp(mp.read_cmp(CMP_LOG), values)
+
+
+def test_cmp_missing_figure_fails():
+    with pytest.raises(mp.ParamError):
+        mp.compare_cmp(mp.read_cmp("pre_a_mv = 0.1\n"), cmp_values())

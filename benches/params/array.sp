@@ -162,21 +162,24 @@ destroy all
 * ==============================================================================
 * Top-plate capacitance while comparator A decides
 * ==============================================================================
-* The whole capacitance of each plate to fixed nodes is read by an AC run
-* with both comparators in reset. The change in the comparator inputs when A
-* integrates is then added: each plate steps by 1 mV in 10 ps, 0.35 ns after
-* clka rises, and the metered charge over the next 0.2 ns is compared with
-* the same runs in reset, each against its run without a step.
+* The plates are driven in antiphase, as the input and the DAC steps move
+* them, so that a capacitance between them counts twice, as it does in a
+* differential step. An AC run with both comparators in reset reads each
+* plate's whole capacitance. The change in the comparator inputs when A
+* integrates is then added: the plates step by +1 mV and -1 mV in 10 ps,
+* 0.35 ns after clka rises, and the metered charge over the next 0.2 ns is
+* compared with the same step in reset, each against its run without one.
 
 save vtopp#branch vtopn#branch
+alter @vtopp[acmag] = 1
+alter @vtopn[acmag] = 1
+alter @vtopn[acphase] = 180
+ac lin 1 1meg 1meg
 foreach side p n
-  alter @vtop{$side}[acmag] = 1
-  ac lin 1 1meg 1meg
   let value = abs(imag(i(vtop{$side})))/(2*pi*1meg)*1e15
   echo "PARAM_RAW creset_{$side} $&value"
-  destroy all
-  alter @vtop{$side}[acmag] = 0
 end
+destroy all
 
 save chargep chargen
 let clocked = 0
@@ -184,6 +187,8 @@ while clocked < 2
   if clocked = 1
     alter @vclka[pulse] = [ 0 $&vsup 2n 100p 100p 20n 40n ]
   end
+  alter @vtopp[pwl] = [ 0 0.9 1 0.9 ]
+  alter @vtopn[pwl] = [ 0 0.9 1 0.9 ]
   tran 10p 2.6n 0 20p
   foreach side p n
     meas tran before find v(charge{$side}) at=2.3n
@@ -191,15 +196,15 @@ while clocked < 2
     let base{$side}{$&clocked} = after - before
   end
   destroy all
+  alter @vtopp[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.901 1 0.901 ]
+  alter @vtopn[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.899 1 0.899 ]
+  tran 10p 2.6n 0 20p
   foreach side p n
-    alter @vtop{$side}[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.901 1 0.901 ]
-    tran 10p 2.6n 0 20p
     meas tran before find v(charge{$side}) at=2.3n
     meas tran after find v(charge{$side}) at=2.55n
     let fast{$side}{$&clocked} = after - before
-    destroy all
-    alter @vtop{$side}[pwl] = [ 0 0.9 1 0.9 ]
   end
+  destroy all
   let clocked = clocked + 1
 end
 foreach side p n
