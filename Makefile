@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots clean
 
 all: netlists layout
 
@@ -197,6 +197,31 @@ crossings: netlists
 	    | tee build/crossings/$$bench.txt || status=1; done; \
 	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
 	  | tee build/crossings/ramp5.txt || status=1; exit $$status
+
+# ==============================================================================
+# Model parameters
+# ==============================================================================
+# The parameter file against the cmp bench at one corner, without mismatch:
+# both comparators' trips at code 32 and the trim span must agree.
+
+PARAMS_CORNER ?= tt_1v80_27C
+PARAMS_RUNS   := build/params
+
+params-sign: netlists layout
+	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
+	signoff sim $(CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
+	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
+	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
+
+# Decision time against overdrive at ss and tt, and the trim transfer at the
+# three corners, both on the extracted pair, for the datasheet
+PLOTS_CONFIG := benches/params/plots.toml
+
+params-plots: netlists layout
+	signoff sim $(PLOTS_CONFIG) decision_sweep --corner ss_1v62_m40C,tt_1v80_27C --samples 0 --out $(PARAMS_RUNS)/plots -j 2
+	signoff sim $(PLOTS_CONFIG) trim_sweep --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C --samples 0 --out $(PARAMS_RUNS)/trim -j 2
+	$(PYTHON) measure/plot_params.py decision $(PARAMS_RUNS)/plots doc/img/decision_time.png ss_1v62_m40C tt_1v80_27C
+	$(PYTHON) measure/plot_params.py trim $(PARAMS_RUNS)/trim doc/img/trim_transfer.png
 
 clean:
 	rm -rf build

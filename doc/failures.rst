@@ -443,3 +443,51 @@ converter. The run that showed it is named where one did.
    reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
    of the starved bias keeps about 8 uA in both modes, because mode 1
    changes only the copy ratio. Neither is cut yet.
+
+10 Model parameters
+===================
+
+10.1 Charge meters parked at kilovolts
+   The array deck meters each plate's charge as ``cdac.sp`` does, with the
+   meter returned to ground through 1e15 ohm. With the switches, the short
+   and the comparators on the plates, about 1.3 pA of junction leakage put
+   the meter at 1,260 V in the operating point, and the six digits that
+   ngspice prints left the weights at three (435 fF, 217.5 fF) at
+   ss_1v62_m40C. The meters now return through 1e12 ohm.
+
+10.2 Weight reads too soon after the step
+   With the driver inputs 6 ns apart and the charge read 4.5 ns after each
+   step, half b of bit 9 read 0.28% below half a at ss_1v62_m40C, and reads
+   just before the next step still left the units 0.04% apart. With steps
+   10 ns apart and reads just before the next one, both halves of every
+   weight are equal to within 1e-5 without mismatch.
+
+10.3 Plate capacitance from a fast step
+   A 1 mV step of a plate read over 0.2 ns caught 1.94 pF of the 3.53 pF
+   that an AC run gives at ss_1v62_m40C, because the bottom plates settle
+   through their drivers. Read over 5.65 ns with comparator A fired, the
+   same step took the kickback of the decision and gave 8.07 pF. The whole
+   plate is now read by an AC run with both comparators in reset, and only
+   the change of the comparator inputs between reset and integration comes
+   from the fast reads, each against its run without a step.
+
+10.4 Decision time from a node that never crossed
+   The decision time interpolates the last crossing of the losing latch
+   node. At 10 mV and 100 mV that node never fell below vdd/2, and the
+   interpolation between its first two samples divided by zero and printed
+   9e11 ns. A node that stays above vdd/2 now adds no time.
+
+10.5 Start-up file missing from hand runs
+   Decks copied out of a run folder and run by hand took 17 to 30 s at
+   ss_1v62_m40C, most of it in subcircuit expansion, which grows with the
+   square of the kit devices without ``set ngbehavior=hsa`` (400 inverters
+   expand in 12 s, 1.8 s with it). Runs under ``signoff`` get its start-up
+   file through ``SPICE_USERINIT_DIR``, and a hand run must point there too.
+
+10.6 Timing follows the step limit
+   One conversion of the timing deck at ss_1v62_m40C raised ``eoc`` at
+   111.1 ns with a 0.5 ns step limit, 116.6 ns with 0.2 ns and 115.6 ns
+   with 0.1 ns after the sample clock fell at 20 ns, because the starved
+   stages charge their MIM loads slowly and the truncation control lets
+   errors build up along the chain. The deck keeps the converter benches'
+   0.2 ns, so that the model's delays are those of the ramps.
