@@ -120,7 +120,7 @@ def plot_decision(root, output, corners):
     axis.set_ylabel("decision time (ns)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
-    figure.suptitle("comparator A, extracted pair, code 32", fontsize=9)
+    figure.suptitle("decision_sweep, comparator A at code 32, extracted pair, no mismatch", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -130,19 +130,24 @@ def plot_trim(root, output, corners):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    figure, (axis, steps) = plt.subplots(2, 1, figsize=(5.5, 4.8), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
     for corner in corners:
         curves = trim_curves(run_log(root, "trim_sweep", corner))
         for side, style in (("a", "-"), ("b", ":")):
             codes = [c for c, _ in curves[side]]
-            axis.plot(codes, [t for _, t in curves[side]], style, linewidth=1,
-                      label=f"{side.upper()}, {corner}")
-    axis.set_xlabel("trim code")
+            trips = [t for _, t in curves[side]]
+            line, = axis.plot(codes, trips, style, linewidth=1, label=f"{side.upper()}, {corner}")
+            steps.plot(codes[1:], [b - a for a, b in zip(trips, trips[1:])], style,
+                       linewidth=1, color=line.get_color())
     axis.set_ylabel("trip point (mV)")
-    axis.set_xlim(0, 63)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
-    figure.suptitle("trip point against trim code, extracted pair", fontsize=9)
+    steps.set_xlabel("trim code")
+    steps.set_ylabel("step (mV)")
+    steps.set_xlim(0, 63)
+    steps.grid(alpha=0.3)
+    figure.suptitle("trim_sweep, extracted pair, no mismatch", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
