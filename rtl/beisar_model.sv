@@ -289,7 +289,7 @@ module beisar_model (
     trip_v[B] = trip_at_mv(B, trimb) * 1e-3;
     elapsed_ns = cal === 1'b1 ? t_clka_cal_ns : t_clka_ns;
     for (int k = 9; k >= 0; k--) begin
-      c = k % 2 ? A : B;
+      c = k % 2 != 0 ? A : B;
       difference_v = top[P] - top[N] - trip_v[c]
                      + (noiseless ? 0.0 : noise_uv[c] * 1e-6 * gaussian());
       decision = difference_v > 0.0;

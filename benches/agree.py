@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# agree.py  one ramp on the transistors and on the model
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
+import model  # noqa: E402
+import ramp   # noqa: E402
+
+# The 16-level ramp of ramp5mm: centres of 16 equal segments of +-1.18 V at
+# 5 MS/s, from the generator of every ramp bench. Its deck leaves both trims
+# at code 32.
+STIMULUS = ROOT / "tests" / "cases" / "ramp5mm_input.spice"
+COUNT    = 16
+TRIMS    = ["+trima=32", "+trimb=32"]
+
+DECK = """BEISAR agreement ramp, 16 conversions at 5 MS/s
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/beisar_core.spice"
+.include "{stimulus}"
+.param mode=0
+.include "{root}/benches/ramp_body.inc"
+.include "{root}/benches/ramp_run.inc"
+.end
+"""
+
+
+# ==============================================================================
+# Transistors
+# ==============================================================================
+
+def transistor_ramp(folder, vdd):
+    """Sampled input and code of each counted conversion of beisar_core."""
+    deck = folder / "agree.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                root=ROOT, stimulus=STIMULUS))
+    log = folder / "agree_spice.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or any(word in text for word in ("Error", "ERROR", "aborted")):
+        raise model.Failed(f"ngspice failed on {deck}, see {log}")
+    try:
+        ramp.analysis_seconds(log)
+        entries = ramp.conversions(ramp.read_record(folder / "ramp.txt"), vdd, 1, COUNT)
+    except (ramp.Garbled, ramp.MissedLoad) as error:
+        raise model.Failed(str(error)) from None
+    missed = [index for index, entry in enumerate(entries) if np.isnan(entry["code"])]
+    if missed:
+        raise model.Failed(f"conversions {missed} of the transistor ramp raised no eoc")
+    return [entry["input"] for entry in entries], [int(entry["code"]) for entry in entries]
+
+
+# ==============================================================================
+# Model
+# ==============================================================================
+
+def model_ramp(folder, params, inputs):
+    """Codes of the noiseless model for the same sampled inputs and trims."""
+    levels = folder / "levels.txt"
+    levels.write_text("".join(f"{value:.6f}\n" for value in inputs))
+    record = folder / "model_codes.txt"
+    bench = model.compile_bench(folder)
+    model.simulate(bench, params, 1, "model_ramp", "+run_list", "+noiseless", f"+inputs={levels}",
+                   f"+record={record}", *TRIMS)
+    _, codes = model.read_pairs(record)
+    if len(codes) != len(inputs):
+        raise model.Failed(f"the model converted {len(codes)} of {len(inputs)} levels")
+    return [int(code) for code in codes]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Codes of the transistors and of the model on one ramp.")
+    parser.add_argument("--params", default=None, help="parameter file to use in place of the block runs")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
+    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
+    if not os.environ.get("SIGNOFF_DIR") or not vdd > 0 or "SIGNOFF_HEADER" not in os.environ:
+        print("error: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_HEADER must be set", file=sys.stderr)
+        return 1
+    try:
+        params = pathlib.Path(args.params).resolve() if args.params else model.block_parameters(folder)
+        inputs, transistor = transistor_ramp(folder, vdd)
+        modelled = model_ramp(folder, params, inputs)
+    except model.Failed as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "codes.csv", "w") as stream:
+        stream.write("input_v,transistor,model\n")
+        stream.writelines(f"{value:.6f},{left},{right}\n" for value, left, right in zip(inputs, transistor, modelled))
+    differences = [abs(left - right) for left, right in zip(transistor, modelled)]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"code_diff_lsb = {max(differences)}")
+    print(f"conversions = {len(differences)}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
