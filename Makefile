@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean model-plots model-lint
 
 all: netlists layout
 
@@ -200,3 +200,25 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Real-number model
+# ==============================================================================
+# The plots take the parameter file of the model bench's run at tt, then run
+# the model again with a sine histogram of HISTOGRAM samples. MODEL_PARAMS=FILE
+# uses another parameter file and skips the bench run.
+
+MODEL_RUN    := build/signoff/beisar.sim.model/spec/model/tt_1v80_27C
+MODEL_PARAMS ?=
+HISTOGRAM    ?= 131072
+
+model-plots: netlists
+	$(if $(MODEL_PARAMS),,signoff sim $(CONFIG) model --corner tt_1v80_27C)
+	$(PYTHON) benches/model.py --folder build/model_plots --histogram $(HISTOGRAM) \
+	  --params $(or $(MODEL_PARAMS),$(MODEL_RUN)/params.txt)
+	$(PYTHON) measure/plot_model.py build/model_plots doc/img --cycles 4091 \
+	  --title "model, tt_1v80_27C, $(or $(MODEL_PARAMS),parameters of the model bench at tt)"
+
+# Verilator reads the model as well as Icarus
+model-lint:
+	verilator --lint-only --timing --no-sched-zero-delay rtl/beisar_model.sv

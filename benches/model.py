@@ -16,7 +16,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
-import spectrum  # noqa: E402
+import linearity  # noqa: E402
+import spectrum   # noqa: E402
 
 SOURCES = ["rtl/beisar_model.sv", "rtl/beisar_cal.sv", "benches/model_tb.sv"]
 
@@ -29,6 +30,10 @@ FIT_CODES  = (4, 1019)
 SAMPLES    = 8192
 CYCLES     = 4091
 BACKOFF_DB = 1.0
+
+# Histogram test, outside CI: a sine 3 % past full scale reaches both end codes
+HISTOGRAM_CYCLES    = 13107
+HISTOGRAM_OVERDRIVE = 1.03
 
 
 class Failed(Exception):
@@ -117,12 +122,13 @@ def read_pairs(path):
     return rows[:, 0], rows[:, 1]
 
 
-def sine(bench, params, seed, trims, amplitude, name, *plusargs):
+def sine(bench, params, seed, trims, amplitude, name, *plusargs, count=SAMPLES, cycles=CYCLES):
     record = bench.parent / f"{name}.txt"
-    simulate(bench, params, seed, name, "+run_sine", f"+count={SAMPLES}", f"+cycles={CYCLES}",
+    simulate(bench, params, seed, name, "+run_sine", f"+count={count}", f"+cycles={cycles}",
              f"+amplitude={amplitude:.6f}", f"+record={record}", *trims, *plusargs)
     try:
-        return spectrum.analyse(spectrum.read_codes(record), CYCLES)
+        codes = spectrum.read_codes(record)
+        return linearity.analyse(codes) if name == "histogram" else spectrum.analyse(codes, cycles)
     except spectrum.Garbled as error:
         raise Failed(str(error)) from None
 
@@ -136,6 +142,7 @@ def main(argv=None):
     parser.add_argument("--params", default=None, help="parameter file to use in place of the block runs")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--seed", type=int, default=None, help="noise seed (default: $SIGNOFF_SEED, else 1)")
+    parser.add_argument("--histogram", type=int, default=0, help="also run a sine histogram of this many samples")
     args = parser.parse_args(argv)
     if not args.folder:
         print("error: no --folder and no SIGNOFF_DIR", file=sys.stderr)
@@ -144,8 +151,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     seed = args.seed if args.seed is not None else int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # Each run draws its own noise; four seeds a sample keep samples apart
-    seeds = [4 * seed + offset for offset in range(4)]
+    # Each run draws its own noise; five seeds a sample keep samples apart
+    seeds = [5 * seed + offset for offset in range(5)]
     try:
         params = pathlib.Path(args.params).resolve() if args.params else block_parameters(folder)
         bench = compile_bench(folder)
@@ -155,6 +162,9 @@ def main(argv=None):
         amplitude = scale * 10 ** (-BACKOFF_DB / 20)
         fast = sine(bench, params, seeds[2], trims, amplitude, "sine5")
         slow = sine(bench, params, seeds[3], trims, amplitude, "sine1", "+mode1")
+        if args.histogram:
+            histogram = sine(bench, params, seeds[4], trims, scale * HISTOGRAM_OVERDRIVE, "histogram",
+                             count=args.histogram, cycles=HISTOGRAM_CYCLES)
     except Failed as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -163,6 +173,8 @@ def main(argv=None):
     figures |= {"sndr_1msps_db": slow["sndr_db"], "full_scale_v": scale, "amplitude_v": amplitude}
     figures |= found
     figures["resid_diff_mv"] = abs(found["resid_a_mv"] - found["resid_b_mv"])
+    if args.histogram:
+        figures |= {name: histogram[name] for name in ("dnl_lsb", "inl_lsb", "missing_codes")}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
