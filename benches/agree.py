@@ -103,6 +103,7 @@ def main(argv=None):
         stream.writelines(f"{value:.6f},{left},{right}\n" for value, left, right in zip(inputs, transistor, modelled))
     differences = [abs(left - right) for left, right in zip(transistor, modelled)]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("model run noiseless (+noiseless: no kT/C, no comparator noise), as ngspice's devices are in transient")
     print(f"code_diff_lsb = {max(differences)}")
     print(f"conversions = {len(differences)}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")

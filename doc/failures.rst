@@ -443,3 +443,39 @@ converter. The run that showed it is named where one did.
    reference resistor adds about 1 uA. In ``clkgen`` the res_high_po branch
    of the starved bias keeps about 8 uA in both modes, because mode 1
    changes only the copy ratio. Neither is cut yet.
+
+8 Model
+=======
+
+8.1 Every code of the first model was unknown
+   The model marked a conversion unknown when ``$isunknown`` of its control
+   inputs (``cal``, ``mode`` and both trims) was true. Icarus 13 returned 1
+   for that concatenation with every bit known, so ``q`` was all x while the
+   decisions inside were right (a 0.2 V input gave 598). The model now tests
+   the reduction XOR of the same inputs against x.
+
+8.2 The testbench ran the calibration for every task
+   ``model_tb`` first chose its run by comparing a string plusarg in a
+   ``case`` and with ``!=``. Icarus compiled both, but ``vvp`` stopped at
+   the comparison with ``%cmp/u operand width mismatch`` after running the
+   first branch whatever the plusarg held. The run is now chosen by plusarg
+   flags (``+run_cal``, ``+run_ramp``, ``+run_sine``, ``+run_list``).
+
+8.3 The 8192-sample sine took 5.2 s
+   With the input stepped every 0.5 ns through the last 20 ns of each track
+   phase, an 8192-sample sine at 5 MS/s took 5.2 s of CPU in Icarus (hand
+   test parameters, 2026-12-25), of which 1.65 s was the conversions. Computing
+   each comparator's trip point once a conversion, not once a decision, cut
+   the conversions to 1.07 s. The input is now stepped every 1 ns through the
+   last 24 ns only, centred in each step, so a plate has forgotten the held
+   value before that window by exp(-24 ns / tau), 0.4% at tt. The whole model
+   part of the ``model`` bench (calibration, 2048-level ramp and two sines)
+   then takes 5.5 s.
+
+8.4 An off-by-one in the MSB was no test of the SNDR row
+   Drawing half a of weight 9 with 129 units in place of 128 gave 58.2 dB of
+   SNDR with the test parameters of ``tests/cases/model_params_hand.txt``
+   (ideal 5.47 fF units, 350 uV of comparator noise), and 65 units in half a of weight 8 gave 55.8 dB, too
+   close to the 56 dB limit to rely on at every corner. The planted slip is
+   half b of weight 7 drawn with the bus range of weight 6 (16 units in place
+   of 32 in both arrays), which gave 32.5 dB on the same parameters.
