@@ -479,3 +479,13 @@ converter. The run that showed it is named where one did.
    close to the 56 dB limit to rely on at every corner. The planted slip is
    half b of weight 7 drawn with the bus range of weight 6 (16 units in place
    of 32 in both arrays), which gave 32.5 dB on the same parameters.
+
+8.5 A cut-off conversion could write the next one's code
+   The delay to ``eoc`` waited in a forked process that read the conversion
+   number and code from the block's own variables. When a conversion outlasted
+   the next track phase and ended in the next hold phase, the next sample had
+   already overwritten both, so the old process wrote the new code early and
+   raised ``eoc``. The wait now runs in an automatic task whose arguments are
+   copies. A unit test converts in mode 1 with a 300 ns period, where every
+   conversion ends about 85 ns into the next hold phase, and expects no
+   ``eoc``.

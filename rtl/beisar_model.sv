@@ -319,16 +319,20 @@ module beisar_model (
     end
     if ((^{cal, mode, trima, trimb}) === 1'bx) code = 'x;
 
-    // A conversion still running when clks rises is cut off and leaves q as it was
     fork
-      begin
-        #(elapsed_ns);
-        if (this_conversion == conversion && clks === 1'b0) begin
-          q = code;
-          eoc = 1'b1;
-        end
-      end
+      finish(this_conversion, code, elapsed_ns);
     join_none
   end
+
+  // A conversion still running when clks rises is cut off and leaves q as it
+  // was. The arguments are copies, since the next sample reuses the block's
+  // variables while this one may still wait.
+  task automatic finish(integer started, logic [9:0] result, real delay_ns);
+    #(delay_ns);
+    if (started == conversion && clks === 1'b0) begin
+      q = result;
+      eoc = 1'b1;
+    end
+  endtask
 
 endmodule

@@ -90,6 +90,9 @@ def test_eoc_follows_the_timing_parameters(bench, tmp_path):
 def test_mode1_delay_in_a_5_msps_period_cuts_the_conversion(bench, tmp_path):
     found = convert(bench, tmp_path, [0.1, 0.2], IDEAL, "+noiseless", "+mode1")
     assert [(code, q) for _, code, q in found] == [(-1, 0), (-1, 0)]
+    # about 385 ns of conversion: each one ends in the next one's hold phase, and must still be cut off
+    overlapped = convert(bench, tmp_path, [0.1, 0.2, 0.3], IDEAL, "+noiseless", "+mode1", "+period_ns=300")
+    assert [code for _, code, _ in overlapped] == [-1, -1, -1]
     slow = convert(bench, tmp_path, [42.5 * LSB], IDEAL, "+noiseless", "+mode1", "+period_ns=1000")
     assert slow[0][1] == 512 + 42
     assert 2 + 9 * 41 + 2 + 10 * 0.6 <= slow[0][2] <= 2 + 9 * 41 + 2 + 10 * 1.7
