@@ -85,18 +85,14 @@ module model_tb;
   // Records
   // ============================================================================
 
-  integer  record;
-  realtime sample_ns;
-  real     sampled_input;
-  integer  recorded = 0;
-  bit      recording = 0;
+  integer record;
+  real    sampled_input;
+  integer recorded = 0;
+  bit     recording = 0;
 
-  always @(negedge clks) begin
-    sample_ns = $realtime;
-    sampled_input = vip - vin;
-  end
+  always @(negedge clks) sampled_input = vip - vin;
 
-  // q is read at the next sample edge, so a conversion without eoc shows as -1
+  // q is read at the end of each period, and a conversion without eoc shows as -1
   logic seen_eoc;
   always @(posedge eoc) seen_eoc = 1'b1;
 
@@ -117,7 +113,7 @@ module model_tb;
 
   run_type run;
   string   path, inputs_path;
-  integer count, cycles, inputs_file, status;
+  integer count, cycles, inputs_file;
   real    value, low, high;
   integer trim_value;
 
