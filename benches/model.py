@@ -44,9 +44,12 @@ class Failed(Exception):
 # Simulations
 # ==============================================================================
 
-def run(command, folder, name):
-    """Run a command, keep its output in NAME.log and return it. A non-zero exit or a fatal line fails."""
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+def run(command, folder, name, cwd=None):
+    """Run a command in folder (or cwd), keep its output in folder/NAME.log and return it.
+
+    A non-zero exit or a fatal line fails.
+    """
+    done = subprocess.run(command, cwd=cwd or folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     if done.returncode != 0 or re.search(r"(?im)^\s*(FATAL|ERROR)\b|\$fatal", output):
@@ -60,8 +63,7 @@ def block_parameters(folder):
     if not script.is_file():
         raise Failed(f"{script} does not exist, so there are no block runs")
     path = folder / "params.txt"
-    output = run([sys.executable, str(script), "--out", str(path)], ROOT, "model_params")
-    (folder / "model_params.log").write_text(output)
+    output = run([sys.executable, str(script), "--out", str(path)], folder, "model_params", cwd=ROOT)
     sys.stdout.write("".join(line + "\n" for line in output.splitlines() if re.match(r"\s*\w+\s*=", line)))
     if not path.is_file():
         raise Failed(f"model_params.py wrote no {path}")
