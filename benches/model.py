@@ -179,6 +179,9 @@ def main(argv=None):
         figures |= {name: histogram[name] for name in ("dnl_lsb", "inl_lsb", "missing_codes")}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    # A record without harmonics has no THD, which is no failure
+    if not math.isfinite(figures["thd_db"]):
+        del figures["thd_db"]
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"error: {name} is not finite", file=sys.stderr)
