@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings cal-tb cal-flow clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots model-plots model-lint cal-tb cal-flow clean
 
 all: netlists layout
 
@@ -116,7 +116,7 @@ sweep-cmp: netlists
 RUNS_CONFIG  := runs/runs.toml
 RUNS_NETLIST ?= --schematic
 
-.PHONY: hold-trim cmp-burst calibration-sweep-mismatch
+.PHONY: hold-trim cmp-burst calibration-sweep-mismatch cal-cosim
 
 hold-trim: netlists
 	signoff sim $(RUNS_CONFIG) holdtrim --corner tt_1v80_27C,ss_1v62_27C $(RUNS_NETLIST) --samples 0 --out build/runs/holdtrim_nominal -j 2
@@ -151,6 +151,13 @@ compare-step: netlists
 	    echo "$$corner: codes equal:" $$(tail -n +2 $$deck | cut -d, -f2); \
 	  else echo "$$corner: codes differ"; paste -d' ' <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine); status=1; fi; \
 	done; exit $$status
+
+# beisar_cal through d_cosim on the converter with the drawn pair, two seeds at
+# the slow corner (doc/runs.rst, section 2). Each takes about an hour.
+cal-cosim: netlists layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/calcosim.vvp benches/calcosim_top.sv rtl/beisar_cal.sv
+	signoff sim $(RUNS_CONFIG) calcosim --corner ss_1v62_m40C --samples 2 --out build/cosim/run -j 2
 
 # The trim search of ramp5mm at the slow corner, with the input held at -1.2, 0
 # and +1.2 V; both trim codes must agree within one step. signoff sim takes no
@@ -199,6 +206,31 @@ crossings: netlists
 	  | tee build/crossings/ramp5.txt || status=1; exit $$status
 
 # ==============================================================================
+# Model parameters
+# ==============================================================================
+# The parameter file against the cmp bench at one corner, without mismatch:
+# both comparators' trips at code 32 and the trim span must agree.
+
+PARAMS_CORNER ?= tt_1v80_27C
+PARAMS_RUNS   := build/params
+
+params-sign: netlists layout
+	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
+	signoff sim $(CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
+	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
+	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
+
+# Decision time against overdrive at ss and tt, and the trim transfer at the
+# three corners, both on the extracted pair, for the datasheet
+PLOTS_CONFIG := benches/params/plots.toml
+
+params-plots: netlists layout
+	signoff sim $(PLOTS_CONFIG) decision_sweep --corner ss_1v62_m40C,tt_1v80_27C --samples 0 --out $(PARAMS_RUNS)/plots -j 2
+	signoff sim $(PLOTS_CONFIG) trim_sweep --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C --samples 0 --out $(PARAMS_RUNS)/trim -j 2
+	$(PYTHON) measure/plot_params.py decision $(PARAMS_RUNS)/plots doc/img/decision_time.png ss_1v62_m40C tt_1v80_27C
+	$(PYTHON) measure/plot_params.py trim $(PARAMS_RUNS)/trim doc/img/trim_transfer.png
+
+# ==============================================================================
 # Calibration logic
 # ==============================================================================
 # The self-checking bench on the model after the parameter runs at tt, and the
@@ -212,3 +244,25 @@ cal-flow:
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Real-number model
+# ==============================================================================
+# The plots take the parameter file of the model bench's run at tt, then run
+# the model again with a sine histogram of HISTOGRAM samples. MODEL_PARAMS=FILE
+# uses another parameter file and skips the bench run.
+
+MODEL_RUN    := build/signoff/beisar.sim.model/spec/model/tt_1v80_27C
+MODEL_PARAMS ?=
+HISTOGRAM    ?= 131072
+
+model-plots: netlists
+	$(if $(MODEL_PARAMS),,signoff sim $(CONFIG) model --corner tt_1v80_27C)
+	$(PYTHON) benches/model.py --folder build/model_plots --histogram $(HISTOGRAM) \
+	  --params $(or $(MODEL_PARAMS),$(MODEL_RUN)/params.txt)
+	$(PYTHON) measure/plot_model.py build/model_plots doc/img --cycles 4091 \
+	  --title "model, tt_1v80_27C, $(or $(MODEL_PARAMS),parameters of the model bench at tt)"
+
+# Verilator reads the model as well as Icarus
+model-lint:
+	verilator --lint-only --timing --no-sched-zero-delay rtl/beisar_model.sv

@@ -444,6 +444,52 @@ converter. The run that showed it is named where one did.
    of the starved bias keeps about 8 uA in both modes, because mode 1
    changes only the copy ratio. Neither is cut yet.
 
+8 Model
+=======
+
+8.1 Every code of the first model was unknown
+   The model marked a conversion unknown when ``$isunknown`` of its control
+   inputs (``cal``, ``mode`` and both trims) was true. Icarus 13 returned 1
+   for that concatenation with every bit known, so ``q`` was all x while the
+   decisions inside were right (a 0.2 V input gave 598). The model now tests
+   the reduction XOR of the same inputs against x.
+
+8.2 The testbench ran the calibration for every task
+   ``model_tb`` first chose its run by comparing a string plusarg in a
+   ``case`` and with ``!=``. Icarus compiled both, but ``vvp`` stopped at
+   the comparison with ``%cmp/u operand width mismatch`` after running the
+   first branch whatever the plusarg held. The run is now chosen by plusarg
+   flags (``+run_cal``, ``+run_ramp``, ``+run_sine``, ``+run_list``).
+
+8.3 The 8192-sample sine took 5.2 s
+   With the input stepped every 0.5 ns through the last 20 ns of each track
+   phase, an 8192-sample sine at 5 MS/s took 5.2 s of CPU in Icarus (hand
+   test parameters, 2026-12-25), of which 1.65 s was the conversions. Computing
+   each comparator's trip point once a conversion, not once a decision, cut
+   the conversions to 1.07 s. The input is now stepped every 1 ns through the
+   last 24 ns only, centred in each step, so a plate has forgotten the held
+   value before that window by exp(-24 ns / tau), 0.4% at tt. The whole model
+   part of the ``model`` bench (calibration, 2048-level ramp and two sines)
+   then takes 5.5 s.
+
+8.4 An off-by-one in the MSB was no test of the SNDR row
+   Drawing half a of weight 9 with 129 units in place of 128 gave 58.2 dB of
+   SNDR with the test parameters of ``tests/cases/model_params_hand.txt``
+   (ideal 5.47 fF units, 350 uV of comparator noise), and 65 units in half a of weight 8 gave 55.8 dB, too
+   close to the 56 dB limit to rely on at every corner. The planted slip is
+   half b of weight 7 drawn with the bus range of weight 6 (16 units in place
+   of 32 in both arrays), which gave 32.5 dB on the same parameters.
+
+8.5 A cut-off conversion could write the next one's code
+   The delay to ``eoc`` waited in a forked process that read the conversion
+   number and code from the block's own variables. When a conversion outlasted
+   the next track phase and ended in the next hold phase, the next sample had
+   already overwritten both, so the old process wrote the new code early and
+   raised ``eoc``. The wait now runs in an automatic task whose arguments are
+   copies. A unit test converts in mode 1 with a 300 ns period, where every
+   conversion ends about 85 ns into the next hold phase, and expects no
+   ``eoc``.
+
 9 Calibration logic
 ===================
 
@@ -484,3 +530,51 @@ converter. The run that showed it is named where one did.
    slack. The longest cal conversion measured on transistors ended 18.5 ns
    before ``clks`` rose at 5 MS/s, so the latest change is now 15 ns before
    the edge, and the slow corner has 4.6 ns of slack.
+
+10 Model parameters
+===================
+
+10.1 Charge meters parked at kilovolts
+   The array deck meters each plate's charge as ``cdac.sp`` does, with the
+   meter returned to ground through 1e15 ohm. With the switches, the short
+   and the comparators on the plates, about 1.3 pA of junction leakage put
+   the meter at 1,260 V in the operating point, and the six digits that
+   ngspice prints left the weights at three (435 fF, 217.5 fF) at
+   ss_1v62_m40C. The meters now return through 1e12 ohm.
+
+10.2 Weight reads too soon after the step
+   With the driver inputs 6 ns apart and the charge read 4.5 ns after each
+   step, half b of bit 9 read 0.28% below half a at ss_1v62_m40C, and reads
+   just before the next step still left the units 0.04% apart. With steps
+   10 ns apart and reads just before the next one, both halves of every
+   weight are equal to within 1e-5 without mismatch.
+
+10.3 Plate capacitance from a fast step
+   A 1 mV step of a plate read over 0.2 ns caught 1.94 pF of the 3.53 pF
+   that an AC run gives at ss_1v62_m40C, because the bottom plates settle
+   through their drivers. Read over 5.65 ns with comparator A fired, the
+   same step took the kickback of the decision and gave 8.07 pF. The whole
+   plate is now read by an AC run with both comparators in reset, and only
+   the change of the comparator inputs between reset and integration comes
+   from the fast reads, each against its run without a step.
+
+10.4 Decision time from a node that never crossed
+   The decision time interpolates the last crossing of the losing latch
+   node. At 10 mV and 100 mV that node never fell below vdd/2, and the
+   interpolation between its first two samples divided by zero and printed
+   9e11 ns. A node that stays above vdd/2 now adds no time.
+
+10.5 Start-up file missing from hand runs
+   Decks copied out of a run folder and run by hand took 17 to 30 s at
+   ss_1v62_m40C, most of it in subcircuit expansion, which grows with the
+   square of the kit devices without ``set ngbehavior=hsa`` (400 inverters
+   expand in 12 s, 1.8 s with it). Runs under ``signoff`` get its start-up
+   file through ``SPICE_USERINIT_DIR``, and a hand run must point there too.
+
+10.6 Timing follows the step limit
+   One conversion of the timing deck at ss_1v62_m40C raised ``eoc`` at
+   111.1 ns with a 0.5 ns step limit, 116.6 ns with 0.2 ns and 115.6 ns
+   with 0.1 ns after the sample clock fell at 20 ns, because the starved
+   stages charge their MIM loads slowly and the truncation control lets
+   errors build up along the chain. The deck keeps the converter benches'
+   0.2 ns, so that the model's delays are those of the ramps.
