@@ -114,7 +114,7 @@ module cal_reset_tb;
     checking = 1;
     check("reset asserted");
     release_reset();
-    wait_end(100, "first search");
+    wait_end(200, "first search");
     $display("first search: done %b fail %b trima %0d trimb %0d", done, fail, trima, trimb);
     repeat (3) @(posedge clks);
 
@@ -126,7 +126,7 @@ module cal_reset_tb;
     #(TRACK + 30.0) rst_n = 1'b0;
     #0.5 check("reset during conversion");
     release_reset();
-    wait_end(100, "search after reset");
+    wait_end(200, "search after reset");
     $display("search after reset: done %b fail %b trima %0d trimb %0d", done, fail, trima, trimb);
 
     // conversions stop, so the search must give up

@@ -20,10 +20,10 @@ module cal_tb;
   localparam int CONVERSIONS = 9;
   localparam int SKIPPED     = 2;
   localparam int MISS_LIMIT  = 4;
-  localparam bit ROUNDING    = 1;
+  localparam int ROUNDING    = 18;
 
   // Conversions from the release of reset to done, with every eoc seen
-  localparam int LENGTH = SKIPPED + 6 * CONVERSIONS + (ROUNDING ? 2 * CONVERSIONS : 0);
+  localparam int LENGTH = SKIPPED + 6 * CONVERSIONS + 2 * ROUNDING;
 
   // ===========================================================================
   // Converter model and calibration

@@ -498,15 +498,16 @@ converter. The run that showed it is named where one did.
    45 signs of nine cal conversions were ones, so the search ends on the
    highest code whose trip point is below zero and leaves up to one step.
    Noise near the trip point adds to that, because a trial that trips just
-   below zero can lose its vote. ``cal_tb`` on the model with the model's
-   hand-written test parameters (0.8 mV steps, 2026-12-25), 24 seeds at
-   each rate, gave a worst residual of 1.15 mV with 1 mV steps and 0.5 mV
-   rms of noise against the 1.2 mV limit. The search now ends with nine
-   more conversions at the found code c and nine at c + 1 in turn. Noise
-   dithers both, and their ones pass half of the 90 signs exactly when the
-   trip points of c and c + 1 straddle zero nearer c + 1, which is then
-   kept. The same runs give 0.67 mV. Without noise the count ties and c is
-   kept, as before.
+   below zero can lose its vote. Over the 192 runs of ``cal_tb`` (parameter
+   run at tt_1v80_27C, 2026-12-25) that search left up to 1.15 mV, in the
+   cases with 1 mV steps and 0.5 mV rms of noise, against the 1.2 mV limit.
+   The search now ends with conversions at the found code c and at c + 1 in
+   turn. Noise dithers both, and their ones pass half of the signs exactly
+   when the trip points of c and c + 1 straddle zero nearer c + 1, which is
+   then kept. With nine conversions at each code the worst residual fell to
+   0.67 mV, but the two comparators still differed by up to 1.13 mV, since
+   a wrong rounding vote costs a whole step. With 18 at each the same runs
+   give 0.57 mV and 0.87 mV. Without noise the count ties and c is kept.
 
 9.2 Icarus reports a known concatenation of ports as unknown
    ``$isunknown({cal, busy, done, fail, trima, trimb})`` returned 1 in

@@ -8,7 +8,7 @@ module beisar_cal #(
   parameter int CONVERSIONS = 9,   // cal conversions voted on for each trim bit
   parameter int SKIPPED     = 2,   // conversions ignored after reset
   parameter int MISS_LIMIT  = 4,   // conversions without eoc tolerated in one trim bit
-  parameter bit ROUNDING    = 1    // last step: the code or the one above, whichever trips nearer zero
+  parameter int ROUNDING    = 18   // conversions at each of the found code and the one above, 0 for none
 ) (
   input  logic       clks,
   input  logic       rst_n,
@@ -27,8 +27,9 @@ module beisar_cal #(
   // ===========================================================================
 
   localparam int VOTES       = 5 * CONVERSIONS;
-  localparam int TALLY_BITS  = $clog2(2 * VOTES + 1);
-  localparam int COUNT_BITS  = $clog2(2 * CONVERSIONS + 1);
+  localparam int ROUND_VOTES = 5 * ROUNDING;
+  localparam int TALLY_BITS  = $clog2((VOTES > 2 * ROUND_VOTES ? VOTES : 2 * ROUND_VOTES) + 1);
+  localparam int COUNT_BITS  = $clog2((CONVERSIONS > 2 * ROUNDING ? CONVERSIONS : 2 * ROUNDING) + 1);
   localparam int MISS_BITS   = $clog2(MISS_LIMIT + 2);
   localparam int SKIP_BITS   = $clog2(SKIPPED + 2);
 
@@ -65,11 +66,12 @@ module beisar_cal #(
   assign keep_b = 2 * int'(total_b) > VOTES;
 
   // The rounding step alternates the found code c and c + 1. Noise dithers
-  // both decisions, and the ones of the two codes together pass half the
+  // both decisions, and the ones of the two codes together pass half their
   // votes exactly when the trip points of c and c + 1 straddle zero closer to
-  // c + 1. Without noise the count ties and c is kept.
-  assign above_a = int'(total_a) > VOTES;
-  assign above_b = int'(total_b) > VOTES;
+  // c + 1. Without noise the count ties and c is kept. The step also mends a
+  // search that ended one code low.
+  assign above_a = int'(total_a) > ROUND_VOTES;
+  assign above_b = int'(total_b) > ROUND_VOTES;
 
   assign can_round_a = code_a != 6'd63;
   assign can_round_b = code_b != 6'd63;
@@ -77,7 +79,7 @@ module beisar_cal #(
   assign count_next  = count + 1'b1;
   assign odd_next    = count_next[0];
   assign last_search = int'(count) == CONVERSIONS - 1;
-  assign last_round  = int'(count) == 2 * CONVERSIONS - 1;
+  assign last_round  = int'(count) == 2 * ROUNDING - 1;
 
   // ===========================================================================
   // Search
@@ -135,7 +137,7 @@ module beisar_cal #(
           trima[bit_index - 3'd1] <= 1'b1;
           trimb[bit_index - 3'd1] <= 1'b1;
           bit_index               <= bit_index - 3'd1;
-        end else if (ROUNDING) begin
+        end else if (ROUNDING > 0) begin
           rounding <= 1'b1;
           code_a   <= {trima[5:1], keep_a};
           code_b   <= {trimb[5:1], keep_b};
