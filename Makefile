@@ -153,7 +153,7 @@ compare-step: netlists
 	done; exit $$status
 
 # beisar_cal through d_cosim on the converter with the drawn pair, two seeds at
-# the slow corner (doc/runs.rst, section 2). Each takes about an hour.
+# the slow corner (doc/runs.rst, section 2). Each takes over an hour.
 cal-cosim: netlists layout
 	mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/calcosim.vvp benches/calcosim_top.sv rtl/beisar_cal.sv

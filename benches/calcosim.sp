@@ -3,11 +3,11 @@ BEISAR start-up calibration by beisar_cal on the transistor converter
 * calcosim.sp  beisar_cal through d_cosim on beisar_core
 * ------------------------------------------------------------------------------
 * Run by make cal-cosim, which compiles build/cosim/calcosim.vvp first. The
-* search takes 2 + 6 x 9 + 2 x 9 conversions, so the run holds 78.
+* search takes 2 + 6 x 9 + 2 x 18 conversions, so the run holds 96.
 
 .include ../cells/beisar_core.spice
 .param vdd=1.8 vref=1.2 mode=0
-.param conversions=78 period=200n track=50n hold=150n
+.param conversions=96 period=200n track=50n hold=150n
 .param input_amplitude=1.1 input_frequency=97k
 .include ramp_steps.inc
 
