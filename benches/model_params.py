@@ -246,6 +246,9 @@ def fit_timing(raw):
         "t_set_mode1_ns": event("clkb_mode1_rise", 1) - event("written_mode1_rise", 1),
         "t_eoc_ns":       event("eoc_rise", 1) - event("outpb_rise", 5),
     }
+    # The mode-1 write must follow that generator's first clka, as in a conversion
+    if event("written_mode1_rise", 1) <= event("clka_mode1_rise", 1):
+        raise ParamError("timing: the mode-1 write came before its first clka")
     for name, value in list(out.items()) + [("write", min(write)), ("settle", min(settle))]:
         if value <= 0:
             raise ParamError(f"timing: {name} is {value:.4g} ns, events out of order")
@@ -361,7 +364,10 @@ def read_file(path):
 # The contract's decision is 1 when the plate difference less the trip,
 # trip_c_mv plus the signed steps of the bits that differ from code 32, is
 # positive. cmp finds its trip at code 32 and the move from code 0 to 63 on
-# the same transistors, so both must agree with the file.
+# the same transistors, so both must agree with the file. cmp reads its
+# outputs 2.7 ns after the clock, when a decision within about 0.2 mV of the
+# trip has not finished at ss_1v62_m40C, so its trip sits up to 0.2 mV above
+# the latch's and the trips are held to 0.25 mV.
 
 def read_cmp(log):
     figures = {}
@@ -372,7 +378,7 @@ def read_cmp(log):
     return figures
 
 
-def compare_cmp(figures, values, trip_tolerance_mv=0.1, span_tolerance=0.03):
+def compare_cmp(figures, values, trip_tolerance_mv=0.25, span_tolerance=0.03):
     """Differences from the cmp bench's figures; raises on a mismatch."""
     lines = []
     for c in COMPARATORS:

@@ -491,3 +491,24 @@ converter. The run that showed it is named where one did.
    stages charge their MIM loads slowly and the truncation control lets
    errors build up along the chain. The deck keeps the converter benches'
    0.2 ns, so that the model's delays are those of the ramps.
+
+10.7 The cmp bench's trip sits above the latch's at ss
+   The first check of the parameter file against ``cmp`` at ss_1v62_m40C
+   (nominal, extracted pair, 2026-12-25) failed: ``cmp`` gave -0.094 mV for
+   comparator A at code 32 and the parameter runs -0.264 mV. ``cmp`` reads
+   ``outpa`` 2.7 ns after the clock, and at ss a decision within about
+   0.2 mV of the trip has not finished then, so it counts as below. With a
+   10 ns window the decision is 0 at -0.30 mV and 1 at -0.25 mV, and ``outpa``
+   is still at 0.70 V at 3 ns for -0.10 mV. The parameter runs take the sign
+   of the latch nodes, which has settled by then. At tt_1v80_27C the two are
+   0.04 mV apart, and the check now holds the trips to 0.25 mV.
+
+10.8 Mode-1 t_set longer than the timing run
+   In two of five mismatch samples at ss_1v62_m40C (2026-12-25) the
+   mode-1 generator's clkb had not risen when the 125 ns run ended, because
+   its write came at 60 ns and t_set in mode 1 reached 65.5 ns in sample 1
+   against 59.8 ns without mismatch. The failed measure was caught by its
+   error line, though the reused vector still held the previous event. The
+   mode-1 generator now has its own sample clock falling at 5 ns and its
+   write at 45 ns, after its first clka, and every event has a vector of
+   its own.

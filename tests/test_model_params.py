@@ -164,6 +164,7 @@ def timing_raw(clka=2.0, write=1.0, settle=5.0, decision=1.5, eoc=3.0):
         t += decision + write + settle
     raw[("eoc_rise", 1)] = (raw[("outpb_rise", 5)] * 1e9 + eoc) * 1e-9
     raw[("clka_cal_rise", 1)] = 37e-9
+    raw[("clka_mode1_rise", 1)] = 35e-9
     raw[("written_mode1_rise", 1)] = 50e-9
     raw[("clkb_mode1_rise", 1)] = 90e-9
     return raw
@@ -183,6 +184,13 @@ def test_timing_write_and_settle_apart():
     values = mp.fit_timing(timing_raw(write=0.5, settle=8.0))
     assert values["t_write_ns"] == pytest.approx(0.5)
     assert values["t_set_mode0_ns"] == pytest.approx(8.0)
+
+
+def test_timing_mode1_write_before_clka_fails():
+    raw = timing_raw()
+    raw[("clka_mode1_rise", 1)] = 55e-9
+    with pytest.raises(mp.ParamError):
+        mp.fit_timing(raw)
 
 
 def test_timing_missing_event_fails():
@@ -257,7 +265,7 @@ def test_contract_names():
 # Check against cmp
 # ==============================================================================
 
-def cmp_values(step=0.6, trip=-0.13):
+def cmp_values(step=0.6, trip=-3.13):
     values = {}
     for c in mp.COMPARATORS:
         values[f"trip_{c}_mv"] = trip
@@ -266,19 +274,20 @@ def cmp_values(step=0.6, trip=-0.13):
     return values
 
 
-CMP_LOG = "pre_a_mv = -0.09375\npre_b_mv = -0.09375\ncode_a = 32\ntrim_span_mv = 38.5\n"
+CMP_LOG = "pre_a_mv = -3.09375\npre_b_mv = -3.09375\ncode_a = 32\ntrim_span_mv = 38.5\n"
 
 
 def test_cmp_agrees():
     figures = mp.read_cmp(CMP_LOG)
-    assert figures["pre_a_mv"] == [-0.09375]
+    assert figures["pre_a_mv"] == [-3.09375]
     assert len(mp.compare_cmp(figures, cmp_values(step=38.5 / 63))) == 3
 
 
 @pytest.mark.parametrize("values", [
     cmp_values(step=-38.5 / 63),        # reversed trim
     cmp_values(step=2 * 38.5 / 63),     # steps twice too large
-    cmp_values(step=38.5 / 63, trip=0.13),  # trip of the wrong sign
+    cmp_values(step=38.5 / 63, trip=3.13),  # trip of the wrong sign
+    cmp_values(step=38.5 / 63, trip=-3.5),  # trip 0.4 mV off
 ])
 def test_cmp_disagrees(values):
     with pytest.raises(mp.ParamError):

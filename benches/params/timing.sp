@@ -83,15 +83,18 @@ cshrtb  shrtb   0       4f
 * ==============================================================================
 * Clock generators alone, in cal and in mode 1
 * ==============================================================================
-* Idle comparator outputs. The second generator starts a cal-mode conversion,
-* the third a mode-1 conversion whose bit-9 write comes from a source 40 ns
-* after the sample clock falls, once its first clka has risen.
+* Idle comparator outputs. The second generator starts a cal-mode conversion
+* with the first. The third starts a mode-1 conversion on its own sample
+* clock, which falls at 5 ns, and its bit-9 write comes from a source at
+* 45 ns, once its first clka has risen, so that t_set in mode 1 (61 ns in
+* some samples at ss_1v62_m40C) ends inside the run.
 
 vlo     lo      0       0
 xclkc clks lo hi lo lo lo lo lo lo
 +     trkc trkbc shrtc shrtbc clkac clkbc rstc vdd 0 clkgen
-vwr1    written1 0      pwl(0 0 60n 0 60.1n {vdd})
-xclk1 clks hi lo lo lo lo lo written1 lo
+vclks1  clks1   0       pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vwr1    written1 0      pwl(0 0 45n 0 45.1n {vdd})
+xclk1 clks1 hi lo lo lo lo lo written1 lo
 +     trk1 trkb1 shrt1 shrtb1 clka1 clkb1 rst1 vdd 0 clkgen
 ccla    clkac   0       8f
 cclb    clkbc   0       8f
@@ -100,7 +103,8 @@ cclb1   clkb1   0       8f
 
 .control
 set num_threads=1
-save clks clka clkb outpa outpb written done eoc clkac clka1 clkb1 written1
+save clks clks1 clka clkb outpa outpb written done eoc clkac clka1 clkb1 written1
+let ev = 0
 tran 0.1n 125n 0 0.2n
 let vhalf = v(clks)[0]/2
 
@@ -109,33 +113,43 @@ let vhalf = v(clks)[0]/2
 * ==============================================================================
 * Every decision is 1, so outpa rises for bits 9, 7, 5, 3 and 1 and outpb
 * for 8, 6, 4, 2 and 0. written rises after A's bits and falls after B's.
+* Each event has a vector of its own, so that a measure that fails leaves
+* no older value behind.
 
-meas tran ev when v(clks)=vhalf fall=1
-echo "PARAM_RAW clks_fall 1 $&ev"
+meas tran clks_fall_1 when v(clks)=vhalf fall=1
+echo "PARAM_RAW clks_fall 1 $&clks_fall_1"
+meas tran clks1_fall_1 when v(clks1)=vhalf fall=1
+echo "PARAM_RAW clks1_fall 1 $&clks1_fall_1"
 foreach n 1 2 3 4 5
-  meas tran ev when v(clka)=vhalf rise=$n
+  meas tran clka_rise_$n when v(clka)=vhalf rise=$n
+  let ev = clka_rise_$n
   echo "PARAM_RAW clka_rise $n $&ev"
-  meas tran ev when v(clkb)=vhalf rise=$n
+  meas tran clkb_rise_$n when v(clkb)=vhalf rise=$n
+  let ev = clkb_rise_$n
   echo "PARAM_RAW clkb_rise $n $&ev"
-  meas tran ev when v(outpa)=vhalf rise=$n
+  meas tran outpa_rise_$n when v(outpa)=vhalf rise=$n
+  let ev = outpa_rise_$n
   echo "PARAM_RAW outpa_rise $n $&ev"
-  meas tran ev when v(outpb)=vhalf rise=$n
+  meas tran outpb_rise_$n when v(outpb)=vhalf rise=$n
+  let ev = outpb_rise_$n
   echo "PARAM_RAW outpb_rise $n $&ev"
-  meas tran ev when v(written)=vhalf rise=$n
+  meas tran written_rise_$n when v(written)=vhalf rise=$n
+  let ev = written_rise_$n
   echo "PARAM_RAW written_rise $n $&ev"
-  meas tran ev when v(written)=vhalf fall=$n
+  meas tran written_fall_$n when v(written)=vhalf fall=$n
+  let ev = written_fall_$n
   echo "PARAM_RAW written_fall $n $&ev"
 end
-meas tran ev when v(eoc)=vhalf rise=1
-echo "PARAM_RAW eoc_rise 1 $&ev"
-meas tran ev when v(clkac)=vhalf rise=1
-echo "PARAM_RAW clka_cal_rise 1 $&ev"
-meas tran ev when v(clka1)=vhalf rise=1
-echo "PARAM_RAW clka_mode1_rise 1 $&ev"
-meas tran ev when v(written1)=vhalf rise=1
-echo "PARAM_RAW written_mode1_rise 1 $&ev"
-meas tran ev when v(clkb1)=vhalf rise=1
-echo "PARAM_RAW clkb_mode1_rise 1 $&ev"
+meas tran eoc_rise_1 when v(eoc)=vhalf rise=1
+echo "PARAM_RAW eoc_rise 1 $&eoc_rise_1"
+meas tran clka_cal_rise_1 when v(clkac)=vhalf rise=1
+echo "PARAM_RAW clka_cal_rise 1 $&clka_cal_rise_1"
+meas tran clka_mode1_rise_1 when v(clka1)=vhalf rise=1
+echo "PARAM_RAW clka_mode1_rise 1 $&clka_mode1_rise_1"
+meas tran written_mode1_rise_1 when v(written1)=vhalf rise=1
+echo "PARAM_RAW written_mode1_rise 1 $&written_mode1_rise_1"
+meas tran clkb_mode1_rise_1 when v(clkb1)=vhalf rise=1
+echo "PARAM_RAW clkb_mode1_rise 1 $&clkb_mode1_rise_1"
 echo "PARAM_FAILURES 0"
 .endc
 
