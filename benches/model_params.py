@@ -240,7 +240,7 @@ def fit_timing(raw):
 
     out = {
         "t_clka_ns":      event("clka_rise", 1) - clks,
-        "t_clka_cal_ns":  event("clka_cal_rise", 1) - clks,
+        "t_clka_cal_ns":  event("clka_cal_rise", 1) - event("clks_cal_fall", 1),
         "t_write_ns":     sum(write) / len(write),
         "t_set_mode0_ns": sum(settle) / len(settle),
         "t_set_mode1_ns": event("clkb_mode1_rise", 1) - event("written_mode1_rise", 1),
@@ -474,7 +474,14 @@ def main(argv=None):
         if "timing" in groups:
             log, cpu = run_deck(directory, "timing", "timing.sp", header)
             times.append(("timing", cpu))
-            values.update(fit_timing(read_raw("timing", log)))
+            alone_log, alone_cpu = run_deck(directory, "clkgen", "clkgen.sp", header)
+            times.append(("clkgen", alone_cpu))
+            raw = read_raw("timing", log)
+            for key, value in read_raw("clkgen", alone_log).items():
+                if key in raw:
+                    raise ParamError(f"clkgen: {key} also in the timing run")
+                raw[key] = value
+            values.update(fit_timing(raw))
 
         expected = ["temp_k", "vdd_v"] + [n for g in groups for n in group_names(g)]
         missing = [n for n in expected if n not in values]

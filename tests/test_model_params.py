@@ -163,7 +163,8 @@ def timing_raw(clka=2.0, write=1.0, settle=5.0, decision=1.5, eoc=3.0):
         raw[("written_fall", n)] = (t + decision + write) * 1e-9
         t += decision + write + settle
     raw[("eoc_rise", 1)] = (raw[("outpb_rise", 5)] * 1e9 + eoc) * 1e-9
-    raw[("clka_cal_rise", 1)] = 37e-9
+    raw[("clks_cal_fall", 1)] = 20e-9
+    raw[("clka_cal_rise", 1)] = 47e-9
     raw[("clka_mode1_rise", 1)] = 35e-9
     raw[("written_mode1_rise", 1)] = 50e-9
     raw[("clkb_mode1_rise", 1)] = 90e-9

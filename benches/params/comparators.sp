@@ -85,6 +85,20 @@ let retry     = 0
 let job       = 0
 let stepa     = vector(6)
 let resolution = 12e-6
+let rtrip     = 40e-6
+let rbit      = 60e-6
+let fend      = vector(4)
+let flo       = vector(4)
+let fhi       = vector(4)
+let k         = 0
+let readtimes = vector(4)
+let readtimes[0] = 1.0e-9
+let readtimes[1] = 1.4e-9
+let readtimes[2] = 1.8e-9
+let readtimes[3] = 2.3e-9
+let haslo     = 0
+let hashi     = 0
+let interpolated = 0
 let clipped   = 0
 let failures  = 0
 let value     = 0
@@ -111,10 +125,12 @@ destroy all
 * ==============================================================================
 * Each search bisects the input on the sign of the latch nodes at the end of
 * a 2 ns window, so that a slow decision near the trip still counts on its
-* own side. Code 32 is searched over +-48 mV. Comparator A's bits are then
-* searched from bit 0 up, each about twice the step below it, and B's about
-* A's steps. A trip that lands on a window edge is searched again over
-* +-48 mV about the code-32 trip.
+* own side, down to 40 uV (60 uV for a trim bit), and then interpolates the
+* last bracket. Code 32 is searched over +-48 mV. Comparator A's bits are
+* then searched from bit 0 up, each about twice the step below it, and B's
+* about A's steps. A trip that lands on a window edge is searched again
+* over +-48 mV about the code-32 trip. Against searches down to 1.5 uV the
+* trips and steps are within 20 uV at the three corners.
 
 save xdut.latch_p_a xdut.latch_n_a xdut.latch_p_b xdut.latch_n_b
 
@@ -137,7 +153,7 @@ while side < 2
       let code       = 32
       let center     = 0
       let width      = 0.048
-      let resolution = 12e-6
+      let resolution = rtrip
     else
       let bit = job
       let bitweight = 2^bit
@@ -145,7 +161,7 @@ while side < 2
       if bit = 5
         let code = 0
       end
-      let resolution = 20e-6
+      let resolution = rbit
       if side = 0
         if bit = 0
           let estimate = 0.00085
@@ -168,6 +184,8 @@ while side < 2
       let lo = center - width
       let hi = center + width
       let steps = ceil(log(2*width/resolution)/log(2))
+      let haslo = 0
+      let hashi = 0
 
       let trimcode = code
       foreach tbit 5 4 3 2 1 0
@@ -184,16 +202,41 @@ while side < 2
         alter vsp dc = vpos
         alter vsn dc = vneg
         tran 100p 2.3n
-        let above = v(xdut.latch_n_{$sidename})[length(time)-1] gt v(xdut.latch_p_{$sidename})[length(time)-1]
+        let fdiff = v(xdut.latch_n_{$sidename}) - v(xdut.latch_p_{$sidename})
+        let above = fdiff[length(time)-1] gt 0
+        let k = 0
+        while k < 4
+          let fend[k] = fdiff[vecmax(vector(length(time))*(time le readtimes[k]))]
+          let k = k + 1
+        end
         destroy all
         if above = 1
-          let hi = mid
+          let hi  = mid
+          let fhi = fend
+          let hashi = 1
         else
-          let lo = mid
+          let lo  = mid
+          let flo = fend
+          let haslo = 1
         end
         let step = step + 1
       end
+
+      * Near the trip the latch difference grows in proportion to the input
+      * until it nears a rail, so the last bracket is interpolated at the
+      * latest read time where both its ends are still short of the rails.
       let trip = (lo + hi)/2
+      if haslo*hashi = 1
+        let k = 3
+        while k >= 0
+          if (flo[k] lt 0)*(fhi[k] gt 0)*(abs(flo[k]) lt 0.4*vsup)*(abs(fhi[k]) lt 0.4*vsup) = 1
+            let trip = lo - flo[k]*(hi - lo)/(fhi[k] - flo[k])
+            let interpolated = interpolated + 1
+            let k = -1
+          end
+          let k = k - 1
+        end
+      end
 
       * a trip within two steps of a window edge was not bracketed
       let clipped = abs(trip - center) gt (width - 2*resolution)
@@ -201,7 +244,7 @@ while side < 2
         let retry = retry + 1
         let center = trip32
         let width  = 0.048
-        let resolution = 12e-6
+        let resolution = rtrip
         if job < 0
           let retry = 2
         end
@@ -258,7 +301,7 @@ while side < 2
       let vneg = 0.9 - mid/2
       alter vsp dc = vpos
       alter vsn dc = vneg
-      tran 25p 3.3n
+      tran 50p 3.3n
       let index = vector(length(time))
       let wave  = v(clk{$sidename})
       let last  = vecmax(index*(wave lt vhalf))
@@ -318,6 +361,7 @@ while side < 2
   let side = side + 1
 end
 
+echo "PARAM_RAW interpolated $&interpolated"
 echo "PARAM_FAILURES $&failures"
 .endc
 

@@ -7,7 +7,8 @@ BEISAR timing parameters: clock generator, register and output register
 * Supplies and held comparator inputs
 * ==============================================================================
 * The comparators see a steady +50 mV, so every decision is quick and the
-* delays around them are those of clkgen, sarreg and outreg alone.
+* delays around them are those of clkgen, sarreg and outreg alone. The
+* cal-mode and mode-1 delays come from clkgen.sp.
 
 vdd     vdd     0       {vdd}
 vrefin  vref_in 0       {vref}
@@ -80,30 +81,9 @@ ctrkb   trkb    0       8f
 cshrt   shrt    0       4f
 cshrtb  shrtb   0       4f
 
-* ==============================================================================
-* Clock generators alone, in cal and in mode 1
-* ==============================================================================
-* Idle comparator outputs. The second generator starts a cal-mode conversion
-* with the first. The third starts a mode-1 conversion on its own sample
-* clock, which falls at 5 ns, and its bit-9 write comes from a source at
-* 45 ns, once its first clka has risen, so that t_set in mode 1 (61 ns in
-* some samples at ss_1v62_m40C) ends inside the run.
-
-vlo     lo      0       0
-xclkc clks lo hi lo lo lo lo lo lo
-+     trkc trkbc shrtc shrtbc clkac clkbc rstc vdd 0 clkgen
-vclks1  clks1   0       pwl(0 {vdd} 5n {vdd} 5.1n 0)
-vwr1    written1 0      pwl(0 0 45n 0 45.1n {vdd})
-xclk1 clks1 hi lo lo lo lo lo written1 lo
-+     trk1 trkb1 shrt1 shrtb1 clka1 clkb1 rst1 vdd 0 clkgen
-ccla    clkac   0       8f
-cclb    clkbc   0       8f
-ccla1   clka1   0       8f
-cclb1   clkb1   0       8f
-
 .control
 set num_threads=1
-save clks clks1 clka clkb outpa outpb written done eoc clkac clka1 clkb1 written1
+save clks clka clkb outpa outpb written done eoc
 let ev = 0
 tran 0.1n 125n 0 0.2n
 let vhalf = v(clks)[0]/2
@@ -118,8 +98,6 @@ let vhalf = v(clks)[0]/2
 
 meas tran clks_fall_1 when v(clks)=vhalf fall=1
 echo "PARAM_RAW clks_fall 1 $&clks_fall_1"
-meas tran clks1_fall_1 when v(clks1)=vhalf fall=1
-echo "PARAM_RAW clks1_fall 1 $&clks1_fall_1"
 foreach n 1 2 3 4 5
   meas tran clka_rise_$n when v(clka)=vhalf rise=$n
   let ev = clka_rise_$n
@@ -142,14 +120,6 @@ foreach n 1 2 3 4 5
 end
 meas tran eoc_rise_1 when v(eoc)=vhalf rise=1
 echo "PARAM_RAW eoc_rise 1 $&eoc_rise_1"
-meas tran clka_cal_rise_1 when v(clkac)=vhalf rise=1
-echo "PARAM_RAW clka_cal_rise 1 $&clka_cal_rise_1"
-meas tran clka_mode1_rise_1 when v(clka1)=vhalf rise=1
-echo "PARAM_RAW clka_mode1_rise 1 $&clka_mode1_rise_1"
-meas tran written_mode1_rise_1 when v(written1)=vhalf rise=1
-echo "PARAM_RAW written_mode1_rise 1 $&written_mode1_rise_1"
-meas tran clkb_mode1_rise_1 when v(clkb1)=vhalf rise=1
-echo "PARAM_RAW clkb_mode1_rise 1 $&clkb_mode1_rise_1"
 echo "PARAM_FAILURES 0"
 .endc
 
