@@ -453,7 +453,13 @@ converter. The run that showed it is named where one did.
    and the comparators on the plates, about 1.3 pA of junction leakage put
    the meter at 1,260 V in the operating point, and the six digits that
    ngspice prints left the weights at three (435 fF, 217.5 fF) at
-   ss_1v62_m40C. The meters now return through 1e12 ohm.
+   ss_1v62_m40C. A 1e12 ohm return mended the weights at tt and ss, but at
+   ff_1v98_125C the leakage is far larger, and the nominal run of
+   2026-12-25 gave the unit as 4.30833 fF against 550.925 fF for 128 units
+   (0.1% off), and the deciding comparator's share of the rest in steps of
+   1 fF. A current source on each meter now takes away the leakage that
+   the operating point shows, the rest runs meter with a gain of 100, and
+   the unit at ff is 4.30408 fF, 128.000 units to the half of bit 9.
 
 10.2 Weight reads too soon after the step
    With the driver inputs 6 ns apart and the charge read 4.5 ns after each

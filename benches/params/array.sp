@@ -24,17 +24,29 @@ cref    vref     0 {cdecouple}
 * ==============================================================================
 * Each meter mirrors its plate source's current into an ideal 1 pF, so the
 * charge is integrated by the same companion model as the MIMs. The junction
-* leakage on the plates is about 1 pA, so the meters return to ground through
-* 1 Tohm in place of an open end, which would park them at kilovolts.
+* leakage on the plates (about 1 pA at 27 C, far more at 125 C) would park
+* a meter at kilovolts and leave too few digits for a unit, so a source on
+* each meter takes the leakage away, set from the operating point. The rest
+* runs read a few fC, so their meters gain 100 (0.1 V a fC).
 
 vtopp   topp     0 pwl(0 {vcm} 1 {vcm}) ac 0
 vtopn   topn     0 pwl(0 {vcm} 1 {vcm}) ac 0
 fmeterp 0 chargep vtopp 1
 cmeterp chargep  0 1p
 rmeterp chargep  0 1e12
+ileakp  chargep  0 0
 fmetern 0 chargen vtopn 1
 cmetern chargen  0 1p
 rmetern chargen  0 1e12
+ileakn  chargen  0 0
+ffinep  0 finep  vtopp 100
+cfinep  finep    0 1p
+rfinep  finep    0 1e10
+ileakfp finep    0 0
+ffinen  0 finen  vtopn 100
+cfinen  finen    0 1p
+rfinen  finen    0 1e10
+ileakfn finen    0 0
 
 * ==============================================================================
 * Arrays
@@ -136,6 +148,18 @@ let fastn1 = 0
 * Weights
 * ==============================================================================
 
+* leakage taken off the meters
+op
+let value = v(chargep)/1e12
+alter ileakp dc = $&value
+let value = v(chargen)/1e12
+alter ileakn dc = $&value
+let value = v(finep)/1e10
+alter ileakfp dc = $&value
+let value = v(finen)/1e10
+alter ileakfn dc = $&value
+destroy all
+
 save chargep chargen vref vin vout vdd
 tran 0.1n 180n 0 0.5n
 let vrefnow = v(vref)[length(time)-1]
@@ -181,7 +205,7 @@ foreach side p n
 end
 destroy all
 
-save chargep chargen
+save finep finen
 let clocked = 0
 while clocked < 2
   if clocked = 1
@@ -191,8 +215,8 @@ while clocked < 2
   alter @vtopn[pwl] = [ 0 0.9 1 0.9 ]
   tran 10p 2.6n 0 20p
   foreach side p n
-    meas tran before find v(charge{$side}) at=2.3n
-    meas tran after find v(charge{$side}) at=2.55n
+    meas tran before find v(fine{$side}) at=2.3n
+    meas tran after find v(fine{$side}) at=2.55n
     let base{$side}{$&clocked} = after - before
   end
   destroy all
@@ -200,15 +224,15 @@ while clocked < 2
   alter @vtopn[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.899 1 0.899 ]
   tran 10p 2.6n 0 20p
   foreach side p n
-    meas tran before find v(charge{$side}) at=2.3n
-    meas tran after find v(charge{$side}) at=2.55n
+    meas tran before find v(fine{$side}) at=2.3n
+    meas tran after find v(fine{$side}) at=2.55n
     let fast{$side}{$&clocked} = after - before
   end
   destroy all
   let clocked = clocked + 1
 end
 foreach side p n
-  let value = (abs(fast{$side}1 - base{$side}1) - abs(fast{$side}0 - base{$side}0))*1p/1m*1e15
+  let value = (abs(fast{$side}1 - base{$side}1) - abs(fast{$side}0 - base{$side}0))*1p/100/1m*1e15
   echo "PARAM_RAW cdecide_{$side} $&value"
 end
 
