@@ -145,8 +145,8 @@ def need(raw, key, name):
 # ==============================================================================
 
 def fit_array(raw):
-    """Weights in fF, and the rest of each plate: its whole capacitance while
-    a comparator decides, less the switched units."""
+    """Weights in fF, and the rest of each plate: its whole capacitance
+    during a DAC step, less the switched units."""
     values = {}
     for side in SIDES:
         switched = 0.0
@@ -160,7 +160,7 @@ def fit_array(raw):
         unit = need(raw, f"cap_{side}_1", "array")
         values[f"cap_{side}_1_ff"] = unit
         switched += unit
-        total = need(raw, f"creset_{side}", "array") + need(raw, f"cdecide_{side}", "array")
+        total = need(raw, f"creset_{side}", "array")
         rest = total - switched
         if rest <= 0:
             raise ParamError(f"array: side {side} rest {rest:.3f} fF is not positive")

@@ -456,10 +456,9 @@ converter. The run that showed it is named where one did.
    ss_1v62_m40C. A 1e12 ohm return mended the weights at tt and ss, but at
    ff_1v98_125C the leakage is far larger, and the nominal run of
    2026-12-25 gave the unit as 4.30833 fF against 550.925 fF for 128 units
-   (0.1% off), and the deciding comparator's share of the rest in steps of
-   1 fF. A current source on each meter now takes away the leakage that
-   the operating point shows, the rest runs meter with a gain of 100, and
-   the unit at ff is 4.30408 fF, 128.000 units to the half of bit 9.
+   (0.1% off). A current source on each meter now takes away the leakage
+   that the operating point shows, and the unit at ff is 4.30408 fF, 128.000
+   units to the half of bit 9.
 
 10.2 Weight reads too soon after the step
    With the driver inputs 6 ns apart and the charge read 4.5 ns after each
@@ -472,10 +471,8 @@ converter. The run that showed it is named where one did.
    A 1 mV step of a plate read over 0.2 ns caught 1.94 pF of the 3.53 pF
    that an AC run gives at ss_1v62_m40C, because the bottom plates settle
    through their drivers. Read over 5.65 ns with comparator A fired, the
-   same step took the kickback of the decision and gave 8.07 pF. The whole
-   plate is now read by an AC run with both comparators in reset, and only
-   the change of the comparator inputs between reset and integration comes
-   from the fast reads, each against its run without a step.
+   same step took the kickback of the decision and gave 8.07 pF. The plates
+   are read by an AC run (10.9).
 
 10.4 Decision time from a node that never crossed
    The decision time interpolates the last crossing of the losing latch
@@ -518,3 +515,17 @@ converter. The run that showed it is named where one did.
    mode-1 generator now has its own sample clock falling at 5 ns and its
    write at 45 ns, after its first clka, and every event has a vector of
    its own.
+
+10.9 Plate rest taken while a comparator decides
+   The rest of each plate was first read while comparator A integrates (the
+   AC reading in reset plus the change of the comparator inputs from 1 mV
+   steps), which gave 78.1 fF at tt_1v80_27C. A bench of both plates as in
+   the core (nominal, tt, 2026-12-25) tracked +-0.5 V, held, and switched
+   bit 9 with both comparators in reset: the plate difference moved by
+   587.5 mV, which is 2,847.1 fF of plate for 696.96 fF halves, equal to the
+   AC reading in reset (2,847.7 fF), and the held difference was 1.002 times
+   the input. The DAC steps come while both comparators are in reset, and a
+   comparator that fires scales the sampled input and the steps alike, so
+   the thresholds follow the plate in reset. The rest is now read there
+   (65.3 fF at tt), and the sampling gain of 1.002 is not in the file.
+

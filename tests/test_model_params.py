@@ -70,8 +70,7 @@ def array_raw(unit=5.0, rest=40.0, tweak=None):
                 switched += value
         raw[f"cap_{side}_1"] = unit
         switched += unit
-        raw[f"creset_{side}"] = switched + rest - 3.0
-        raw[f"cdecide_{side}"] = 3.0
+        raw[f"creset_{side}"] = switched + rest
     if tweak:
         raw.update(tweak)
     return raw
@@ -88,7 +87,9 @@ def test_array_known_answer():
 
 
 def test_array_rest_follows_one_side():
-    values = mp.fit_array(array_raw(tweak={"cdecide_n": 13.0}))
+    raw = array_raw()
+    raw["creset_n"] += 10.0
+    values = mp.fit_array(raw)
     assert values["cap_p_rest_ff"] == pytest.approx(40.0)
     assert values["cap_n_rest_ff"] == pytest.approx(50.0)
 

@@ -39,14 +39,6 @@ fmetern 0 chargen vtopn 1
 cmetern chargen  0 1p
 rmetern chargen  0 1e12
 ileakn  chargen  0 0
-ffinep  0 finep  vtopp 100
-cfinep  finep    0 1p
-rfinep  finep    0 1e10
-ileakfp finep    0 0
-ffinen  0 finen  vtopn 100
-cfinen  finen    0 1p
-rfinen  finen    0 1e10
-ileakfn finen    0 0
 
 * ==============================================================================
 * Arrays
@@ -82,7 +74,7 @@ xarrn topn pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 0
 * ==============================================================================
 * Other blocks on the plates, as joined in the core
 * ==============================================================================
-* Switches held open and the short off, comparator B in reset, trims at 32.
+* Switches held open, the short off, both comparators in reset, trims at 32.
 
 vinp    inp_src  0 {vcm}
 rinp    inp_src  vinp 50
@@ -94,7 +86,7 @@ xswp    vinp topp hold holdb vdd 0 bootsw
 xswn    vinn topn hold holdb vdd 0 bootsw
 xshort  topp topn hold holdb vdd 0 calshort
 
-vclka   clka     0 pulse(0 0 2n 100p 100p 20n 40n)
+vclka   clka     0 0
 vclkb   clkb     0 0
 vhi     hi       0 {vdd}
 xcmp topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
@@ -130,19 +122,6 @@ let stop     = 0
 let before   = 0
 let after    = 0
 let vrefnow  = 0
-let base     = 0
-let stepped  = 0
-let tstep    = 0
-let vsup     = 0
-let clocked  = 0
-let basep0 = 0
-let basep1 = 0
-let basen0 = 0
-let basen1 = 0
-let fastp0 = 0
-let fastp1 = 0
-let fastn0 = 0
-let fastn1 = 0
 
 * ==============================================================================
 * Weights
@@ -154,16 +133,11 @@ let value = v(chargep)/1e12
 alter ileakp dc = $&value
 let value = v(chargen)/1e12
 alter ileakn dc = $&value
-let value = v(finep)/1e10
-alter ileakfp dc = $&value
-let value = v(finen)/1e10
-alter ileakfn dc = $&value
 destroy all
 
-save chargep chargen vref vin vout vdd
+save chargep chargen vref vin vout
 tran 0.1n 180n 0 0.5n
 let vrefnow = v(vref)[length(time)-1]
-let vsup = v(vdd)[length(time)-1]
 let start = 9.9n
 foreach half 9a 9b 8a 8b 7a 7b 6a 6b 5a 5b 4a 4b 3a 3b 2a 2b 1
   let stop = start + 10n
@@ -184,15 +158,13 @@ echo "PARAM_RAW ron_ohm $&value"
 destroy all
 
 * ==============================================================================
-* Top-plate capacitance while comparator A decides
+* Top-plate capacitance during a DAC step
 * ==============================================================================
-* The plates are driven in antiphase, as the input and the DAC steps move
-* them, so that a capacitance between them counts twice, as it does in a
-* differential step. An AC run with both comparators in reset reads each
-* plate's whole capacitance. The change in the comparator inputs when A
-* integrates is then added: the plates step by +1 mV and -1 mV in 10 ps,
-* 0.35 ns after clka rises, and the metered charge over the next 0.2 ns is
-* compared with the same step in reset, each against its run without one.
+* A DAC step comes while both comparators are in reset (the one that decided
+* resets on the write, the other fires after t_set), and the sampled input
+* and the step are then scaled alike by whatever a comparator adds when it
+* fires. The plates are driven in antiphase, as the input and the steps
+* move them, so a capacitance between them counts twice.
 
 save vtopp#branch vtopn#branch
 alter @vtopp[acmag] = 1
@@ -204,37 +176,6 @@ foreach side p n
   echo "PARAM_RAW creset_{$side} $&value"
 end
 destroy all
-
-save finep finen
-let clocked = 0
-while clocked < 2
-  if clocked = 1
-    alter @vclka[pulse] = [ 0 $&vsup 2n 100p 100p 20n 40n ]
-  end
-  alter @vtopp[pwl] = [ 0 0.9 1 0.9 ]
-  alter @vtopn[pwl] = [ 0 0.9 1 0.9 ]
-  tran 10p 2.6n 0 20p
-  foreach side p n
-    meas tran before find v(fine{$side}) at=2.3n
-    meas tran after find v(fine{$side}) at=2.55n
-    let base{$side}{$&clocked} = after - before
-  end
-  destroy all
-  alter @vtopp[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.901 1 0.901 ]
-  alter @vtopn[pwl] = [ 0 0.9 2.35n 0.9 2.36n 0.899 1 0.899 ]
-  tran 10p 2.6n 0 20p
-  foreach side p n
-    meas tran before find v(fine{$side}) at=2.3n
-    meas tran after find v(fine{$side}) at=2.55n
-    let fast{$side}{$&clocked} = after - before
-  end
-  destroy all
-  let clocked = clocked + 1
-end
-foreach side p n
-  let value = (abs(fast{$side}1 - base{$side}1) - abs(fast{$side}0 - base{$side}0))*1p/100/1m*1e15
-  echo "PARAM_RAW cdecide_{$side} $&value"
-end
 
 echo "PARAM_FAILURES $&failures"
 .endc
