@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots params-sampling clean
 
 all: netlists layout
 
@@ -222,6 +222,10 @@ params-plots: netlists layout
 	signoff sim $(PLOTS_CONFIG) trim_sweep --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C --samples 0 --out $(PARAMS_RUNS)/trim -j 2
 	$(PYTHON) measure/plot_params.py decision $(PARAMS_RUNS)/plots doc/img/decision_time.png ss_1v62_m40C tt_1v80_27C
 	$(PYTHON) measure/plot_params.py trim $(PARAMS_RUNS)/trim doc/img/trim_transfer.png
+
+# Sampling gain and the plate that a bit-9 step sees, both comparators in reset
+params-sampling: netlists layout
+	signoff sim $(PLOTS_CONFIG) sampling --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C --samples 0 --out $(PARAMS_RUNS)/sampling -j 2
 
 clean:
 	rm -rf build
