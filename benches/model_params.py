@@ -145,8 +145,8 @@ def need(raw, key, name):
 # ==============================================================================
 
 def fit_array(raw):
-    """Weights in fF, and the rest of each plate: its whole capacitance while
-    a comparator decides, less the switched units."""
+    """Weights in fF, and the rest of each plate: its whole capacitance
+    during a DAC step, less the switched units."""
     values = {}
     for side in SIDES:
         switched = 0.0
@@ -160,7 +160,7 @@ def fit_array(raw):
         unit = need(raw, f"cap_{side}_1", "array")
         values[f"cap_{side}_1_ff"] = unit
         switched += unit
-        total = need(raw, f"creset_{side}", "array") + need(raw, f"cdecide_{side}", "array")
+        total = need(raw, f"creset_{side}", "array")
         rest = total - switched
         if rest <= 0:
             raise ParamError(f"array: side {side} rest {rest:.3f} fF is not positive")
@@ -240,12 +240,15 @@ def fit_timing(raw):
 
     out = {
         "t_clka_ns":      event("clka_rise", 1) - clks,
-        "t_clka_cal_ns":  event("clka_cal_rise", 1) - clks,
+        "t_clka_cal_ns":  event("clka_cal_rise", 1) - event("clks_cal_fall", 1),
         "t_write_ns":     sum(write) / len(write),
         "t_set_mode0_ns": sum(settle) / len(settle),
         "t_set_mode1_ns": event("clkb_mode1_rise", 1) - event("written_mode1_rise", 1),
         "t_eoc_ns":       event("eoc_rise", 1) - event("outpb_rise", 5),
     }
+    # The mode-1 write must follow that generator's first clka, as in a conversion
+    if event("written_mode1_rise", 1) <= event("clka_mode1_rise", 1):
+        raise ParamError("timing: the mode-1 write came before its first clka")
     for name, value in list(out.items()) + [("write", min(write)), ("settle", min(settle))]:
         if value <= 0:
             raise ParamError(f"timing: {name} is {value:.4g} ns, events out of order")
@@ -361,7 +364,10 @@ def read_file(path):
 # The contract's decision is 1 when the plate difference less the trip,
 # trip_c_mv plus the signed steps of the bits that differ from code 32, is
 # positive. cmp finds its trip at code 32 and the move from code 0 to 63 on
-# the same transistors, so both must agree with the file.
+# the same transistors, so both must agree with the file. cmp reads its
+# outputs 2.7 ns after the clock, when a decision within about 0.2 mV of the
+# trip has not finished at ss_1v62_m40C, so its trip sits up to 0.2 mV above
+# the latch's and the trips are held to 0.25 mV.
 
 def read_cmp(log):
     figures = {}
@@ -372,7 +378,7 @@ def read_cmp(log):
     return figures
 
 
-def compare_cmp(figures, values, trip_tolerance_mv=0.1, span_tolerance=0.03):
+def compare_cmp(figures, values, trip_tolerance_mv=0.25, span_tolerance=0.03):
     """Differences from the cmp bench's figures; raises on a mismatch."""
     lines = []
     for c in COMPARATORS:
@@ -468,7 +474,14 @@ def main(argv=None):
         if "timing" in groups:
             log, cpu = run_deck(directory, "timing", "timing.sp", header)
             times.append(("timing", cpu))
-            values.update(fit_timing(read_raw("timing", log)))
+            alone_log, alone_cpu = run_deck(directory, "clkgen", "clkgen.sp", header)
+            times.append(("clkgen", alone_cpu))
+            raw = read_raw("timing", log)
+            for key, value in read_raw("clkgen", alone_log).items():
+                if key in raw:
+                    raise ParamError(f"clkgen: {key} also in the timing run")
+                raw[key] = value
+            values.update(fit_timing(raw))
 
         expected = ["temp_k", "vdd_v"] + [n for g in groups for n in group_names(g)]
         missing = [n for n in expected if n not in values]

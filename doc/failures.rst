@@ -541,7 +541,12 @@ converter. The run that showed it is named where one did.
    and the comparators on the plates, about 1.3 pA of junction leakage put
    the meter at 1,260 V in the operating point, and the six digits that
    ngspice prints left the weights at three (435 fF, 217.5 fF) at
-   ss_1v62_m40C. The meters now return through 1e12 ohm.
+   ss_1v62_m40C. A 1e12 ohm return mended the weights at tt and ss, but at
+   ff_1v98_125C the leakage is far larger, and the nominal run of
+   2026-12-25 gave the unit as 4.30833 fF against 550.925 fF for 128 units
+   (0.1% off). A current source on each meter now takes away the leakage
+   that the operating point shows, and the unit at ff is 4.30408 fF, 128.000
+   units to the half of bit 9.
 
 10.2 Weight reads too soon after the step
    With the driver inputs 6 ns apart and the charge read 4.5 ns after each
@@ -554,10 +559,8 @@ converter. The run that showed it is named where one did.
    A 1 mV step of a plate read over 0.2 ns caught 1.94 pF of the 3.53 pF
    that an AC run gives at ss_1v62_m40C, because the bottom plates settle
    through their drivers. Read over 5.65 ns with comparator A fired, the
-   same step took the kickback of the decision and gave 8.07 pF. The whole
-   plate is now read by an AC run with both comparators in reset, and only
-   the change of the comparator inputs between reset and integration comes
-   from the fast reads, each against its run without a step.
+   same step took the kickback of the decision and gave 8.07 pF. The plates
+   are read by an AC run (10.9).
 
 10.4 Decision time from a node that never crossed
    The decision time interpolates the last crossing of the losing latch
@@ -579,3 +582,38 @@ converter. The run that showed it is named where one did.
    stages charge their MIM loads slowly and the truncation control lets
    errors build up along the chain. The deck keeps the converter benches'
    0.2 ns, so that the model's delays are those of the ramps.
+
+10.7 The cmp bench's trip sits above the latch's at ss
+   The first check of the parameter file against ``cmp`` at ss_1v62_m40C
+   (nominal, extracted pair, 2026-12-25) failed: ``cmp`` gave -0.094 mV for
+   comparator A at code 32 and the parameter runs -0.264 mV. ``cmp`` reads
+   ``outpa`` 2.7 ns after the clock, and at ss a decision within about
+   0.2 mV of the trip has not finished then, so it counts as below. With a
+   10 ns window the decision is 0 at -0.30 mV and 1 at -0.25 mV, and ``outpa``
+   is still at 0.70 V at 3 ns for -0.10 mV. The parameter runs take the sign
+   of the latch nodes, which has settled by then. At tt_1v80_27C the two are
+   0.04 mV apart, and the check now holds the trips to 0.25 mV.
+
+10.8 Mode-1 t_set longer than the timing run
+   In two of five mismatch samples at ss_1v62_m40C (2026-12-25) the
+   mode-1 generator's clkb had not risen when the 125 ns run ended, because
+   its write came at 60 ns and t_set in mode 1 reached 65.5 ns in sample 1
+   against 59.8 ns without mismatch. The failed measure was caught by its
+   error line, though the reused vector still held the previous event. The
+   mode-1 generator now has its own sample clock falling at 5 ns and its
+   write at 45 ns, after its first clka, and every event has a vector of
+   its own.
+
+10.9 Plate rest taken while a comparator decides
+   The rest of each plate was first read while comparator A integrates (the
+   AC reading in reset plus the change of the comparator inputs from 1 mV
+   steps), which gave 78.1 fF at tt_1v80_27C. A bench of both plates as in
+   the core (nominal, tt, 2026-12-25) tracked +-0.5 V, held, and switched
+   bit 9 with both comparators in reset: the plate difference moved by
+   587.5 mV, which is 2,847.1 fF of plate for 696.96 fF halves, equal to the
+   AC reading in reset (2,847.7 fF), and the held difference was 1.002 times
+   the input. The DAC steps come while both comparators are in reset, and a
+   comparator that fires scales the sampled input and the steps alike, so
+   the thresholds follow the plate in reset. The rest is now read there
+   (65.3 fF at tt), and the sampling gain of 1.002 is not in the file.
+

@@ -7,7 +7,8 @@ BEISAR timing parameters: clock generator, register and output register
 * Supplies and held comparator inputs
 * ==============================================================================
 * The comparators see a steady +50 mV, so every decision is quick and the
-* delays around them are those of clkgen, sarreg and outreg alone.
+* delays around them are those of clkgen, sarreg and outreg alone. The
+* cal-mode and mode-1 delays come from clkgen.sp.
 
 vdd     vdd     0       {vdd}
 vrefin  vref_in 0       {vref}
@@ -80,27 +81,10 @@ ctrkb   trkb    0       8f
 cshrt   shrt    0       4f
 cshrtb  shrtb   0       4f
 
-* ==============================================================================
-* Clock generators alone, in cal and in mode 1
-* ==============================================================================
-* Idle comparator outputs. The second generator starts a cal-mode conversion,
-* the third a mode-1 conversion whose bit-9 write comes from a source 40 ns
-* after the sample clock falls, once its first clka has risen.
-
-vlo     lo      0       0
-xclkc clks lo hi lo lo lo lo lo lo
-+     trkc trkbc shrtc shrtbc clkac clkbc rstc vdd 0 clkgen
-vwr1    written1 0      pwl(0 0 60n 0 60.1n {vdd})
-xclk1 clks hi lo lo lo lo lo written1 lo
-+     trk1 trkb1 shrt1 shrtb1 clka1 clkb1 rst1 vdd 0 clkgen
-ccla    clkac   0       8f
-cclb    clkbc   0       8f
-ccla1   clka1   0       8f
-cclb1   clkb1   0       8f
-
 .control
 set num_threads=1
-save clks clka clkb outpa outpb written done eoc clkac clka1 clkb1 written1
+save clks clka clkb outpa outpb written done eoc
+let ev = 0
 tran 0.1n 125n 0 0.2n
 let vhalf = v(clks)[0]/2
 
@@ -109,33 +93,33 @@ let vhalf = v(clks)[0]/2
 * ==============================================================================
 * Every decision is 1, so outpa rises for bits 9, 7, 5, 3 and 1 and outpb
 * for 8, 6, 4, 2 and 0. written rises after A's bits and falls after B's.
+* Each event has a vector of its own, so that a measure that fails leaves
+* no older value behind.
 
-meas tran ev when v(clks)=vhalf fall=1
-echo "PARAM_RAW clks_fall 1 $&ev"
+meas tran clks_fall_1 when v(clks)=vhalf fall=1
+echo "PARAM_RAW clks_fall 1 $&clks_fall_1"
 foreach n 1 2 3 4 5
-  meas tran ev when v(clka)=vhalf rise=$n
+  meas tran clka_rise_$n when v(clka)=vhalf rise=$n
+  let ev = clka_rise_$n
   echo "PARAM_RAW clka_rise $n $&ev"
-  meas tran ev when v(clkb)=vhalf rise=$n
+  meas tran clkb_rise_$n when v(clkb)=vhalf rise=$n
+  let ev = clkb_rise_$n
   echo "PARAM_RAW clkb_rise $n $&ev"
-  meas tran ev when v(outpa)=vhalf rise=$n
+  meas tran outpa_rise_$n when v(outpa)=vhalf rise=$n
+  let ev = outpa_rise_$n
   echo "PARAM_RAW outpa_rise $n $&ev"
-  meas tran ev when v(outpb)=vhalf rise=$n
+  meas tran outpb_rise_$n when v(outpb)=vhalf rise=$n
+  let ev = outpb_rise_$n
   echo "PARAM_RAW outpb_rise $n $&ev"
-  meas tran ev when v(written)=vhalf rise=$n
+  meas tran written_rise_$n when v(written)=vhalf rise=$n
+  let ev = written_rise_$n
   echo "PARAM_RAW written_rise $n $&ev"
-  meas tran ev when v(written)=vhalf fall=$n
+  meas tran written_fall_$n when v(written)=vhalf fall=$n
+  let ev = written_fall_$n
   echo "PARAM_RAW written_fall $n $&ev"
 end
-meas tran ev when v(eoc)=vhalf rise=1
-echo "PARAM_RAW eoc_rise 1 $&ev"
-meas tran ev when v(clkac)=vhalf rise=1
-echo "PARAM_RAW clka_cal_rise 1 $&ev"
-meas tran ev when v(clka1)=vhalf rise=1
-echo "PARAM_RAW clka_mode1_rise 1 $&ev"
-meas tran ev when v(written1)=vhalf rise=1
-echo "PARAM_RAW written_mode1_rise 1 $&ev"
-meas tran ev when v(clkb1)=vhalf rise=1
-echo "PARAM_RAW clkb_mode1_rise 1 $&ev"
+meas tran eoc_rise_1 when v(eoc)=vhalf rise=1
+echo "PARAM_RAW eoc_rise 1 $&eoc_rise_1"
 echo "PARAM_FAILURES 0"
 .endc
 
