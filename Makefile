@@ -216,7 +216,7 @@ PARAMS_RUNS   := build/params
 
 params-sign: netlists layout
 	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
-	signoff sim $(CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
+	signoff sim $(PLOTS_CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
 	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
 	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
 
@@ -246,9 +246,6 @@ cal-tb: netlists layout
 cal-flow:
 	signoff sim $(CONFIG) cal_flow --corner tt_1v80_27C -j 2
 
-clean:
-	rm -rf build
-
 # ==============================================================================
 # Real-number model
 # ==============================================================================
@@ -270,3 +267,6 @@ model-plots: netlists
 # Verilator reads the model as well as Icarus
 model-lint:
 	verilator --lint-only --timing --no-sched-zero-delay rtl/beisar_model.sv
+
+clean:
+	rm -rf build
