@@ -156,7 +156,7 @@ while job < jobs
         * one decision at zero differential input
         alter vsp dc = 0.9
         alter vsn dc = 0.9
-        tran 40p 3n
+        tran 40p 5n
         if side = 0
           let above = v(outpa)[length(time)-1] gt vhalf
         else
@@ -213,6 +213,8 @@ while job < jobs
   end
 
   * binary search of the trip point
+  * Each decision is read 4.7 ns after its clock. At 2.7 ns a decision within
+  * 0.2 mV of the trip had not finished at ss, which put the trip 0.19 mV high.
   let lo = -span
   let hi = span
   let step = 0
@@ -222,7 +224,7 @@ while job < jobs
     let vneg = 0.9 - mid/2
     alter vsp dc = vpos
     alter vsn dc = vneg
-    tran 40p 3n
+    tran 40p 5n
     if side = 0
       let above = v(outpa)[length(time)-1] gt vhalf
     else

@@ -92,6 +92,13 @@ converter. The run that showed it is named where one did.
    its mismatch sigma by 1/sqrt(mult), so the statistics of a weight's
    current are those of the separate units.
 
+2.10 The ``cmp`` search read each decision 2.7 ns after its clock, before a
+   decision within about 0.2 mV of the trip had finished at ss, so the trip
+   read 0.19 mV high (-0.094 mV against -0.281 mV at ss_1v62_m40C, nominal,
+   2026-12-25), as the parameter runs of the model showed. The searches now
+   read 4.7 ns after the clock, which gives the same trip as 7.7 ns and costs
+   22 s against 18 s a nominal run at ss.
+
 3 Sampling switch and short
 ===========================
 
