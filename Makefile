@@ -204,7 +204,7 @@ clean:
 # ==============================================================================
 # Real-number model
 # ==============================================================================
-# The plots take the parameter file of the model bench's run at tt, then run
+# The plots take the parameter file of the model bench's nominal run at tt, then run
 # the model again with a sine histogram of HISTOGRAM samples. MODEL_PARAMS=FILE
 # uses another parameter file and skips the bench run.
 
@@ -213,7 +213,7 @@ MODEL_PARAMS ?=
 HISTOGRAM    ?= 131072
 
 model-plots: netlists
-	$(if $(MODEL_PARAMS),,signoff sim $(CONFIG) model --corner tt_1v80_27C)
+	$(if $(MODEL_PARAMS),,signoff sim $(CONFIG) model --corner tt_1v80_27C --samples 0)
 	$(PYTHON) benches/model.py --folder build/model_plots --histogram $(HISTOGRAM) \
 	  --params $(or $(MODEL_PARAMS),$(MODEL_RUN)/params.txt)
 	$(PYTHON) measure/plot_model.py build/model_plots doc/img --cycles 4091 \
