@@ -496,7 +496,7 @@ converter. The run that showed it is named where one did.
    by 4 LSB at tt_1v80_27C, 3 LSB at ss_1v62_m40C and 5 LSB at ff_1v98_125C.
    The difference grows linearly from the centre to both ends of the ramp, so
    it is a gain error, and the model's full scale (1.1714 V at tt) is below the
-   transistors' (1.1812 V from the same ramp). The parameter runs give
+   transistors' (about 1.181 V from the same ramp). The parameter runs give
    ``cap_p_rest_ff`` of 74 fF at tt, 79 fF at ss and 70 fF at ff (59 fF on
    the N side at ff). Rerunning the model alone on the same levels with the
    rest set to 50 fF on both sides agrees within 1 LSB at tt and ss and 2 LSB
