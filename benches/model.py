@@ -113,6 +113,8 @@ def full_scale(bench, params, seed, trims):
 
 
 def read_pairs(path):
+    if not path.is_file() or not path.read_text().strip():
+        raise Failed(f"{path}: missing or empty")
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -153,7 +155,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     seed = args.seed if args.seed is not None else int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # Each run draws its own noise; five seeds a sample keep samples apart
+    # One seed a run and five a sample, so no two runs share their noise
     seeds = [5 * seed + offset for offset in range(5)]
     try:
         params = pathlib.Path(args.params).resolve() if args.params else block_parameters(folder)
