@@ -37,3 +37,11 @@ def test_record_reads_inputs_and_codes(tmp_path):
     inputs, codes = model.read_pairs(path)
     assert list(inputs) == [-0.5, 0.25]
     assert list(codes) == [300, 620]
+
+
+def test_agreement_without_signoff_settings_fails(monkeypatch, capsys):
+    import agree
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    assert agree.main([]) == 1
+    assert "error:" in capsys.readouterr().err
