@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings clean model-plots model-lint
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots model-plots model-lint cal-tb cal-flow clean
 
 all: netlists layout
 
@@ -116,7 +116,7 @@ sweep-cmp: netlists
 RUNS_CONFIG  := runs/runs.toml
 RUNS_NETLIST ?= --schematic
 
-.PHONY: hold-trim cmp-burst calibration-sweep-mismatch
+.PHONY: hold-trim cmp-burst calibration-sweep-mismatch cal-cosim
 
 hold-trim: netlists
 	signoff sim $(RUNS_CONFIG) holdtrim --corner tt_1v80_27C,ss_1v62_27C $(RUNS_NETLIST) --samples 0 --out build/runs/holdtrim_nominal -j 2
@@ -151,6 +151,13 @@ compare-step: netlists
 	    echo "$$corner: codes equal:" $$(tail -n +2 $$deck | cut -d, -f2); \
 	  else echo "$$corner: codes differ"; paste -d' ' <(cut -d, -f2 $$deck) <(cut -d, -f2 $$fine); status=1; fi; \
 	done; exit $$status
+
+# beisar_cal through d_cosim on the converter with the drawn pair, two seeds at
+# the slow corner (doc/runs.rst, section 2). Each takes over an hour.
+cal-cosim: netlists layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/calcosim.vvp benches/calcosim_top.sv rtl/beisar_cal.sv
+	signoff sim $(RUNS_CONFIG) calcosim --corner ss_1v62_m40C --samples 2 --out build/cosim/run -j 2
 
 # The trim search of ramp5mm at the slow corner, with the input held at -1.2, 0
 # and +1.2 V; both trim codes must agree within one step. signoff sim takes no
@@ -197,6 +204,43 @@ crossings: netlists
 	    | tee build/crossings/$$bench.txt || status=1; done; \
 	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
 	  | tee build/crossings/ramp5.txt || status=1; exit $$status
+
+# ==============================================================================
+# Model parameters
+# ==============================================================================
+# The parameter file against the cmp bench at one corner, without mismatch:
+# both comparators' trips at code 32 and the trim span must agree.
+
+PARAMS_CORNER ?= tt_1v80_27C
+PARAMS_RUNS   := build/params
+
+params-sign: netlists layout
+	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
+	signoff sim $(CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
+	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
+	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
+
+# Decision time against overdrive at ss and tt, and the trim transfer at the
+# three corners, both on the extracted pair, for the datasheet
+PLOTS_CONFIG := benches/params/plots.toml
+
+params-plots: netlists layout
+	signoff sim $(PLOTS_CONFIG) decision_sweep --corner ss_1v62_m40C,tt_1v80_27C --samples 0 --out $(PARAMS_RUNS)/plots -j 2
+	signoff sim $(PLOTS_CONFIG) trim_sweep --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C --samples 0 --out $(PARAMS_RUNS)/trim -j 2
+	$(PYTHON) measure/plot_params.py decision $(PARAMS_RUNS)/plots doc/img/decision_time.png ss_1v62_m40C tt_1v80_27C
+	$(PYTHON) measure/plot_params.py trim $(PARAMS_RUNS)/trim doc/img/trim_transfer.png
+
+# ==============================================================================
+# Calibration logic
+# ==============================================================================
+# The self-checking bench on the model after the parameter runs at tt, and the
+# ORFS flow with its slack at the slow and fast corners
+
+cal-tb: netlists layout
+	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C -j 2
+
+cal-flow:
+	signoff sim $(CONFIG) cal_flow --corner tt_1v80_27C -j 2
 
 clean:
 	rm -rf build

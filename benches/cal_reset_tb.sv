@@ -12,7 +12,7 @@ module cal_reset_tb;
 
   localparam real PERIOD     = 200.0;
   localparam real TRACK      = 50.0;
-  localparam real CONVERSION = 95.0;   // clks falling to eoc, slow corner with margin
+  localparam real CONVERSION = 95.0;   // clks falling to eoc
   localparam real RELEASE    = 1.0;    // rst_n after the clks rising edge, as a synchroniser gives
 
   // Trip points of the stand-in comparators in uV at code 32, and the step of
@@ -114,7 +114,7 @@ module cal_reset_tb;
     checking = 1;
     check("reset asserted");
     release_reset();
-    wait_end(100, "first search");
+    wait_end(200, "first search");
     $display("first search: done %b fail %b trima %0d trimb %0d", done, fail, trima, trimb);
     repeat (3) @(posedge clks);
 
@@ -126,7 +126,7 @@ module cal_reset_tb;
     #(TRACK + 30.0) rst_n = 1'b0;
     #0.5 check("reset during conversion");
     release_reset();
-    wait_end(100, "search after reset");
+    wait_end(200, "search after reset");
     $display("search after reset: done %b fail %b trima %0d trimb %0d", done, fail, trima, trimb);
 
     // conversions stop, so the search must give up

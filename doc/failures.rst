@@ -502,3 +502,93 @@ converter. The run that showed it is named where one did.
    rest set to 50 fF on both sides agrees within 1 LSB at tt and ss and 2 LSB
    at ff, and 55 fF within 1 LSB at tt and ss. The model is unchanged, and the
    rest capacitance of the parameter runs is open.
+
+9 Calibration logic
+===================
+
+9.1 A plain search left residuals up to a step and more
+   Each trim bit of the first ``beisar_cal`` kept its trial when most of the
+   45 signs of nine cal conversions were ones, so the search ends on the
+   highest code whose trip point is below zero and leaves up to one step.
+   Noise near the trip point adds to that, because a trial that trips just
+   below zero can lose its vote. Over the 192 runs of ``cal_tb`` (parameter
+   run at tt_1v80_27C, 2026-12-25) that search left up to 1.15 mV, in the
+   cases with 1 mV steps and 0.5 mV rms of noise, against the 1.2 mV limit.
+   The search now ends with conversions at the found code c and at c + 1 in
+   turn. Noise dithers both, and their ones pass half of the signs exactly
+   when the trip points of c and c + 1 straddle zero nearer c + 1, which is
+   then kept. With nine conversions at each code the worst residual fell to
+   0.67 mV, but the two comparators still differed by up to 1.13 mV, since
+   a wrong rounding vote costs a whole step. With 18 at each the same runs
+   give 0.57 mV and 0.87 mV. Without noise the count ties and c is kept.
+
+9.2 Icarus reports a known concatenation of ports as unknown
+   ``$isunknown({cal, busy, done, fail, trima, trimb})`` returned 1 in
+   Icarus while every bit was 0 or 1, so the first reset test counted 244
+   unknown outputs. The test now reduces the outputs with XOR and compares
+   the result with ``1'bx``. Dropping the reset of one trim register gives
+   96 unknown outputs in the same test, so the check still works.
+
+9.3 The stock flow drops the clock waveform at global route
+   ``clks`` is high for a quarter of the period. The global route step of
+   ORFS (``write_ref_sdc.tcl``) creates the clock again with its period
+   alone, so from ``5_1_grt.sdc`` on the falling edge sat at half the
+   period and the port delays that counted from it moved by 50 ns. Every
+   port delay now counts from the rising edge, and the slack report reads
+   the project's own SDC.
+
+9.4 eoc taken at the end of the window failed setup
+   The first constraints let ``eoc`` and ``q`` change up to 5 ns before
+   ``clks`` rises. The path from ``q`` through the vote adders to the trim
+   registers takes about 9 ns at ss_100C_1v60, which gave -4.1 ns of setup
+   slack. The longest cal conversion measured on transistors ended 18.5 ns
+   before ``clks`` rose at 5 MS/s, so the latest change is now 15 ns before
+   the edge, and the slow corner has 4.6 ns of slack.
+
+10 Model parameters
+===================
+
+10.1 Charge meters parked at kilovolts
+   The array deck meters each plate's charge as ``cdac.sp`` does, with the
+   meter returned to ground through 1e15 ohm. With the switches, the short
+   and the comparators on the plates, about 1.3 pA of junction leakage put
+   the meter at 1,260 V in the operating point, and the six digits that
+   ngspice prints left the weights at three (435 fF, 217.5 fF) at
+   ss_1v62_m40C. The meters now return through 1e12 ohm.
+
+10.2 Weight reads too soon after the step
+   With the driver inputs 6 ns apart and the charge read 4.5 ns after each
+   step, half b of bit 9 read 0.28% below half a at ss_1v62_m40C, and reads
+   just before the next step still left the units 0.04% apart. With steps
+   10 ns apart and reads just before the next one, both halves of every
+   weight are equal to within 1e-5 without mismatch.
+
+10.3 Plate capacitance from a fast step
+   A 1 mV step of a plate read over 0.2 ns caught 1.94 pF of the 3.53 pF
+   that an AC run gives at ss_1v62_m40C, because the bottom plates settle
+   through their drivers. Read over 5.65 ns with comparator A fired, the
+   same step took the kickback of the decision and gave 8.07 pF. The whole
+   plate is now read by an AC run with both comparators in reset, and only
+   the change of the comparator inputs between reset and integration comes
+   from the fast reads, each against its run without a step.
+
+10.4 Decision time from a node that never crossed
+   The decision time interpolates the last crossing of the losing latch
+   node. At 10 mV and 100 mV that node never fell below vdd/2, and the
+   interpolation between its first two samples divided by zero and printed
+   9e11 ns. A node that stays above vdd/2 now adds no time.
+
+10.5 Start-up file missing from hand runs
+   Decks copied out of a run folder and run by hand took 17 to 30 s at
+   ss_1v62_m40C, most of it in subcircuit expansion, which grows with the
+   square of the kit devices without ``set ngbehavior=hsa`` (400 inverters
+   expand in 12 s, 1.8 s with it). Runs under ``signoff`` get its start-up
+   file through ``SPICE_USERINIT_DIR``, and a hand run must point there too.
+
+10.6 Timing follows the step limit
+   One conversion of the timing deck at ss_1v62_m40C raised ``eoc`` at
+   111.1 ns with a 0.5 ns step limit, 116.6 ns with 0.2 ns and 115.6 ns
+   with 0.1 ns after the sample clock fell at 20 ns, because the starved
+   stages charge their MIM loads slowly and the truncation control lets
+   errors build up along the chain. The deck keeps the converter benches'
+   0.2 ns, so that the model's delays are those of the ramps.
