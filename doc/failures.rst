@@ -491,17 +491,17 @@ converter. The run that showed it is named where one did.
    ``eoc``.
 
 8.6 The model's gain was about 1% above the transistors'
-   The first ``agree`` runs with the corner parameters of
+   The ``agree`` runs with the corner parameters of
    ``benches/model_params.py`` (2026-12-25, drawn pair, trims at 32) differed
-   by 4 LSB at tt_1v80_27C, 3 LSB at ss_1v62_m40C and 5 LSB at ff_1v98_125C.
+   by 5 LSB at tt_1v80_27C, 4 LSB at ss_1v62_m40C and 7 LSB at ff_1v98_125C.
    The difference grows linearly from the centre to both ends of the ramp, so
-   it is a gain error, and the model's full scale (1.1714 V at tt) is below the
+   it is a gain error, and the model's full scale (1.170 V at tt) is below the
    transistors' (about 1.181 V from the same ramp). The parameter runs give
-   ``cap_p_rest_ff`` of 74 fF at tt, 79 fF at ss and 70 fF at ff (59 fF on
-   the N side at ff). Rerunning the model alone on the same levels with the
-   rest set to 50 fF on both sides agrees within 1 LSB at tt and ss and 2 LSB
-   at ff, and 55 fF within 1 LSB at tt and ss. The model is unchanged, and the
-   rest capacitance of the parameter runs is open.
+   ``cap_p_rest_ff`` of 78 fF at tt and 86 fF at ss, and 64 fF against 83 fF
+   on the N side at ff. Rerunning the model alone on the same levels with
+   the rest set to 50 fF on both sides agrees within 1 LSB at tt and ss, and
+   45 fF within 1 LSB at ff. The model is unchanged, and the rest capacitance
+   of the parameter runs is open.
 
 9 Calibration logic
 ===================
