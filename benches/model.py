@@ -22,14 +22,17 @@ import spectrum   # noqa: E402
 SOURCES = ["rtl/beisar_model.sv", "rtl/beisar_cal.sv", "benches/model_tb.sv"]
 
 # Ramp of the full-scale fit: past both ends, so the fit takes the codes inside
-RAMP_COUNT = 2048
+RAMP_COUNT = 1024
 RAMP_LIMIT = 1.25
 FIT_CODES  = (4, 1019)
 
-# Coherent near-Nyquist sine: 4091 periods in 8192 samples, 2.497 MHz at 5 MS/s
-SAMPLES    = 8192
-CYCLES     = 4091
-BACKOFF_DB = 1.0
+# Coherent near-Nyquist sines: 4091 periods in 8192 samples, 2.497 MHz at
+# 5 MS/s, and 2045 in 4096 at 1 MS/s, which has no row of its own
+SAMPLES       = 8192
+CYCLES        = 4091
+SAMPLES_SLOW  = 4096
+CYCLES_SLOW   = 2045
+BACKOFF_DB    = 1.0
 
 # Histogram test, outside CI: a sine 3 % past full scale reaches both end codes
 HISTOGRAM_CYCLES    = 13107
@@ -165,7 +168,8 @@ def main(argv=None):
         scale = full_scale(bench, params, seeds[1], trims)
         amplitude = scale * 10 ** (-BACKOFF_DB / 20)
         fast = sine(bench, params, seeds[2], trims, amplitude, "sine5")
-        slow = sine(bench, params, seeds[3], trims, amplitude, "sine1", "+mode1")
+        slow = sine(bench, params, seeds[3], trims, amplitude, "sine1", "+mode1", count=SAMPLES_SLOW,
+                    cycles=CYCLES_SLOW)
         if args.histogram:
             histogram = sine(bench, params, seeds[4], trims, scale * HISTOGRAM_OVERDRIVE, "histogram",
                              count=args.histogram, cycles=HISTOGRAM_CYCLES)

@@ -10,7 +10,7 @@ module model_tb;
   localparam real REFERENCE = 1.2;
   localparam real PI        = 3.14159265358979;
   localparam real LEAD_NS   = 24.0;       // input steps finely this long before each sample
-  localparam real STEP_NS   = 1.0;
+  localparam real STEP_NS   = 2.0;
   localparam int  CAL_LIMIT = 2000;       // conversions before a search without done fails
 
   real        vip = COMMON, vin = COMMON, vref = REFERENCE;
@@ -59,8 +59,10 @@ module model_tb;
   endtask
 
   // One period: track, then hold. The input is stepped in the last LEAD_NS of
-  // track only, at the middle of each 1 ns slot, since a plate forgets what it
+  // track only, at the middle of each 2 ns slot, since a plate forgets what it
   // saw earlier by exp(-24 ns / tau). Each step costs an event of the model.
+  // The steps sit at the same places before every sample, so they change only
+  // the gain and phase of the sampled tone (by about 4e-5 at 2.5 MHz).
   task automatic one_sine_period();
     set_input(differential_at($realtime));
     clks = 1'b1;

@@ -464,13 +464,17 @@ converter. The run that showed it is named where one did.
 8.3 The 8192-sample sine took 5.2 s
    With the input stepped every 0.5 ns through the last 20 ns of each track
    phase, an 8192-sample sine at 5 MS/s took 5.2 s of CPU in Icarus (hand
-   test parameters, 2026-12-25), of which 1.65 s was the conversions. Computing
-   each comparator's trip point once a conversion, not once a decision, cut
-   the conversions to 1.07 s. The input is now stepped every 1 ns through the
-   last 24 ns only, centred in each step, so a plate has forgotten the held
-   value before that window by exp(-24 ns / tau), 0.4% at tt. The whole model
-   part of the ``model`` bench (calibration, 2048-level ramp and two sines)
-   then takes 5.5 s.
+   test parameters, 2026-12-25), of which 1.65 s was the conversions.
+   Computing each comparator's trip point once a conversion, not once a
+   decision, cut the conversions to 1.07 s. The input is now stepped every
+   2 ns through the last 24 ns only, centred in each step, so a plate has
+   forgotten the value held before that window by exp(-24 ns / tau), 0.4% at
+   tt. Because the steps sit at the same places before every sample, they
+   change only the gain and phase of the sampled tone. Four noise seeds gave
+   a mean of 59.39 dB with 1 ns steps and 59.39 dB with 2 ns steps. The sine
+   now takes about 2 s, and the model part of the ``model`` bench
+   (calibration, 1024-level ramp, 8192-sample sine at 5 MS/s and
+   4096-sample sine at 1 MS/s) 3.8 s.
 
 8.4 An off-by-one in the MSB was no test of the SNDR row
    Drawing half a of weight 9 with 129 units in place of 128 gave 58.2 dB of
