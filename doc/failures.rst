@@ -471,13 +471,17 @@ converter. The run that showed it is named where one did.
 8.3 The 8192-sample sine took 5.2 s
    With the input stepped every 0.5 ns through the last 20 ns of each track
    phase, an 8192-sample sine at 5 MS/s took 5.2 s of CPU in Icarus (hand
-   test parameters, 2026-12-25), of which 1.65 s was the conversions. Computing
-   each comparator's trip point once a conversion, not once a decision, cut
-   the conversions to 1.07 s. The input is now stepped every 1 ns through the
-   last 24 ns only, centred in each step, so a plate has forgotten the held
-   value before that window by exp(-24 ns / tau), 0.4% at tt. The whole model
-   part of the ``model`` bench (calibration, 2048-level ramp and two sines)
-   then takes 5.5 s.
+   test parameters, 2026-12-25), of which 1.65 s was the conversions.
+   Computing each comparator's trip point once a conversion, not once a
+   decision, cut the conversions to 1.07 s. The input is now stepped every
+   2 ns through the last 24 ns only, centred in each step, so a plate has
+   forgotten the value held before that window by exp(-24 ns / tau), 0.4% at
+   tt. Because the steps sit at the same places before every sample, they
+   change only the gain and phase of the sampled tone. Four noise seeds gave
+   a mean of 59.39 dB with 1 ns steps and 59.39 dB with 2 ns steps. The sine
+   now takes about 2 s, and the model part of the ``model`` bench
+   (calibration, 1024-level ramp, 8192-sample sine at 5 MS/s and
+   4096-sample sine at 1 MS/s) 3.8 s.
 
 8.4 An off-by-one in the MSB was no test of the SNDR row
    Drawing half a of weight 9 with 129 units in place of 128 gave 58.2 dB of
@@ -496,6 +500,19 @@ converter. The run that showed it is named where one did.
    copies. A unit test converts in mode 1 with a 300 ns period, where every
    conversion ends about 85 ns into the next hold phase, and expects no
    ``eoc``.
+
+8.6 The model's gain was about 1% above the transistors'
+   The ``agree`` runs with the corner parameters of
+   ``benches/model_params.py`` (2026-12-25, drawn pair, trims at 32) differed
+   by 5 LSB at tt_1v80_27C, 4 LSB at ss_1v62_m40C and 7 LSB at ff_1v98_125C.
+   The difference grows linearly from the centre to both ends of the ramp, so
+   it is a gain error, and the model's full scale (1.170 V at tt) is below the
+   transistors' (about 1.181 V from the same ramp). The parameter runs give
+   ``cap_p_rest_ff`` of 78 fF at tt and 86 fF at ss, and 64 fF against 83 fF
+   on the N side at ff. Rerunning the model alone on the same levels with
+   the rest set to 50 fF on both sides agrees within 1 LSB at tt and ss, and
+   45 fF within 1 LSB at ff. The model is unchanged, and the rest capacitance
+   of the parameter runs is open.
 
 9 Calibration logic
 ===================
