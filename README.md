@@ -202,9 +202,10 @@ budget of 120 CPU-minutes, so on 2 cores it needs about 52 minutes.
 ## 5 Use
 
 The project needs the sign-off tool `signoff`, installed on the machine, with
-ngspice, xschem and the SKY130 kit under `PDK_ROOT`. Its last line is its
-verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failure stands in `signoff/pending`.
+ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, KLayout and the SKY130 kit under
+`PDK_ROOT`. Its last line is its verdict: only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 The main job netlists the cells, runs the 5 MS/s ramp at the typical corner,
 prints its codes and figures and plots the codes:
@@ -217,11 +218,17 @@ configuration (`make unit` runs the quick tests alone):
     make test
 
 `make layout` draws the comparator pair in Magic and `make layout-png` its
-picture. `make crossings`, `make compare-step` and `make calibration-sweep`
-run the crossing corners, the step comparison and the calibration input sweep
-outside CI. `make hold-trim`, `make cmp-burst` and `make
-calibration-sweep-mismatch` run the comparator runs of doc/runs.rst, and
-`make supply-table` the supply current of each block. `make sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
+picture. `make cal-tb` runs the calibration bench on the model, `make
+cal-flow` takes `beisar_cal` through the OpenROAD flow, and `make cal-cosim`
+runs `beisar_cal` through `d_cosim` on the transistor converter (doc/runs.rst,
+section 2). `make model-plots` and `make params-plots` remake the model's and
+the comparator's plots of the datasheet, and `make model-lint` reads the model
+with Verilator. `make crossings`, `make compare-step` and `make
+calibration-sweep` run the crossing corners, the step comparison and the
+calibration input sweep outside CI. `make hold-trim`, `make cmp-burst` and
+`make calibration-sweep-mismatch` run the comparator runs of doc/runs.rst,
+and `make supply-table` the supply current of each block. `make
+sweep-corners`, `make sweep-mismatch` and `make sweep-cmp` run the longer
 sweeps. `.ci/run` installs what it needs, rebuilds every netlist, runs the
 tests and `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
@@ -235,10 +242,12 @@ The following table lists where each part lives.
 | cells/*.sch | Leaf cells in xschem; cdac, comppair and sarreg are typed out by their *_sch.py scripts, the gates by gates/gates.py |
 | cells/beisar_core.spice | The converter core joining the leaf cells |
 | layout/ | The Magic script that draws `comppair`, its extraction with merged units, and the script of its picture |
-| benches/ | ngspice benches of the blocks and the converter |
+| rtl/ | `beisar_cal`, the start-up calibration, and `beisar_model`, the real-number model, in SystemVerilog |
+| benches/ | ngspice benches of the blocks and the converter, the model's and the calibration's testbenches and command benches, and the model's parameter runs (benches/params/) |
+| flow/ | The OpenROAD flow script of `beisar_cal`, its settings and constraints |
 | measure/ | Measurement of the ramp records, and plots |
 | signoff/ | Sign-off configurations (`beisar`, `comppair`), locked limits and the pending list |
 | crossings/ | Configuration of the crossing corners, run by `make crossings` outside CI |
-| runs/ | Configuration of the comparator runs outside CI |
+| runs/ | Configuration of the comparator runs and the co-simulation outside CI |
 | tests/faults/ | Planted faults, each a patch applied to a copy |
-| doc/ | Design review, design failures, simulation cost, crossings and plots |
+| doc/ | Datasheet, design review, design failures, simulation cost, crossings, recorded runs and plots |
