@@ -19,12 +19,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # ==============================================================================
 # Offsets are drawn for each seed with a sigma above the pre-trim spread of the
 # drawn pair (3.4 and 3.9 mV at ss_1v62_m40C), and the edge seeds put both
-# comparators 15 mV apart, about four sigma. Seed 0 keeps the trip points of
+# comparators 15 mV apart, about four sigma. Seeds 104 and 105 need about 31
+# steps of the tt trim, so the search ends at code 62 or 63 and 0 or 1, where
+# the rounding step must not wrap. Seed 0 keeps the trip points of
 # the parameter run itself.
 
 OFFSET_SIGMA_MV = 4.5
 DRAWN_SEEDS     = range(1, 21)
-EDGE_SEEDS      = {101: (15.0, -15.0), 102: (-15.0, 15.0), 103: (0.0, 0.0)}
+EDGE_SEEDS      = {101: (15.0, -15.0), 102: (-15.0, 15.0), 103: (0.0, 0.0),
+                   104: (-18.5, 18.5), 105: (18.5, -18.5)}
 RATES           = (5, 1)
 STEP_BOUND_MV   = 1.0      # largest trim step that the specification allows
 NOISE_BOUND_UV  = 500.0    # comparator noise bound at the hot corner
