@@ -373,15 +373,18 @@ findings below.
      - medium
      - None needed for the step: ``trim_step`` already holds the largest
        measured step to 1 mV at every corner. Monotonicity at every code is
-       not measured.
-     - ``trim_step``, ``trim_direction``.
+       measured outside CI.
+     - ``trim_step``, ``trim_direction``; ``make params-plots`` (trip point
+       at all 64 codes of both comparators, drawn pair, three corners,
+       2026-12-25), monotonic at every corner.
    * - XR6
      - A calibration of nine conversions a trim bit through ``d_cosim`` would
        cost about 30 CPU-minutes a seed.
      - medium
-     - Taken into the calibration block's entry: the vote count must be a
-       parameter, one in transistor runs, since ngspice devices are silent.
-     - ``beisar_cal`` (pending).
+     - The vote count and the rounding are parameters of ``beisar_cal``.
+       The co-simulation outside CI keeps the defaults, so that the logic
+       runs exactly as delivered.
+     - ``make cal-cosim`` (RV2).
    * - XR7
      - The output latches and the ``eoc`` flag are not reset by ``clks``, so
        the operating point taken in track may leave one metastable.
@@ -394,3 +397,71 @@ findings below.
      - low
      - Same as FC3.
      - ``bootsw_well_diodes`` (pending).
+
+5 Review of the model and the calibration
+=========================================
+
+The model, the calibration logic, its flow constraints and the co-simulation
+changed the plan. A fresh reviewer was given only the specification, the plan
+and a description of these changes, and reported the findings below by
+reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - RV1
+     - If ``eoc`` fell with the register reset at the rising edge of
+       ``clks``, it would race the calibration flip-flops' hold, and the flow
+       constrains its earliest change only at the falling edge.
+     - high as described
+     - None needed: ``outreg`` holds ``eoc`` until ``clks`` falls (SR3), so
+       nothing changes at the capturing edge.
+     - ``outreg_eoc_held`` at every corner; ``cal_flow`` hold slack.
+   * - RV2
+     - The calibration logic never acts in a CI run on transistors, and a
+       search of 92 conversions through ``d_cosim`` costs far more than the
+       CI budget allows.
+     - high
+     - Partly built. ``ramp5mm`` applies the search as a bench loop in CI.
+       ``beisar_cal`` with its defaults runs through ``d_cosim`` on the
+       converter with the drawn pair outside CI. Putting it into
+       ``ramp5mm`` with one conversion a bit and no rounding, which gives
+       the same codes on silent devices, is not built.
+     - ``make cal-cosim`` (doc/runs.rst, section 2);
+       ``ramp5mm_cosim`` in ``signoff/pending``.
+   * - RV3
+     - The rounding step would turn code 63 into code 0.
+     - medium as described
+     - None needed: the rounding step never passes code 63.
+     - ``cal_tb`` seeds 104 and 105, which end the search at codes 63 and 2.
+   * - RV4
+     - The model cannot show distortion from an on-resistance that varies
+       with the input, and a 1 kohm switch with 15% variation would cost
+       about 2 dB of SNDR.
+     - low for this switch
+     - None: the switch is 107 to 121 ohm with 1.6% to 2.6% variation, so
+       tau is 0.3 ns and the same case gives about 0.02 mV rms.
+     - ``switch_ron_flatness``; ``ron_ohm`` in the model.
+   * - RV5
+     - The rounding step costs 36 of the 92 conversions and moves only the
+       common offset of the two comparators.
+     - low
+     - Kept: without it the calibration bench's worst residual was 1.15 mV
+       at a 1 mV step with 0.5 mV rms of noise, against 1.2 mV
+       (doc/failures.rst 9.1).
+     - ``cal_tb``.
+   * - RV6
+     - A conversion that misses in every phase could hang the search, and a
+       cal conversion at ss (131.5 ns) never fits the 93.75 ns window at
+       8 MS/s.
+     - low
+     - None needed for the hang: skipped conversions count edges, and one
+       miss counter bounds every phase. Calibration at 8 MS/s is not
+       supported, which the datasheet states.
+     - ``cal_tb`` missing-``eoc`` cases.
