@@ -14,7 +14,7 @@ import sys
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS   = os.path.join(ROOT, "benches", "params")
 CORE    = os.path.join(ROOT, "cells", "beisar_core.spice")
-GROUPS  = ("array", "comparators", "timing")
+GROUPS  = ("array", "sampling", "comparators", "timing")
 
 SIDES       = ("p", "n")
 COMPARATORS = ("a", "b")
@@ -26,11 +26,16 @@ LEVELS      = ("1mv", "10mv", "100mv")
 # over a record of the model.
 NOISE_LOW_HZ = 1e3
 
+# Counted samples of sampling.sp, and the largest departure of a held value
+# from the fitted line, one LSB
+SAMPLE_LEVELS       = (2, 3, 4, 5, 6)
+SAMPLE_LINEARITY_MV = 2.34
+
 TIMING_NAMES = ("t_clka_ns", "t_clka_cal_ns", "t_write_ns", "t_set_mode0_ns",
                 "t_set_mode1_ns", "t_eoc_ns")
 
 # Figures that --print reports to signoff
-PRINTED = ("cap_p_a_9_ff", "cap_p_rest_ff", "ron_ohm", "trip_a_mv", "trip_b_mv",
+PRINTED = ("cap_p_a_9_ff", "cap_p_rest_ff", "ron_ohm", "sample_gain", "sample_offset_mv", "trip_a_mv", "trip_b_mv",
            "trim_a_bit0_mv", "noise_a_uv", "tdec_a_1mv_ns", "t_set_mode0_ns",
            "t_set_mode1_ns", "t_eoc_ns")
 
@@ -51,6 +56,8 @@ def group_names(group):
                 names += [f"cap_{side}_a_{k}_ff", f"cap_{side}_b_{k}_ff"]
             names += [f"cap_{side}_1_ff", f"cap_{side}_rest_ff"]
         names.append("ron_ohm")
+    elif group == "sampling":
+        names += ["sample_gain", "sample_offset_mv"]
     elif group == "comparators":
         for c in COMPARATORS:
             names.append(f"trip_{c}_mv")
@@ -167,6 +174,31 @@ def fit_array(raw):
         values[f"cap_{side}_rest_ff"] = rest
     values["ron_ohm"] = need(raw, "ron_ohm", "array")
     return values
+
+
+def fit_sampling(raw):
+    """Gain and offset of the held plate difference against the input, by least
+    squares through the sampled levels."""
+    inputs, held = [], []
+    for n in SAMPLE_LEVELS:
+        inputs.append(need(raw, ("sample_input", n), "sampling"))
+        held.append(need(raw, ("sample_held", n), "sampling"))
+        wait = need(raw, ("sample_wait", n), "sampling")
+        if wait <= 0:
+            raise ParamError(f"sampling: clka started {wait * 1e9:.3g} ns after clks fell")
+    count = len(inputs)
+    mean_in, mean_held = sum(inputs) / count, sum(held) / count
+    spread = sum((x - mean_in) ** 2 for x in inputs)
+    if spread < 0.25:
+        raise ParamError(f"sampling: the inputs {inputs} span too little for a gain")
+    gain = sum((x - mean_in) * (y - mean_held) for x, y in zip(inputs, held)) / spread
+    offset = mean_held - gain * mean_in
+    if not 0.9 < gain < 1.1:
+        raise ParamError(f"sampling: gain {gain:.5f} is implausible")
+    worst = max(abs(y - gain * x - offset) for x, y in zip(inputs, held)) * 1e3
+    if worst > SAMPLE_LINEARITY_MV:
+        raise ParamError(f"sampling: a held value lies {worst:.3f} mV off the fitted line")
+    return {"sample_gain": gain, "sample_offset_mv": offset * 1e3}
 
 
 def noise_rms(spectrum, window):
@@ -457,6 +489,13 @@ def main(argv=None):
             log, cpu = run_deck(directory, "array", "array.sp", lines)
             times.append(("array", cpu))
             values.update(fit_array(read_raw("array", log)))
+
+        if "sampling" in groups:
+            wiring = core_wiring()
+            lines = header + [f".param cwire_topp={wiring['cwtopp']} cwire_topn={wiring['cwtopn']}"]
+            log, cpu = run_deck(directory, "sampling", "sampling.sp", lines)
+            times.append(("sampling", cpu))
+            values.update(fit_sampling(read_raw("sampling", log)))
 
         if "comparators" in groups:
             log, cpu = run_deck(directory, "comparators", "comparators.sp", header)

@@ -15,13 +15,14 @@ module beisar_model (
   localparam int  P = 0, N = 1;           // array sides
   localparam int  A = 0, B = 1;           // comparators
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int  COUNT = 67;             // names in the parameter file
+  localparam int  COUNT = 69;             // names in the parameter file
 
   // ============================================================================
   // Parameters
   // ============================================================================
 
   real temp_k, vdd_v, ron_ohm;
+  real sample_gain, sample_offset_mv;
   real cap_a_ff [2][9:2];
   real cap_b_ff [2][9:2];
   real cap_1_ff [2];
@@ -67,6 +68,8 @@ module beisar_model (
       names[index++] = $sformatf("cap_%s_rest_ff", side_name(side));
     end
     names[index++] = "ron_ohm";
+    names[index++] = "sample_gain";
+    names[index++] = "sample_offset_mv";
     for (int c = A; c <= B; c++) begin
       names[index++] = $sformatf("trip_%s_mv", comparator_name(c));
       for (int bit_number = 0; bit_number < 6; bit_number++)
@@ -141,6 +144,8 @@ module beisar_model (
     temp_k = value_of("temp_k");
     vdd_v  = value_of("vdd_v");
     ron_ohm = value_of("ron_ohm");
+    sample_gain      = value_of("sample_gain");
+    sample_offset_mv = value_of("sample_offset_mv");
     for (int side = P; side <= N; side++) begin
       for (int k = 9; k >= 2; k--) begin
         cap_a_ff[side][k] = value_of($sformatf("cap_%s_a_%0d_ff", side_name(side), k));
@@ -264,7 +269,7 @@ module beisar_model (
   always @(negedge clks) begin : convert
     real        top [2];
     real        trip_v [2];
-    real        difference_v, overdrive_v, elapsed_ns;
+    real        common_v, difference_v, overdrive_v, elapsed_ns;
     logic [9:0] code;
     integer     this_conversion;
     int         c;
@@ -274,10 +279,17 @@ module beisar_model (
     conversion = conversion + 1;
     this_conversion = conversion;
 
-    // sample with kT/C of each side
+    // Sampling: the switches' charge injection and clock feedthrough scale
+    // the plate difference and shift it, while the common mode is kept.
+    //   held difference = sample_gain * (vtop_p - vtop_n) + sample_offset
+    // kT/C of each side is added after.
     follow_inputs();
+    common_v     = (plate[P] + plate[N]) / 2;
+    difference_v = sample_gain * (plate[P] - plate[N]) + sample_offset_mv * 1e-3;
+    top[P] = common_v + difference_v / 2;
+    top[N] = common_v - difference_v / 2;
     for (int side = P; side <= N; side++)
-      top[side] = plate[side] + (noiseless ? 0.0 : ktc_v[side] * gaussian());
+      top[side] += noiseless ? 0.0 : ktc_v[side] * gaussian();
 
     // In cal the short joins the plates and the drivers stay in their track state
     if (cal === 1'b1) begin

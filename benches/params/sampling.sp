@@ -1,68 +1,160 @@
-BEISAR sampling gain and plate capacitance seen by a DAC step
+BEISAR sampling gain and offset: held plates against the input
 * ------------------------------------------------------------------------------
-* sampling.sp  sampling gain and plate seen by bit 9
+* sampling.sp  held plate difference against the input
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
 * Supplies and input
 * ==============================================================================
-* The input is +0.5 V, then -0.5 V, about 0.9 V through 50 ohm. Track until
-* 20 ns, hold until 50 ns with bit 9 switched at 35 ns, track again until
-* 80 ns and hold.
+* cwire_topp and cwire_topn are the core's top-plate wiring estimates, which
+* the script that runs this deck reads from beisar_core.spice. The input
+* steps through -1.1, -0.55, 0, +0.55 and +1.1 V about 0.9 V through 50 ohm,
+* each level in the middle of the hold phase before its sample.
+
+.param period = 60n
+.param first  = 5n
+.param tstop  = {first + 5*period + 15n}
 
 vdd     vdd     0       {vdd}
 vrefin  vref_in 0       {vref}
 rref    vref_in vref    10
 cref    vref    0       40p
 
-vip     ip_src  0       pwl(0 1.15 60n 1.15 60.5n 0.65)
-vin     in_src  0       pwl(0 0.65 60n 0.65 60.5n 1.15)
+vip     ip_src  0       pwl(0 0.9 {first + 20n} 0.9 {first + 21n} 0.35
++                           {first + 80n} 0.35 {first + 81n} 0.625
++                           {first + 140n} 0.625 {first + 141n} 0.9
++                           {first + 200n} 0.9 {first + 201n} 1.175
++                           {first + 260n} 1.175 {first + 261n} 1.45)
+vin     in_src  0       pwl(0 0.9 {first + 20n} 0.9 {first + 21n} 1.45
++                           {first + 80n} 1.45 {first + 81n} 1.175
++                           {first + 140n} 1.175 {first + 141n} 0.9
++                           {first + 200n} 0.9 {first + 201n} 0.625
++                           {first + 260n} 0.625 {first + 261n} 0.35)
 rip     ip_src  vip     50
 rin     in_src  vin     50
 
-vtrk    trk     0       pwl(0 {vdd} 20n {vdd} 20.1n 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0)
-vtrkb   trkb    0       pwl(0 0 20n 0 20.1n {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd})
-vbit9   bit9    0       pwl(0 0 35n 0 35.1n {vdd} 50n {vdd} 50.1n 0)
+* ==============================================================================
+* Sample clock
+* ==============================================================================
+* Track from time zero, so that the operating point has every latch reset.
+* The bootstrap capacitors charge only while holding, so the first sample,
+* 5 ns in, is not counted. Five counted samples follow, each after 20 ns of
+* track and 40 ns of hold with 100 ps edges. Held values at ss_1v62_m40C
+* are within 0.03 mV of those with the ramps' 50 ns of track and 150 ns of
+* hold.
+
+vclks   clks    0       pulse({vdd} 0 {first} 100p 100p 40n {period})
+vmode   mode    0       0
+vcal    cal     0       0
+
+* ==============================================================================
+* Sampling path as joined in the core
+* ==============================================================================
+* clkgen makes trk, trkb, the short's gates and clka from clks. The
+* register is left out, so its drivers stay in their tracking state (every
+* dp and dn low) and written never toggles: after the first decision no
+* further clock comes. Each register input is replaced by its load.
+
 vlo     lo      0       0
 vhi     hi      0       {vdd}
 
-* ==============================================================================
-* Plates as joined in the core, comparators in reset
-* ==============================================================================
-
 xswp    vip topp trk trkb vdd 0 bootsw
 xswn    vin topn trk trkb vdd 0 bootsw
-xshort  topp topn lo hi vdd 0 calshort
-xdacp   topp bit9 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
-xdacn   topn lo lo lo lo lo lo lo lo lo bit9 lo lo lo lo lo lo lo lo vref vdd 0 cdac
-xcmp    topp topn lo lo outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
-* the core's top-plate wiring estimates
-cwtopp  topp    0       10f
-cwtopn  topn    0       10f
+xshort  topp topn shrt shrtb vdd 0 calshort
+xdacp   topp lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
+xdacn   topn lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
+xcmp    topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
+xclk    clks mode cal outpa outna outpb outnb lo lo
++       trk trkb shrt shrtb clka clkb rst vdd 0 clkgen
+
+* core wiring estimates, and the register's gates: five cells on each
+* comparator output, one inverter on rst
+cwtopp  topp    0       {cwire_topp}
+cwtopn  topn    0       {cwire_topn}
+cpa     outpa   0       15f
+cna     outna   0       15f
+cpb     outpb   0       15f
+cnb     outnb   0       15f
+cwclka  clka    0       8f
+cwclkb  clkb    0       8f
+cwtrk   trk     0       8f
+cwtrkb  trkb    0       8f
+cwshrt  shrt    0       4f
+cwshrtb shrtb   0       4f
+crst    rst     0       5f
+
+* ==============================================================================
+* Time steps
+* ==============================================================================
+* The steps follow the ramps' limits: 0.2 ns from 2 ns before each track
+* phase for 12 ns and from 2 ns before each sample edge until clka has risen,
+* 0.05 ns for 3 ns from 0.5 ns before each sample edge, because the held
+* value moves with where the steps fall on the switch-off edge, and 2 ns
+* elsewhere. Probe capacitors driven by sines that the truncation-error
+* control follows hold each limit. They are not connected to the circuit.
+
+.param step_limit = 0.2n
+.param edge_limit = 0.05n
+.param idle_limit = 2n
+.param settle_window = 10n
+
+vsteptrack step_track 0 pulse(0 1 {first + 40n - 2n} 10p 10p {settle_window + 2n} {period})
+vsteplead  step_lead  0 pulse(0 1 {first - 2n} 10p 10p 8n {period})
+bstepopen  step_open  0 v = (v(step_track) > 0.5 || v(step_lead) > 0.5) ? 1 : 0
+rstepopen  step_open  step_window 1k
+cstepopen  step_window 0 0.5p
+vstepedge  step_edge_open 0 pulse(0 1 {first - 0.5n} 10p 10p 3n {period})
+rstepedge  step_edge_open step_edge 1k
+cstepedge  step_edge 0 0.5p
+bstep1     step_1  0 v = v(step_window) * sin(2 * pi * 0.144 / step_limit * time)
+bstep2     step_2  0 v = v(step_window) * sin(2 * pi * 0.144 / step_limit * time + pi / 3)
+bstep3     step_3  0 v = v(step_window) * sin(2 * pi * 0.144 / step_limit * time + 2 * pi / 3)
+bstepe1    step_e1 0 v = v(step_edge) * sin(2 * pi * 0.144 / edge_limit * time)
+bstepe2    step_e2 0 v = v(step_edge) * sin(2 * pi * 0.144 / edge_limit * time + pi / 3)
+bstepe3    step_e3 0 v = v(step_edge) * sin(2 * pi * 0.144 / edge_limit * time + 2 * pi / 3)
+cstep1     step_1  0 1p
+cstep2     step_2  0 1p
+cstep3     step_3  0 1p
+cstepe1    step_e1 0 1p
+cstepe2    step_e2 0 1p
+cstepe3    step_e3 0 1p
+
+.tran 0.2n {tstop} 0 {idle_limit}
 
 .control
 set num_threads=1
-save topp topn vip vin vref
-tran 0.1n 110n 0 0.2n
+option klu pivrel=1e-2
+save clks clka topp topn vip vin
+let ev = 0
+run
+let vhalf = v(clks)[0]/2
+let vstart = v(clks)[0]/10
 
 * ==============================================================================
-* Figures
+* Held values
 * ==============================================================================
-* The plate seen by the step is 2 vref C9 / bit9_step, with C9 the half of
-* bit 9 from the parameter file of the same corner.
+* The input is read where clks falls through vdd/2, as the ramps read it,
+* and the plates where clka starts to rise (10% of vdd), before the
+* comparator's tail pulls on them.
 
-let held  = v(topp) - v(topn)
+let held = v(topp) - v(topn)
 let input = v(vip) - v(vin)
-meas tran held_pos find held at=30n
-meas tran held_step find held at=45n
-meas tran held_neg find held at=100n
-meas tran input_pos find input at=19n
-meas tran input_neg find input at=79n
-meas tran vref_held find v(vref) at=34n
-let sampling_gain = (held_neg - held_pos)/(input_neg - input_pos)
-let bit9_step_mv = (held_pos - held_step)*1000
-let offset_mv = (held_pos + held_neg)/2*1000
-print sampling_gain bit9_step_mv offset_mv vref_held
+foreach n 2 3 4 5 6
+  meas tran clks_fall_$n when v(clks)=vhalf fall=$n
+  meas tran clka_start_$n when v(clka)=vstart rise=$n
+  let ev = clks_fall_$n
+  meas tran input_$n find input at=$&ev
+  let ev = clka_start_$n
+  meas tran held_$n find held at=$&ev
+  let ev = input_$n
+  echo "PARAM_RAW sample_input $n $&ev"
+  let ev = held_$n
+  echo "PARAM_RAW sample_held $n $&ev"
+  let ev = clka_start_$n - clks_fall_$n
+  echo "PARAM_RAW sample_wait $n $&ev"
+end
+
+echo "PARAM_FAILURES 0"
 .endc
 
 .end
