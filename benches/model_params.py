@@ -28,7 +28,7 @@ NOISE_LOW_HZ = 1e3
 
 # Counted samples of sampling.sp, and the largest departure of a held value
 # from the fitted line, one LSB
-SAMPLE_LEVELS       = (2, 3, 4, 5, 6)
+SAMPLE_LEVELS       = (2, 3, 4, 5)
 SAMPLE_LINEARITY_MV = 2.34
 
 TIMING_NAMES = ("t_clka_ns", "t_clka_cal_ns", "t_write_ns", "t_set_mode0_ns",

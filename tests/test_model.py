@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 
 import pytest
@@ -61,6 +62,30 @@ def test_slow_tracking_follows_ron(bench, tmp_path, tmp_path_factory):
     second = first + (1.0 - first) * share
     codes = [code for _, code, _ in convert(bench, tmp_path, [1.0, 1.0], params, "+noiseless")]
     assert codes == [512 + math.floor(first / LSB), 512 + math.floor(second / LSB)]
+
+
+def sampled(tmp_path_factory, gain, offset_mv):
+    text = IDEAL.read_text()
+    for name, value in (("sample_gain", gain), ("sample_offset_mv", offset_mv)):
+        text, count = re.subn(rf"(?m)^{name}\s+\S+$", f"{name}  {value}", text)
+        assert count == 1
+    params = tmp_path_factory.mktemp("sampled") / "params.txt"
+    params.write_text(text)
+    return params
+
+
+@pytest.mark.parametrize("gain, level, code", [(0.5, 201 * LSB, 612), (0.5, -201 * LSB, 411),
+                                               (1.0, 100.5 * LSB, 612), (0.98, 300.5 * LSB, 806)])
+def test_sampling_gain_scales_the_held_input(bench, tmp_path, tmp_path_factory, gain, level, code):
+    # held = gain * input: 0.5 * 201 LSB is 100.5 LSB, and 0.98 * 300.5 LSB is 294.49 LSB
+    params = sampled(tmp_path_factory, gain, 0.0)
+    assert convert(bench, tmp_path, [level], params, "+noiseless")[0][1] == code
+
+
+@pytest.mark.parametrize("offset_lsb, code", [(20.5, 532), (-20.5, 491)])
+def test_sampling_offset_shifts_the_held_input(bench, tmp_path, tmp_path_factory, offset_lsb, code):
+    params = sampled(tmp_path_factory, 1.0, offset_lsb * LSB * 1e3)
+    assert convert(bench, tmp_path, [0.0], params, "+noiseless")[0][1] == code
 
 
 # ==============================================================================

@@ -107,6 +107,69 @@ def test_array_negative_rest_fails():
 
 
 # ==============================================================================
+# Sampling
+# ==============================================================================
+
+def sampling_raw(gain=0.995, offset=0.1e-3, bow=0.0, levels=(-1.1, -0.55, 0.55, 1.1)):
+    """Held values of a made-up switch: gain, offset in V, and a cubic bow."""
+    raw = {}
+    for n, level in zip(mp.SAMPLE_LEVELS, levels):
+        raw[("sample_input", n)] = level
+        raw[("sample_held", n)] = gain * level + offset + bow * level ** 3
+        raw[("sample_wait", n)] = 2.2e-9
+    return raw
+
+
+def test_sampling_known_answer():
+    values = mp.fit_sampling(sampling_raw())
+    assert values["sample_gain"] == pytest.approx(0.995, abs=1e-9)
+    assert values["sample_offset_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_sampling_gain_sign_and_offset_apart():
+    values = mp.fit_sampling(sampling_raw(gain=1.002, offset=-0.25e-3))
+    assert values["sample_gain"] == pytest.approx(1.002, abs=1e-9)
+    assert values["sample_offset_mv"] == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_sampling_levels_in_any_order():
+    values = mp.fit_sampling(sampling_raw(levels=(1.1, -0.55, 0.55, -1.1)))
+    assert values["sample_gain"] == pytest.approx(0.995, abs=1e-9)
+
+
+def test_sampling_bow_within_a_lsb_is_fitted():
+    # a cubic bow of -2e-3 / V^2 leaves about 0.8 mV off the line
+    values = mp.fit_sampling(sampling_raw(bow=-2e-3))
+    expected = 0.995 - 2e-3 * sum(x ** 4 for x in (1.1, 0.55)) / sum(x ** 2 for x in (1.1, 0.55))
+    assert values["sample_gain"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("raw", [
+    sampling_raw(bow=-8e-3),                                  # bent by 3 mV
+    sampling_raw(gain=-0.995),                                # plates swapped
+    sampling_raw(gain=0.4975),                                # half the gain
+    sampling_raw(levels=(0.0, 0.01, 0.02, 0.03)),       # no span
+])
+def test_sampling_bad_run_fails(raw):
+    with pytest.raises(mp.ParamError):
+        mp.fit_sampling(raw)
+
+
+def test_sampling_missing_level_fails():
+    raw = sampling_raw()
+    del raw[("sample_held", 4)]
+    with pytest.raises(mp.ParamError):
+        mp.fit_sampling(raw)
+
+
+def test_sampling_clka_before_the_edge_fails():
+    raw = sampling_raw()
+    raw[("sample_wait", 3)] = -0.1e-9
+    with pytest.raises(mp.ParamError):
+        mp.fit_sampling(raw)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -261,6 +324,7 @@ def test_contract_names():
     assert "cap_n_b_2_ff" in names and "cap_p_rest_ff" in names
     assert "trim_b_bit5_mv" in names and "tdec_a_100mv_ns" in names
     assert len([n for n in names if n.startswith("cap_")]) == 2 * (16 + 2)
+    assert "sample_gain" in names and "sample_offset_mv" in names
 
 
 # ==============================================================================

@@ -8,12 +8,13 @@ BEISAR sampling gain and offset: held plates against the input
 * ==============================================================================
 * cwire_topp and cwire_topn are the core's top-plate wiring estimates, which
 * the script that runs this deck reads from beisar_core.spice. The input
-* steps through -1.1, -0.55, 0, +0.55 and +1.1 V about 0.9 V through 50 ohm,
-* each level in the middle of the hold phase before its sample.
+* steps through -1.1, -0.55, +0.55 and +1.1 V about 0.9 V through 50 ohm,
+* each level in the middle of the hold phase before its sample. The offset
+* comes from the symmetric pairs, so no level at 0 V is needed.
 
 .param period = 60n
 .param first  = 5n
-.param tstop  = {first + 5*period + 15n}
+.param tstop  = {first + 4*period + 15n}
 
 vdd     vdd     0       {vdd}
 vrefin  vref_in 0       {vref}
@@ -22,14 +23,12 @@ cref    vref    0       40p
 
 vip     ip_src  0       pwl(0 0.9 {first + 20n} 0.9 {first + 21n} 0.35
 +                           {first + 80n} 0.35 {first + 81n} 0.625
-+                           {first + 140n} 0.625 {first + 141n} 0.9
-+                           {first + 200n} 0.9 {first + 201n} 1.175
-+                           {first + 260n} 1.175 {first + 261n} 1.45)
++                           {first + 140n} 0.625 {first + 141n} 1.175
++                           {first + 200n} 1.175 {first + 201n} 1.45)
 vin     in_src  0       pwl(0 0.9 {first + 20n} 0.9 {first + 21n} 1.45
 +                           {first + 80n} 1.45 {first + 81n} 1.175
-+                           {first + 140n} 1.175 {first + 141n} 0.9
-+                           {first + 200n} 0.9 {first + 201n} 0.625
-+                           {first + 260n} 0.625 {first + 261n} 0.35)
++                           {first + 140n} 1.175 {first + 141n} 0.625
++                           {first + 200n} 0.625 {first + 201n} 0.35)
 rip     ip_src  vip     50
 rin     in_src  vin     50
 
@@ -38,7 +37,7 @@ rin     in_src  vin     50
 * ==============================================================================
 * Track from time zero, so that the operating point has every latch reset.
 * The bootstrap capacitors charge only while holding, so the first sample,
-* 5 ns in, is not counted. Five counted samples follow, each after 20 ns of
+* 5 ns in, is not counted. Four counted samples follow, each after 20 ns of
 * track and 40 ns of hold with 100 ps edges. Held values at ss_1v62_m40C
 * are within 0.03 mV of those with the ramps' 50 ns of track and 150 ns of
 * hold.
@@ -90,8 +89,9 @@ crst    rst     0       5f
 * phase for 12 ns and from 2 ns before each sample edge until clka has risen,
 * 0.05 ns for 3 ns from 0.5 ns before each sample edge, because the held
 * value moves with where the steps fall on the switch-off edge, and 2 ns
-* elsewhere. Probe capacitors driven by sines that the truncation-error
-* control follows hold each limit. They are not connected to the circuit.
+* elsewhere. The uncounted first sample keeps the 2 ns limit. Probe
+* capacitors driven by sines that the truncation-error control follows hold
+* each limit. They are not connected to the circuit.
 
 .param step_limit = 0.2n
 .param edge_limit = 0.05n
@@ -99,11 +99,11 @@ crst    rst     0       5f
 .param settle_window = 10n
 
 vsteptrack step_track 0 pulse(0 1 {first + 40n - 2n} 10p 10p {settle_window + 2n} {period})
-vsteplead  step_lead  0 pulse(0 1 {first - 2n} 10p 10p 8n {period})
+vsteplead  step_lead  0 pulse(0 1 {first + period - 2n} 10p 10p 8n {period})
 bstepopen  step_open  0 v = (v(step_track) > 0.5 || v(step_lead) > 0.5) ? 1 : 0
 rstepopen  step_open  step_window 1k
 cstepopen  step_window 0 0.5p
-vstepedge  step_edge_open 0 pulse(0 1 {first - 0.5n} 10p 10p 3n {period})
+vstepedge  step_edge_open 0 pulse(0 1 {first + period - 0.5n} 10p 10p 3n {period})
 rstepedge  step_edge_open step_edge 1k
 cstepedge  step_edge 0 0.5p
 bstep1     step_1  0 v = v(step_window) * sin(2 * pi * 0.144 / step_limit * time)
@@ -139,7 +139,7 @@ let vstart = v(clks)[0]/10
 
 let held = v(topp) - v(topn)
 let input = v(vip) - v(vin)
-foreach n 2 3 4 5 6
+foreach n 2 3 4 5
   meas tran clks_fall_$n when v(clks)=vhalf fall=$n
   meas tran clka_start_$n when v(clka)=vstart rise=$n
   let ev = clks_fall_$n
