@@ -514,6 +514,21 @@ converter. The run that showed it is named where one did.
    45 fF within 1 LSB at ff. The model is unchanged, and the rest capacitance
    of the parameter runs is open.
 
+8.7 Agreement with the sampling gain in the model
+   With the sampling run of 10.10 in the parameter file and the model
+   applying its gain and offset where it samples, ``agree`` gives 1 LSB at
+   tt_1v80_27C, ss_1v62_m40C and ff_1v98_125C (drawn pair, 2026-12-25),
+   against 5, 4 and 7 LSB without them (8.6). The plate rest stays as the
+   parameter runs give it (65.3 fF at tt), so the fit of 45 to 55 fF in 8.6
+   had taken up the sampling gain. The remaining differences at tt follow
+   the bow of the held value (10.10): where the transistors hold 0.4 to
+   0.7 mV more than the line (0.22 to 0.81 V on either side), their codes
+   lie one further from mid-scale, and 12 of the 16 codes differ. At ss 2
+   codes differ. At ff all 8 differences have the same sign (the model one
+   code above), so about half an LSB of offset adds to the bow there. The
+   model's full scale in the ``model`` runs is 1.181 V at tt, against
+   1.1804 V from the ramp5 record of 10.10.
+
 9 Calibration logic
 ===================
 
@@ -641,3 +656,39 @@ converter. The run that showed it is named where one did.
    the thresholds follow the plate in reset. The rest is now read there
    (65.3 fF at tt), and the sampling gain of 1.002 is not in the file.
 
+
+10.10 Sampling gain from ideal clock edges
+   The sampling check of 10.9 drove ``trk`` and ``trkb`` from 0.1 ns PWL
+   sources and read a held difference 1.002 times the input. In the ramp5
+   record of the CI run of 121130f (tt_1v80_27C, drawn pair), the plate
+   difference where the first ``clka`` starts to rise is 0.99519 times the
+   input at ``clks`` falling (least squares over the 32 conversions), so the
+   model sampled about 0.5% more than the transistors. The switches open on
+   the edges that ``clkgen`` makes from ``clks``, and their charge
+   injection and clock feedthrough take part of the held difference.
+   ``sampling.sp`` now joins both switches, the short, both arrays and the
+   comparator pair as in the core, with ``clkgen`` making ``trk``, ``trkb``,
+   the short's gates and ``clka`` from a sample clock with 100 ps edges, and
+   reads the plates where ``clka`` starts to rise at -1.1, -0.55, +0.55 and
+   +1.1 V. A least-squares line through the four held values gives
+   ``sample_gain`` and ``sample_offset_mv``. At +-1 V the run gives 0.99487
+   at tt, and the ramp record gives 0.99487 and 0.99488 at -0.99561 and
+   +0.99561 V.
+
+   The held difference is not a straight line. In the same ramp record its
+   ratio to the input is 0.9969 near 0 V and falls to 0.9944 at 1.14 V on
+   both sides, because the channel charge of the bootstrapped switch
+   follows the input. A line through the four levels leaves up to about
+   0.8 mV (0.34 LSB) between the levels and the line at tt. The fit fails
+   above one LSB.
+
+   The four counted samples each track for 20 ns and hold for 40 ns after
+   one uncounted sample that charges the bootstrap capacitors. At
+   ss_1v62_m40C the held values are within 0.021 mV of those with the
+   ramps' 50 ns of track and 150 ns of hold (hand runs of the deck,
+   2026-12-25). Steps are held to 0.05 ns through each switch edge, as in
+   the ramps, and to 0.2 ns until ``clka``. The ramps' 0.2 ns through the
+   start of each track phase moved no held value by more than 0.01 mV and
+   was dropped. The deck takes 5.4 s of CPU at ss_1v62_m40C, and the whole
+   parameter run 29.5 s (``make params-sign`` bench ``params``, nominal,
+   2026-12-25).

@@ -85,23 +85,21 @@ crst    rst     0       5f
 * ==============================================================================
 * Time steps
 * ==============================================================================
-* The steps follow the ramps' limits: 0.2 ns from 2 ns before each track
-* phase for 12 ns and from 2 ns before each sample edge until clka has risen,
-* 0.05 ns for 3 ns from 0.5 ns before each sample edge, because the held
-* value moves with where the steps fall on the switch-off edge, and 2 ns
-* elsewhere. The uncounted first sample keeps the 2 ns limit. Probe
+* Steps are held to 0.05 ns for 3 ns from 0.5 ns before each counted sample
+* edge, as in the ramps, because the held value moves with where the steps
+* fall on the switch-off edge, and to 0.2 ns from 1 ns before that edge
+* until clka has risen. The limit is 2 ns elsewhere. Holding 0.2 ns through
+* the first 12 ns of each track phase, as the ramps do, moved no held value
+* by more than 0.01 mV at any corner and cost a fifth more time. Probe
 * capacitors driven by sines that the truncation-error control follows hold
 * each limit. They are not connected to the circuit.
 
 .param step_limit = 0.2n
 .param edge_limit = 0.05n
 .param idle_limit = 2n
-.param settle_window = 10n
 
-vsteptrack step_track 0 pulse(0 1 {first + 40n - 2n} 10p 10p {settle_window + 2n} {period})
-vsteplead  step_lead  0 pulse(0 1 {first + period - 2n} 10p 10p 8n {period})
-bstepopen  step_open  0 v = (v(step_track) > 0.5 || v(step_lead) > 0.5) ? 1 : 0
-rstepopen  step_open  step_window 1k
+vsteplead  step_lead  0 pulse(0 1 {first + period - 1n} 10p 10p 6n {period})
+rstepopen  step_lead  step_window 1k
 cstepopen  step_window 0 0.5p
 vstepedge  step_edge_open 0 pulse(0 1 {first + period - 0.5n} 10p 10p 3n {period})
 rstepedge  step_edge_open step_edge 1k
