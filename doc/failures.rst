@@ -671,16 +671,16 @@ converter. The run that showed it is named where one did.
    the short's gates and ``clka`` from a sample clock with 100 ps edges, and
    reads the plates where ``clka`` starts to rise at -1.1, -0.55, +0.55 and
    +1.1 V. A least-squares line through the four held values gives
-   ``sample_gain`` and ``sample_offset_mv``. At +-1 V the run gives 0.99487
-   at tt, and the ramp record gives 0.99487 and 0.99488 at -0.99561 and
-   +0.99561 V.
+   ``sample_gain`` and ``sample_offset_mv``. A first version of the run
+   at -1, 0 and +1 V gave 0.99487 at tt, and the ramp record gives 0.99487
+   and 0.99488 at -0.99561 and +0.99561 V.
 
    The held difference is not a straight line. In the same ramp record its
    ratio to the input is 0.9969 near 0 V and falls to 0.9944 at 1.14 V on
-   both sides, because the channel charge of the bootstrapped switch
-   follows the input. A line through the four levels leaves up to about
-   0.8 mV (0.34 LSB) between the levels and the line at tt. The fit fails
-   above one LSB.
+   both sides. The cause of the bow was not isolated. The line through the
+   four levels misses them by up to 0.72 mV at tt, and a cubic through the
+   same points departs from the line by about 0.8 mV (0.34 LSB) at the ends
+   of the range. The fit fails above one LSB.
 
    The four counted samples each track for 20 ns and hold for 40 ns after
    one uncounted sample that charges the bootstrap capacitors. At
@@ -690,5 +690,5 @@ converter. The run that showed it is named where one did.
    the ramps, and to 0.2 ns until ``clka``. The ramps' 0.2 ns through the
    start of each track phase moved no held value by more than 0.01 mV and
    was dropped. The deck takes 5.4 s of CPU at ss_1v62_m40C, and the whole
-   parameter run 29.5 s (``make params-sign`` bench ``params``, nominal,
-   2026-12-25).
+   parameter run 29.5 s (bench ``params`` of ``benches/params/plots.toml``,
+   nominal, 2026-12-25).
