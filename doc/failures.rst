@@ -673,7 +673,24 @@ converter. The run that showed it is named where one did.
    +1.1 V. A least-squares line through the four held values gives
    ``sample_gain`` and ``sample_offset_mv``. A first version of the run
    at -1, 0 and +1 V gave 0.99487 at tt, and the ramp record gives 0.99487
-   and 0.99488 at -0.99561 and +0.99561 V.
+   and 0.99488 at -0.99561 and +0.99561 V. The table gives the run's
+   figures in the ``agree`` runs of 2026-12-25 (nominal).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - sample_gain
+        - sample_offset_mv
+      * - tt_1v80_27C
+        - 0.994909
+        - -0.0055
+      * - ss_1v62_m40C
+        - 0.997059
+        - 0.0025
+      * - ff_1v98_125C
+        - 0.991869
+        - -0.0273
 
    The held difference is not a straight line. In the same ramp record its
    ratio to the input is 0.9969 near 0 V and falls to 0.9944 at 1.14 V on
