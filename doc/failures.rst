@@ -529,6 +529,13 @@ converter. The run that showed it is named where one did.
    model's full scale in the ``model`` runs is 1.181 V at tt, against
    1.1804 V from the ramp5 record of 10.10.
 
+   The ``model`` bench with five samples at each corner (2026-12-25) gives
+   59.19 to 60.40 dB in all 15 runs, the lowest at ff_1v98_125C sample 5,
+   and ss_1v62_m40C samples 1 and 3 now give figures (10.8). The nominal
+   runs give 60.12, 60.39 and 59.58 dB at tt, ss and ff. The weight slip of
+   8.4, applied to a copy of the project with this model, gives 26.8 dB at
+   each corner (nominal).
+
 9 Calibration logic
 ===================
 
