@@ -17,20 +17,23 @@ class Garbled(Exception):
 # Runs
 # ==============================================================================
 # Each ngspice run of a deck leaves run.sp before it starts and run.log when it
-# ends, in its own folder under spec/BENCH. The time between the two is the run's time, which
-# for a single-thread run is close to its CPU time.
+# ends, in its own folder under spec/BENCH, and a command bench leaves
+# command.log.cmd and command.log. The time between the two is the run's time,
+# which for a single-thread run is close to its CPU time.
+
+STARTS = {"run.sp": "run.log", "command.log.cmd": "command.log"}
 
 def run_times(folder):
     """{bench: [seconds of each run]} under folder/spec."""
     folder = pathlib.Path(folder)
-    decks = sorted(folder.glob("spec/*/**/run.sp"))
+    decks = sorted(deck for start in STARTS for deck in folder.glob(f"spec/*/**/{start}"))
     if not decks:
-        raise Garbled(f"{folder}: no run.sp under spec/BENCH")
+        raise Garbled(f"{folder}: no run.sp or command.log.cmd under spec/BENCH")
     times = collections.defaultdict(list)
     for deck in decks:
-        log = deck.with_name("run.log")
+        log = deck.with_name(STARTS[deck.name])
         if not log.is_file():
-            raise Garbled(f"{deck.parent}: run.sp without run.log")
+            raise Garbled(f"{deck.parent}: {deck.name} without {log.name}")
         seconds = log.stat().st_mtime - deck.stat().st_mtime
         if seconds < 0:
             raise Garbled(f"{deck.parent}: run.log is older than run.sp")

@@ -14,15 +14,16 @@ import cpu_table  # noqa: E402
 START = 1_700_000_000
 
 
-def make_run(folder, bench, run, seconds, log=True):
+def make_run(folder, bench, run, seconds, log=True, command=False):
     place = folder / "spec" / bench / run
     place.mkdir(parents=True)
-    deck = place / "run.sp"
+    start, end = ("command.log.cmd", "command.log") if command else ("run.sp", "run.log")
+    deck = place / start
     deck.write_text("* deck\n")
     os.utime(deck, (START, START))
     if log:
-        (place / "run.log").write_text("log\n")
-        os.utime(place / "run.log", (START + seconds, START + seconds))
+        (place / end).write_text("log\n")
+        os.utime(place / end, (START + seconds, START + seconds))
 
 
 def rows(printed):
@@ -50,6 +51,16 @@ def test_sums_and_longest(tmp_path, capsys, order):
     assert found["Total"] == ["4", "", "12.5"]
 
 
+def test_command_benches_are_counted(tmp_path, capsys):
+    make_run(tmp_path, "ramp5", "tt_1v80_27C", 300)
+    make_run(tmp_path, "model", "tt_1v80_27C_sample_1", 40, command=True)
+    make_run(tmp_path, "model", "ss_1v62_m40C_sample_1", 80, command=True)
+    assert cpu_table.main([str(tmp_path)]) == 0
+    found = rows(capsys.readouterr().out)
+    assert found["model"] == ["2", "80", "2.0"]
+    assert found["Total"] == ["3", "", "7.0"]
+
+
 # ==============================================================================
 # Failures
 # ==============================================================================
@@ -68,7 +79,14 @@ def test_log_older_than_deck_fails(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path, capsys):
     assert cpu_table.main([str(tmp_path / "absent")]) == 1
-    assert "no run.sp" in capsys.readouterr().err
+    assert "no run.sp or command.log.cmd" in capsys.readouterr().err
+
+
+def test_command_without_log_fails(tmp_path, capsys):
+    make_run(tmp_path, "ramp5", "tt_1v80_27C", 60)
+    make_run(tmp_path, "agree", "tt_1v80_27C", 60, log=False, command=True)
+    assert cpu_table.main([str(tmp_path)]) == 1
+    assert "command.log.cmd without command.log" in capsys.readouterr().err
 
 
 # ==============================================================================
