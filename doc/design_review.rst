@@ -57,8 +57,12 @@ until the part that carries it is built.
        wrong way.
      - high
      - ``ramp5mm`` applies the calibration algorithm to the transistor
-       comparators; ``beisar_cal`` through ``d_cosim`` follows.
-     - ``ramp5_mismatch``; the planted reversal is pending with ``beisar_cal``.
+       comparators, and ``beisar_cal`` itself runs through ``d_cosim`` on
+       the converter outside CI. The model takes each seed's trip point and
+       trim steps from block runs of the drawn pair.
+     - ``ramp5_mismatch``; ``fault_trim_polarity`` caught by
+       ``trim_direction``; ``make cal-cosim`` (doc/runs.rst, section 2);
+       RV2.
    * - DR5
      - t_set started with the register write and did not follow the
        capacitor corner, leaving the MSB step 1.3 to 1.9 LSB short.
@@ -433,7 +437,8 @@ reading and hand calculation.
        converter with the drawn pair outside CI. Putting it into
        ``ramp5mm`` with one conversion a bit and no rounding, which gives
        the same codes on silent devices, is not built.
-     - ``make cal-cosim`` (doc/runs.rst, section 2);
+     - ``make cal-cosim`` (doc/runs.rst, section 2): two seeds at ss, codes
+       within one step of the bench search, no repeat;
        ``ramp5mm_cosim`` in ``signoff/pending``.
    * - RV3
      - The rounding step would turn code 63 into code 0.

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. runs.rst  recorded comparator runs outside CI
+.. runs.rst  recorded comparator and calibration runs outside CI
 .. ----------------------------------------------------------------------------
 
 ==============================
@@ -419,3 +419,48 @@ in the following table. None of these runs is part of CI.
 
 A calsweep run costs about 10 CPU-minutes on the schematic, because each of
 its 18 trim steps simulates two conversions of the whole converter.
+
+==================================================
+2 Start-up calibration on the transistor converter
+==================================================
+
+``benches/calcosim.sp`` runs ``beisar_cal``, compiled by Icarus with its
+default parameters, through ngspice's ``d_cosim`` on ``beisar_core`` with the
+drawn pair (``make cal-cosim``, a wrapper in ``benches/calcosim_top.sv``
+gives the logic one input and one output vector). Bridges with a vdd/2
+threshold read ``clks``, ``eoc`` and ``q``, and the logic drives ``cal`` and
+both trims with 100 ps edges. Reset is released 100 ns after time zero, while
+``clks`` is low. The input is a 97 kHz sine of 1.1 V amplitude, so that
+``calshort`` nulls a different input in every cal conversion. The run holds
+96 conversions at 5 MS/s, of which the search uses 92.
+
+The two runs of 2026-12-25 (ss_1v62_m40C, mismatch samples 1 and 2, logic of
+commit 24f20f5) give the codes in the following table. They are compared with
+the bench search of ``ramp5mm`` on the same samples in the CI run of commit
+121130f. Both decks hold the converter as their only instance with mismatch,
+so each sample draws the same devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes A, B (``beisar_cal``)
+     - Codes A, B (``ramp5mm`` bench search)
+     - ``done`` after
+     - ``fail``
+   * - 1
+     - 27, 39
+     - 27, 38
+     - 18.40 us
+     - 0
+   * - 2
+     - 16, 26
+     - 16, 26
+     - 18.40 us
+     - 0
+
+Every cal conversion raised ``eoc`` in time: ``done`` rose at the 92nd rising
+edge of ``clks``, so no conversion was repeated. The codes agree within one step with the bench search, whose single
+conversion a bit sees a full-scale input of alternating sign. Each run took
+about 65 CPU-minutes (1.32 to 1.35 million transient iterations), which is why
+it runs outside CI.
