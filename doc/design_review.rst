@@ -31,7 +31,8 @@ until the part that carries it is built.
      - Every weight is repeated unit instances (xschem vector instances,
        typed out by ``cdac_sch.py``), each with its own mismatch draw.
      - ``cdac`` bench (``cdac.ratio_err_pct``) at every corner,
-       ``ramp5_codes`` at three corners, ``model_sndr`` (pending).
+       ``ramp5_codes`` at three corners, ``model_sndr`` (59.19 dB worst of
+       15 runs, CI of 22f08c9) and ``fault_cdac_weight``.
    * - DR2
      - The top-plate parasitic scales the DAC step, so the range is
        vref times 511/(512+Cp/Cu), below 1.2 V for any Cp.
@@ -39,8 +40,8 @@ until the part that carries it is built.
      - Top-plate parasitic held near 1% of the array, ramps sample the
        centres of 32 segments of +-1.18 V and print the fitted full scale, and
        the datasheet states the shortfall.
-     - ``ramp5.full_scale_v`` at every corner; model sine 1 dB below it
-       (pending).
+     - ``ramp5.full_scale_v`` at every corner; the model's sine 1 dB below
+       its own fitted full scale (``model_sndr``); datasheet section 8.3.
    * - DR3
      - Calibration with vip on both plates starts below threshold at
        vip = 0.3 V and trims at the wrong common mode; the DAC moves during it.
@@ -94,14 +95,16 @@ until the part that carries it is built.
      - medium
      - CPU per conversion measured at typical and slow, faults aimed at short
        benches.
-     - CPU times in the README, from ``report.json`` of the CI run.
+     - CPU times in the README, from the run folders of the CI run of
+       22f08c9 (116.8 CPU-minutes in all, faults included).
    * - DR9
      - The first conversion after power-up has no switch drive.
      - medium
      - Every bench starts with one hold phase and one uncounted conversion.
      - All ramp benches, which now start in track with the first conversion
-       uncounted (doc/simulation.rst, section 3); the ``beisar_cal``
-       missing-``eoc`` cases are pending.
+       uncounted (doc/simulation.rst, section 3); ``beisar_cal`` ignores two
+       conversions, and ``cal_tb`` loses four conversions in a search and
+       stops ``eoc`` for good in every case.
 
 2 Second reading
 ================
@@ -142,15 +145,16 @@ Each is entered here with the result of the shortest run that shows it.
      - medium
      - ``eoc`` is held until ``clks`` falls (``outreg`` reset by
        ``clks`` or ``done``), as the port table states.
-     - ``outreg`` bench (``eoc_hold_ok``); flow constraints pending with
-       ``beisar_cal``.
+     - ``outreg`` bench (``eoc_hold_ok``); ``cal_flow``, whose constraints
+       let ``eoc`` change only from the falling edge of ``clks``.
    * - SR4
      - With 0.4 mV rms of noise a one-conversion-a-bit trim search ends one
        code low for about 2% of comparators.
      - medium
-     - Not built yet: the vote count and a noise-aware trim check belong to
-       ``beisar_cal`` and its bench.
-     - Pending (``beisar_cal``).
+     - ``beisar_cal`` decides each trim bit by 45 signs of nine conversions
+       and rounds the found code with 18 conversions at each of two codes.
+     - ``cal_tb`` with the extracted noise and 0.5 mV rms, each residual at
+       most 0.57 mV over 208 cases.
    * - SR5
      - A decision time that ends at the first common dip through vdd/2
        reads 1.5 ns for a comparator that decides at 3 ns.
@@ -221,9 +225,10 @@ the plan and a description of these changes, and reported the findings below.
        finish in the 93.75 ns window at 8 MS/s, so a calibration block would
        repeat a step forever.
      - low
-     - Calibration runs at 5 MS/s or 1 MS/s; ``beisar_cal`` must bound its
-       repeats. Both rules are in its pending entry.
-     - Pending with ``beisar_cal``.
+     - Calibration runs at 5 MS/s or 1 MS/s (datasheet section 8.4), and
+       ``beisar_cal`` stops with ``fail`` after five lost conversions within
+       one step.
+     - ``cal_tb`` case with ``eoc`` stopped for good (RV6).
 
 4 Review of the first conversion
 ================================

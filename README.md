@@ -66,8 +66,17 @@ stages more before the first decision, and `sarreg` holds the drivers in their
 tracking state, so every decision is the sign of a comparator's own offset.
 
 The top-plate parasitic scales every DAC step by C/(C+Cp), so the full scale
-is below the 1.2 V of the specification for any parasitic. The schematic gives
-plus and minus 1.187 V at the typical corner, a shortfall of 1.1%.
+is below the 1.2 V of the specification for any parasitic. The bootstrapped
+switches also hold 0.992 to 0.997 times the input. The ramps on the drawn
+pair give plus and minus 1.177 V to 1.183 V over the corners, a shortfall of
+1.4% to 1.9%.
+
+At start-up `beisar_cal` holds `cal` high, ignores two conversions and
+searches both trims from the top bit down, nine conversions a bit, then
+rounds each code to the one that trips nearer zero. `beisar_model` is the
+real-number model of `beisar_core` for chip simulation, with parameters from
+block runs of the corner and mismatch sample that it stands for. The
+datasheet, doc/datasheet.rst, gives both modes side by side.
 
 ## 3 Results
 
@@ -76,7 +85,7 @@ project's own rows. The schematic column comes from the CI run of the
 previous release of the converter (standard-cell output register, the earlier
 bootstrap tie), except the rows marked (s), which come from `signoff sim`
 runs of 2026-12-24 on the present schematics. The extracted column comes from
-`.ci/run` on a clean clone of commit 121130f (2026-12-25), where every bench
+`.ci/run` on a clean clone of commit 22f08c9 (2026-12-25), where every bench
 simulates the drawn comparator pair (the project's own capacitance-only
 extraction, with the parallel units of each trim bit merged) with the other
 blocks as schematics. The corner named is the worst one of that run. Rows
@@ -93,10 +102,10 @@ marked open stand in `signoff/pending`.
 | Cal-mode conversions without done, 5 seeds (project row) | 0 | 0 | 0 | ss_1v62_m40C | met |
 | Supply at 5 MS/s | 500 uA | 75.7 uA | 78.1 uA | tt_1v80_27C | met |
 | Supply at 1 MS/s | 150 uA | 35.4 uA | 35.5 uA | tt_1v80_27C | met |
-| Comparator decision time | 2.5 ns | 1.71 ns | 2.40 ns | ss_1v62_m40C | met |
-| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.45 mV | ss_1v62_m40C sample 21 | met |
+| Comparator decision time | 2.5 ns | 1.71 ns | 2.36 ns | ss_1v62_m40C | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.57 mV | 0.51 mV | ss_1v62_m40C sample 13 | met |
 | Comparator pair yield, 40 seeds | 0.975 | 1.0 | 1.0 | ss_1v62_m40C | met |
-| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 3.40 mV, 3.87 mV | ss_1v62_m40C | measured |
+| Pre-trim offset sigma, A and B (reported) | none | 4.0 mV, 3.5 mV | 3.38 mV, 3.87 mV | ss_1v62_m40C | measured |
 | Trim step (project row) | 1 mV | 0.93 mV | 0.81 mV | ff_1v98_125C | met |
 | Trim direction, span from code 0 to 63 (project row, s) | above 0 | 32.3 mV | 28.8 mV | ss_1v62_m40C | met |
 | Switch on-resistance flatness (s) | 15% | 1.55% | | ss_1v62_m40C | met |
@@ -108,14 +117,37 @@ marked open stand in `signoff/pending`.
 | outreg code and eoc hold checks (project rows, s) | 1 | 1 | | all | met |
 | 8 MS/s slack (stretch) | 0 ns | conversions unfinished | conversions unfinished | ss_1v62_m40C | unmet |
 
+The rows of the model and the calibration logic are given below, from the
+same CI run. The model takes its parameters from block runs of the drawn pair
+and the other schematics at the corner and sample of each run.
+
+| Row | Limit | Figure | Worst case | Status |
+|---|---|---|---|---|
+| Model SNDR, near-Nyquist sine at 5 MS/s, 5 seeds at three corners | 56 dB | 59.19 dB (up to 60.40 dB) | ff_1v98_125C sample 5 | met |
+| Model against transistors, 16-conversion ramp | 1 LSB | 1 LSB | every corner | met |
+| Failed checks of the calibration testbench, 208 cases | 0 | 0 (worst residual 0.57 mV) | | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | | met |
+| Setup slack of `beisar_cal`, slow and fast, 5% derate | 0 ns | 4.63 ns | | met |
+| Hold slack of `beisar_cal` | 0 ns | 0.099 ns | | met |
+| Violations after detailed routing | 0 | 0 | | met |
+
+Every planted fault was caught in that run: the bootstrap slip by
+`switch_ron_flatness`, the reversed trim by `trim_direction`, the weight slip
+by `model_sndr` (26.8 dB) and the vote sign slip by `calibration_bench`
+(2,366 failed checks), and the layout slip of `comppair` by its own
+configuration.
+
 Each rail's trim bank is one row of 63 vertical unit stripes whose drain bus
 runs next to the core, so each integrating node carries 16 to 17 fF of wiring
-(doc/failures.rst, 5.4). The extracted pair decides in 1.67 ns at tt and 1.32
+(doc/failures.rst, 5.4). The extracted pair decides in 1.68 ns at tt and 1.32
 ns at ff. A cal-mode conversion waits seven starved stages for `calshort`
 before its first decision, and the longest one at ss took 131.5 ns of the 145
 ns before the next sample (doc/failures.rst, 5.8 and 5.9). Trims found at 27 C
-and held drift past 1.2 mV at 125 C, so a recalibration rule is needed
-(doc/runs.rst, section 1.1). The crossing corners are in doc/crossings.rst,
+and held drift past 1.2 mV at 125 C, so the datasheet asks for a new
+calibration after a temperature change of 10 C (doc/runs.rst, section 1.1,
+and doc/datasheet.rst, section 8.4). `beisar_cal` itself ran on the
+transistor converter through `d_cosim` outside CI, and found codes within one
+step of the bench search (doc/runs.rst, section 2). The crossing corners are in doc/crossings.rst,
 the comparator runs outside CI in doc/runs.rst, and the cost and accuracy of
 the converter benches in doc/simulation.rst.
 
@@ -143,10 +175,10 @@ current at 1 MS/s (doc/failures.rst, 5.7).
 
 In `ramp5mm` the trims are found by the bench's own search (one cal-mode
 conversion of the whole converter a trim bit, with +-1.1 V on the input in
-alternate steps), since `beisar_cal` does not exist yet. The model and
-calibration logic rows stay open until `beisar_model` and `beisar_cal` exist. The input-referred noise of the
-comparators (below 0.5 mV rms at the hot corner) has not been estimated from
-`.noise` yet; it comes with the model.
+alternate steps), because the 92 conversions of `beisar_cal`'s search cost
+about an hour a seed in ngspice. The comparators' input-referred noise,
+estimated from `.noise` in the integration phase, is 242 uV rms at ss, 305
+uV at tt and 388 uV at ff.
 
 The plot below shows the 32 codes of the typical-corner ramp against their
 input, and one conversion of the same run.
@@ -177,27 +209,37 @@ ss, and at tt except one conversion where comparator B decides within 0.24 mV
 of its trip (`make compare-step` fails there, doc/failures.rst, 6.9).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-121130f on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
-deck to its log. The planted faults' reruns are not in the table but are in
-the whole-run figure, which `.ci/run` takes from the shell's own `times`.
+22f08c9 on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
+deck (or a command bench's start) to its log. The planted faults' reruns are
+not in the table but are in the whole-run figure, which `.ci/run` takes from
+the shell's own `times`. `cal_flow` runs OpenROAD on two cores, so its CPU
+time is up to twice the time in the table.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 502 | 40.0 |
-| ramp5 | 3 | 497 | 23.8 |
-| ramp1 | 3 | 444 | 14.8 |
-| cmp | 43 | 20 | 7.9 |
-| ramp8 | 1 | 446 | 7.4 |
-| trip | 3 | 61 | 2.4 |
-| calshort | 3 | 21 | 1.0 |
-| comppair/cmp | 3 | 16 | 0.8 |
-| cdac | 3 | 13 | 0.6 |
+| ramp5mm | 5 | 437 | 33.3 |
+| ramp5 | 3 | 407 | 18.8 |
+| ramp1 | 3 | 319 | 11.8 |
+| agree | 3 | 237 | 11.2 |
+| cmp | 43 | 22 | 8.9 |
+| model | 15 | 37 | 8.2 |
+| ramp8 | 1 | 328 | 5.5 |
+| cal_flow | 1 | 150 | 2.5 |
+| trip | 3 | 43 | 2.1 |
+| comppair/cmp | 3 | 26 | 1.2 |
+| calshort | 3 | 25 | 1.1 |
+| cal_tb | 1 | 61 | 1.0 |
+| cdac | 3 | 15 | 0.7 |
 | outreg | 3 | 6 | 0.3 |
-| ron | 3 | 5 | 0.2 |
-| Total | 73 | | 99.2 |
+| ron | 3 | 4 | 0.2 |
+| Total | 93 | | 106.7 |
 
-The whole run took 101.0 CPU-minutes and 18 minutes on 8 cores, within the
-budget of 120 CPU-minutes, so on 2 cores it needs about 52 minutes.
+The whole run took 116.8 CPU-minutes and 21 minutes on 8 cores, so on 2
+cores it needs about an hour, within the 120 minutes that CI allows. The
+model, agreement, calibration bench and flow take 23 CPU-minutes in the table,
+and the reruns of their two faults about 9 more (the weight slip reruns the 15
+model runs). The converter benches ran on a less loaded machine than in the
+CI run of commit 121130f, so their own times fell by about a sixth.
 
 ## 5 Use
 
