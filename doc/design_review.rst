@@ -439,9 +439,10 @@ reading and hand calculation.
      - high
      - Partly built. ``ramp5mm`` applies the search as a bench loop in CI.
        ``beisar_cal`` with its defaults runs through ``d_cosim`` on the
-       converter with the drawn pair outside CI. Putting it into
-       ``ramp5mm`` with one conversion a bit and no rounding, which gives
-       the same codes on silent devices, is not built.
+       converter with the drawn pair outside CI. ``ramp5mm`` with the
+       logic at one conversion a bit and no rounding, which gives the same
+       codes on silent devices, was tried and dropped, because five seeds
+       would cost at least 85 CPU-minutes against 33 (doc/failures.rst 9.5).
      - ``make cal-cosim`` (doc/runs.rst, section 2): two seeds at ss, codes
        within one step of the bench search, no repeat;
        ``ramp5mm_cosim`` in ``signoff/pending``.

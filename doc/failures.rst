@@ -578,6 +578,17 @@ converter. The run that showed it is named where one did.
    before ``clks`` rose at 5 MS/s, so the latest change is now 15 ns before
    the edge, and the slow corner has 4.6 ns of slack.
 
+9.5 The calibration logic in ramp5mm cost too much
+   ``ramp5mm`` was rebuilt with ``beisar_cal`` through ``d_cosim`` (one
+   conversion a trim bit, no rounding, the ramp after the eight cal
+   conversions) in place of its bench loop. At ss_1v62_m40C (two seeds,
+   2026-12-25) neither run had finished after 17 CPU-minutes, against 6.7 for
+   a seed of the bench loop, because a conversion with the bridges and the
+   logic attached takes about 41 s against 15 s (``make cal-cosim``). Five
+   seeds would have cost at least 85 CPU-minutes, so the change was dropped,
+   ``ramp5mm`` keeps its bench loop, and ``make cal-cosim`` runs the logic on
+   the transistors outside CI.
+
 10 Model parameters
 ===================
 
