@@ -45,7 +45,8 @@ The IP is delivered as the following views.
    * - ``beisar_model``
      - Real-number SystemVerilog model of ``beisar_core`` for chip simulation
        (rtl/beisar_model.sv), with parameters from block simulations of each
-       corner
+       corner. It runs in Icarus Verilog, and Verilator reads it without a
+       warning (``make model-lint``); no Verilator simulation has been run
 
 The block diagram below shows one conversion path.
 
