@@ -685,6 +685,111 @@ the next rising edge at 5 MS/s (with mismatch) and 206 ns at 1 MS/s. The
 flow of ``beisar_cal`` assumes that ``eoc`` and ``q`` settle 15 ns before the
 rising edge and that ``cal`` and the trims may change up to 10 ns after it.
 
+8.6 Real-number model
+---------------------
+
+``beisar_model`` has the ports of ``beisar_core`` and reads its parameters
+from a file named by the plusarg ``+params=FILE`` (``+seed=N`` seeds its
+noise, and ``+noiseless`` turns kT/C and comparator noise off). It stops on a
+missing, unknown or unreadable parameter. ``benches/model_params.py`` writes
+the file from block runs of the corner and mismatch sample that a chip
+simulation stands for. The model samples the plate difference as
+``sample_gain`` times the input plus ``sample_offset_mv``, adds kT/C of each
+side at ``temp_k``, switches each half weight by charge conservation on its
+plate, and decides each bit against the comparator's trip point at its trim
+code, with ``noise_a_uv`` or ``noise_b_uv`` added to each decision. ``eoc``
+rises after the sum of the delays. The parameters of the nominal corners are
+given in the following table (CI run of 22f08c9, ``agree`` bench, drawn pair).
+Names with s, c, k and N stand for the side (p, n), the comparator (a, b),
+the bit of a half weight (9 to 2) and the trim bit (0 to 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ff_1v98_125C
+     - tt_1v80_27C
+     - ss_1v62_m40C
+     - Meaning
+   * - cap_p_a_9_ff
+     - 550.9
+     - 697.0
+     - 869.2
+     - Half a of the weight of bit 9 (cap_s_a_k_ff, cap_s_b_k_ff for every
+       half), fF
+   * - cap_p_1_ff
+     - 4.30
+     - 5.45
+     - 6.79
+     - Weight-1 unit of a side, fF
+   * - cap_p_rest_ff
+     - 64.3
+     - 65.3
+     - 67.6
+     - Rest of the plate (dummy, switch, short, comparator input, wiring),
+       both comparators in reset, fF
+   * - ron_ohm
+     - 121.0
+     - 111.4
+     - 107.4
+     - Switch on-resistance at mid-range, ohm
+   * - sample_gain
+     - 0.99187
+     - 0.99491
+     - 0.99706
+     - Held plate difference over the input
+   * - sample_offset_mv
+     - -0.027
+     - -0.006
+     - 0.003
+     - Held difference at zero input, mV
+   * - trip_c_mv
+     - 0.197
+     - -0.140
+     - -0.267
+     - Trip point at code 32, mV
+   * - trim_c_bit0_mv
+     - 0.795
+     - 0.599
+     - 0.455
+     - Change of the trip point with trim bit 0 (trim_c_bitN_mv for each
+       bit), mV
+   * - noise_c_uv
+     - 388
+     - 305
+     - 242
+     - Input-referred noise, estimate from .noise, uV rms
+   * - tdec_c_1mv_ns, tdec_c_10mv_ns, tdec_c_100mv_ns
+     - 1.32, 1.14, 0.97
+     - 1.67, 1.46, 1.23
+     - 2.36, 2.15, 1.77
+     - Decision time at 1, 10 and 100 mV beyond the trip, ns
+   * - t_clka_ns, t_clka_cal_ns
+     - 1.31, 10.75
+     - 2.15, 14.91
+     - 3.97, 27.21
+     - clks falling to the first comparator clock, normal and cal, ns
+   * - t_write_ns
+     - 0.33
+     - 0.48
+     - 0.85
+     - Decision to ``written``, ns
+   * - t_set_mode0_ns, t_set_mode1_ns
+     - 2.72, 17.6
+     - 3.96, 28.6
+     - 7.22, 59.8
+     - ``written`` to the next comparator clock, ns
+   * - t_eoc_ns
+     - 1.29
+     - 1.70
+     - 2.46
+     - Last decision to ``eoc``, ns
+   * - temp_k, vdd_v
+     - 398.15, 1.98
+     - 300.15, 1.80
+     - 233.15, 1.62
+     - Temperature and supply of the corner
+
 9 Open items
 ============
 
