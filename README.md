@@ -209,37 +209,38 @@ ss, and at tt except one conversion where comparator B decides within 0.24 mV
 of its trip (`make compare-step` fails there, doc/failures.rst, 6.9).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-22f08c9 on 2026-12-25, on a machine of 8 cores. Each time runs from a run's
-deck (or a command bench's start) to its log. The planted faults' reruns are
-not in the table but are in the whole-run figure, which `.ci/run` takes from
-the shell's own `times`. `cal_flow` runs OpenROAD on two cores, so its CPU
-time is up to twice the time in the table.
+31f40be on 2026-12-25, on a machine of 8 cores, whose figures equal those of
+the run of 22f08c9 in every row. Each time runs from a run's deck (or a
+command bench's start) to its log. The planted faults' reruns are not in the
+table but are in the whole-run figure, which `.ci/run` takes from the shell's
+own `times`. `cal_flow` runs OpenROAD on two cores, so its CPU time is up to
+twice the time in the table.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 437 | 33.3 |
-| ramp5 | 3 | 407 | 18.8 |
-| ramp1 | 3 | 319 | 11.8 |
-| agree | 3 | 237 | 11.2 |
-| cmp | 43 | 22 | 8.9 |
-| model | 15 | 37 | 8.2 |
-| ramp8 | 1 | 328 | 5.5 |
-| cal_flow | 1 | 150 | 2.5 |
-| trip | 3 | 43 | 2.1 |
-| comppair/cmp | 3 | 26 | 1.2 |
-| calshort | 3 | 25 | 1.1 |
-| cal_tb | 1 | 61 | 1.0 |
-| cdac | 3 | 15 | 0.7 |
-| outreg | 3 | 6 | 0.3 |
-| ron | 3 | 4 | 0.2 |
-| Total | 93 | | 106.7 |
+| ramp5mm | 5 | 417 | 33.4 |
+| ramp5 | 3 | 479 | 20.9 |
+| ramp1 | 3 | 378 | 13.0 |
+| agree | 3 | 232 | 10.7 |
+| model | 15 | 38 | 8.7 |
+| cmp | 43 | 20 | 8.6 |
+| ramp8 | 1 | 340 | 5.7 |
+| cal_flow | 1 | 140 | 2.3 |
+| trip | 3 | 39 | 1.9 |
+| comppair/cmp | 3 | 25 | 1.2 |
+| calshort | 3 | 23 | 1.1 |
+| cal_tb | 1 | 57 | 0.9 |
+| cdac | 3 | 13 | 0.6 |
+| outreg | 3 | 5 | 0.2 |
+| ron | 3 | 3 | 0.1 |
+| Total | 93 | | 109.3 |
 
-The whole run took 116.8 CPU-minutes and 21 minutes on 8 cores, so on 2
+The whole run took 120.4 CPU-minutes and 22 minutes on 8 cores, so on 2
 cores it needs about an hour, within the 120 minutes that CI allows. The
 model, agreement, calibration bench and flow take 23 CPU-minutes in the table,
 and the reruns of their two faults about 9 more (the weight slip reruns the 15
-model runs). The converter benches ran on a less loaded machine than in the
-CI run of commit 121130f, so their own times fell by about a sixth.
+model runs). The whole run of commit 121130f, before them, took 101.0
+CPU-minutes on a more loaded machine.
 
 ## 5 Use
 
