@@ -14,6 +14,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
+sys.path.insert(0, str(ROOT / "benches"))
+import model_params  # noqa: E402
+
 # ==============================================================================
 # Cases
 # ==============================================================================
@@ -67,21 +70,11 @@ def case_list():
 
 def read_params(text):
     """Ordered (name, value text) pairs of a parameter file."""
-    pairs = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise Garbled(f"parameter line {number}: {line!r}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise Garbled(f"parameter line {number}: not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise Garbled(f"parameter line {number}: not finite: {line!r}")
-        pairs.append((words[0], words[1]))
-    return pairs
+    try:
+        values = model_params.parse_file(text, "parameter file")
+    except model_params.ParamError as error:
+        raise Garbled(str(error)) from None
+    return [(name, repr(value)) for name, value in values.items()]
 
 
 def case_params(pairs, variant, seed):

@@ -373,21 +373,26 @@ def format_file(values, corner, seed):
     return "\n".join(lines) + "\n"
 
 
+def parse_file(text, where):
+    """The text of a parameter file as {name: value}, in the file's order."""
+    values = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ParamError(f"{where}:{number_}: unreadable line")
+        if fields[0] in values:
+            raise ParamError(f"{where}:{number_}: {fields[0]} twice")
+        values[fields[0]] = number(fields[1], f"{where}:{number_}")
+    return values
+
+
 def read_file(path):
     """The parameter file as {name: value}; for tests and other scripts."""
-    values = {}
     with open(path) as handle:
-        for number_, line in enumerate(handle, 1):
-            line = line.split("#", 1)[0].strip()
-            if not line:
-                continue
-            fields = line.split()
-            if len(fields) != 2:
-                raise ParamError(f"{path}:{number_}: unreadable line")
-            if fields[0] in values:
-                raise ParamError(f"{path}:{number_}: {fields[0]} twice")
-            values[fields[0]] = number(fields[1], f"{path}:{number_}")
-    return values
+        return parse_file(handle.read(), path)
 
 
 # ==============================================================================

@@ -36,7 +36,7 @@ def run_times(folder):
             raise Garbled(f"{deck.parent}: {deck.name} without {log.name}")
         seconds = log.stat().st_mtime - deck.stat().st_mtime
         if seconds < 0:
-            raise Garbled(f"{deck.parent}: run.log is older than run.sp")
+            raise Garbled(f"{deck.parent}: {log.name} is older than {deck.name}")
         times[deck.relative_to(folder / "spec").parts[0]].append(seconds)
     return dict(times)
 
