@@ -209,7 +209,7 @@ ss, and at tt except one conversion where comparator B decides within 0.24 mV
 of its trip (`make compare-step` fails there, doc/failures.rst, 6.9).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-31f40be on 2026-12-25, on a machine of 8 cores, whose figures equal those of
+bded252 on 2026-12-25, on a machine of 8 cores, whose figures equal those of
 the run of 22f08c9 in every row. Each time runs from a run's deck (or a
 command bench's start) to its log. The planted faults' reruns are not in the
 table but are in the whole-run figure, which `.ci/run` takes from the shell's
@@ -218,29 +218,29 @@ twice the time in the table.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 417 | 33.4 |
-| ramp5 | 3 | 479 | 20.9 |
-| ramp1 | 3 | 378 | 13.0 |
-| agree | 3 | 232 | 10.7 |
-| model | 15 | 38 | 8.7 |
-| cmp | 43 | 20 | 8.6 |
-| ramp8 | 1 | 340 | 5.7 |
-| cal_flow | 1 | 140 | 2.3 |
-| trip | 3 | 39 | 1.9 |
-| comppair/cmp | 3 | 25 | 1.2 |
+| ramp5mm | 5 | 387 | 30.2 |
+| ramp5 | 3 | 410 | 17.4 |
+| ramp1 | 3 | 327 | 11.3 |
+| agree | 3 | 238 | 10.9 |
+| cmp | 43 | 20 | 8.4 |
+| model | 15 | 34 | 8.0 |
+| ramp8 | 1 | 305 | 5.1 |
+| cal_flow | 1 | 133 | 2.2 |
+| trip | 3 | 35 | 1.7 |
 | calshort | 3 | 23 | 1.1 |
-| cal_tb | 1 | 57 | 0.9 |
-| cdac | 3 | 13 | 0.6 |
-| outreg | 3 | 5 | 0.2 |
+| comppair/cmp | 3 | 21 | 1.0 |
+| cal_tb | 1 | 53 | 0.9 |
+| cdac | 3 | 12 | 0.6 |
+| outreg | 3 | 4 | 0.2 |
 | ron | 3 | 3 | 0.1 |
-| Total | 93 | | 109.3 |
+| Total | 93 | | 98.9 |
 
-The whole run took 120.4 CPU-minutes and 22 minutes on 8 cores, so on 2
+The whole run took 109.3 CPU-minutes and 19 minutes on 8 cores, so on 2
 cores it needs about an hour, within the 120 minutes that CI allows. The
-model, agreement, calibration bench and flow take 23 CPU-minutes in the table,
+model, agreement, calibration bench and flow take 22 CPU-minutes in the table,
 and the reruns of their two faults about 9 more (the weight slip reruns the 15
-model runs). The whole run of commit 121130f, before them, took 101.0
-CPU-minutes on a more loaded machine.
+model runs), within the 50 CPU-minutes that they may add. The whole run of
+commit 121130f, before them, took 101.0 CPU-minutes on a more loaded machine.
 
 ## 5 Use
 
