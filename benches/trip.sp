@@ -116,6 +116,61 @@ while case < 3
   let case = case + 1
 end
 
+* ==============================================================================
+* Decision and write times near the trip
+* ==============================================================================
+* Each offset gets the whole 20 ns that clka stays high. A time is read as the
+* first step at which a node has crossed vdd/2, so it is late by at most one
+* 40 ps step; a node that never crossed reads 1 us.
+
+compose distances values 100e-6 30e-6 10e-6 3e-6 1e-6 0.3e-6 0
+let t_clk = 2.05e-9
+let t_write_max_ns = 0
+let t_decide_at_max_ns = 0
+let offset_at_max_uv = 0
+let unwritten_20ns = 0
+let writes = vector(13)
+let case = 0
+save outpa outna dp9 dn9
+
+while case < 13
+  if case < 7
+    let offset = -distances[case]
+  else
+    let offset = distances[12 - case]
+  end
+  let mid = trip_mv / 1000 + offset
+  let vpos = 0.9 + mid / 2
+  let vneg = 0.9 - mid / 2
+  alter vsp dc = vpos
+  alter vsn dc = vneg
+  tran 40p 22n
+
+  let late = 1e-6 * (time lt t_clk)
+  let t_pa = vecmin(time + late + 1e-6 * (v(outpa) lt vhalf))
+  let t_na = vecmin(time + late + 1e-6 * (v(outna) lt vhalf))
+  let t_dp = vecmin(time + late + 1e-6 * (v(dp9) lt vhalf))
+  let t_dn = vecmin(time + late + 1e-6 * (v(dn9) lt vhalf))
+  let t_decide = min(t_pa, t_na) - t_clk
+  let t_write = min(t_dp, t_dn) - t_clk
+  let writes[case] = t_write
+  if t_write > 20e-9
+    let unwritten_20ns = unwritten_20ns + 1
+  end
+  if t_write * 1e9 > t_write_max_ns
+    let t_write_max_ns = t_write * 1e9
+    let t_decide_at_max_ns = t_decide * 1e9
+    let offset_at_max_uv = offset * 1e6
+  end
+  echo "near_trip offset = $&offset decide = $&t_decide write = $&t_write"
+  destroy all
+  let case = case + 1
+end
+
+* Regeneration time constant from the decade of 100 uV to 10 uV on each side
+let tau_regen_ns = (writes[2] - writes[0] + writes[10] - writes[12]) / (2 * ln(10)) * 1e9
+
 print trip_mv double_write both_outputs missed_writes
+print tau_regen_ns t_write_max_ns t_decide_at_max_ns offset_at_max_uv unwritten_20ns
 .endc
 .end
