@@ -111,7 +111,7 @@ sweep-mismatch: netlists
 sweep-cmp: netlists
 	signoff sim $(CONFIG) cmp --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C
 
-# Comparator runs recorded in doc/runs.rst. They simulate the schematic pair,
+# Comparator runs of the document Recorded runs. They simulate the schematic pair,
 # and RUNS_NETLIST= (empty) selects the extracted pair after make layout.
 RUNS_CONFIG  := runs/runs.toml
 RUNS_NETLIST ?= --schematic
@@ -153,7 +153,7 @@ compare-step: netlists
 	done; exit $$status
 
 # beisar_cal through d_cosim on the converter with the drawn pair, two seeds at
-# the slow corner (doc/runs.rst, section 2). Each takes over an hour.
+# the slow corner (Recorded runs, section 2). Each takes over an hour.
 cal-cosim: netlists layout
 	mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/calcosim.vvp benches/calcosim_top.sv rtl/beisar_cal.sv

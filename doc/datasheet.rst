@@ -613,7 +613,7 @@ conversions lost and once with ``eoc`` stopping for good.
      - as above
    * - Codes found on the transistor converter, 2 seeds at ss
      - within one code of the bench search, no conversion repeated
-     - ``make cal-cosim`` (doc/runs.rst, section 2)
+     - ``make cal-cosim`` (Recorded runs, section 2)
    * - Residuals left on the model by the search
      - at most 0.41 mV, difference at most 0.54 mV
      - ``model``, 15 runs, CI of 22f08c9
@@ -819,5 +819,5 @@ with its reason, and CI prints that list.
        steps, where comparator B decides within 0.24 mV of its trip
    * - Calibration logic in the CI ramp
      - ``beisar_cal`` runs on the transistor converter only outside CI
-       (doc/runs.rst, section 2), and ``ramp5mm`` applies its search as a
+       (Recorded runs, section 2), and ``ramp5mm`` applies its search as a
        bench loop

@@ -50,7 +50,7 @@ until the part that carries it is built.
        open, ``clkgen`` waits seven starved stages more before ``clka``, and
        ``sarreg`` holds the drivers.
      - ``calshort`` bench (plate difference at the first ``clka`` that
-       ``clkgen`` gives, from +-1.2 V, doc/failures.rst 5.9);
+       ``clkgen`` gives, from +-1.2 V, Design failures, 5.9);
        ``ramp5mm`` calibrates with +-1.1 V on the input in alternate steps.
        The -1.2/0/+1.2 V trim agreement run is pending.
    * - DR4
@@ -62,7 +62,7 @@ until the part that carries it is built.
        the converter outside CI. The model takes each seed's trip point and
        trim steps from block runs of the drawn pair.
      - ``ramp5_mismatch``; ``fault_trim_polarity`` caught by
-       ``trim_direction``; ``make cal-cosim`` (doc/runs.rst, section 2);
+       ``trim_direction``; ``make cal-cosim`` (Recorded runs, section 2);
        RV2.
    * - DR5
      - t_set started with the register write and did not follow the
@@ -71,15 +71,14 @@ until the part that carries it is built.
      - t_set starts from ``written`` and its starved stages are loaded by MIM
        units.
      - ``ramp5.settle_err_lsb`` (project row) at every corner;
-       ``cdac.settle_err_mv``; both passive crossings in doc/crossings.rst,
-       where ss devices with low passives give 0.118 LSB (doc/failures.rst,
-       4.6).
+       ``cdac.settle_err_mv``; both passive crossings in Crossing corners, section 2,
+       where ss devices with low passives give 0.118 LSB (Design failures, 4.6).
    * - DR6
      - ``done`` and ``d[0]`` come from the same write, so a flip-flop setup
        of 0.35 ns can miss the last bit.
      - medium
      - ``outreg`` loads 0.7 to 1.4 ns after ``done`` (static latches since
-       the second phase, doc/simulation.rst, section 1).
+       the second phase, Simulation cost, section 1).
      - Every ramp run fails when ``q`` differs from ``d`` at an ``eoc``;
        ``outreg`` bench (``q_ok``).
    * - DR7
@@ -88,7 +87,7 @@ until the part that carries it is built.
      - Trim devices match the input pair in type and bias; step at most
        1 mV at every corner; input pair of 2 um^2 or more.
      - ``cmp.trim_step_mv`` at every corner, ``comparator_residual``;
-       ``make hold-trim`` (doc/runs.rst 1.1), where held trims miss 1.2 mV
+       ``make hold-trim`` (Recorded runs, section 1.1), where held trims miss 1.2 mV
        at 125 C (``hold_trim_drift`` in ``signoff/pending``).
    * - DR8
      - The CPU table left out the fault reruns and the drawn block's checks.
@@ -102,7 +101,7 @@ until the part that carries it is built.
      - medium
      - Every bench starts with one hold phase and one uncounted conversion.
      - All ramp benches, which now start in track with the first conversion
-       uncounted (doc/simulation.rst, section 3); ``beisar_cal`` ignores two
+       uncounted (Simulation cost, section 3); ``beisar_cal`` ignores two
        conversions, and ``cal_tb`` loses four conversions in a search and
        stops ``eoc`` for good in every case.
 
@@ -204,7 +203,7 @@ the plan and a description of these changes, and reported the findings below.
        the fifth decision's trip point by 5 uV from the first; the bias dips
        68 mV during each decision and recovers before the next.
      - ``ramp5_mismatch`` (whole converter, 5 seeds); ``make cmp-burst``
-       (doc/runs.rst), where the fifth decision's trip point moves by at
+       (Recorded runs), where the fifth decision's trip point moves by at
        most 76 uV on the schematic pair and 264 uV on the first drawn pair.
    * - CR3
      - ``start`` written as ``NOT clks AND clks delayed`` is a 2 ns pulse,
@@ -256,13 +255,13 @@ below were entered with their fix and cover.
        transistors against 314), and the converter benches start in track.
        The pair is simulated from the project's own extraction, with the
        parallel units of each trim bit merged (174 devices against 698,
-       doc/failures.rst 6.7). The ramps let their steps grow to 2 ns between
+       Design failures, 6.7). The ramps let their steps grow to 2 ns between
        ``eoc`` and the next track phase and in the middle of a long track
        phase, hold 0.05 ns through the switch-off edge, and use KLU with a
-       relative pivot of 1e-2 (6.8, doc/simulation.rst section 1), so waiting
+       relative pivot of 1e-2 (6.8, Simulation cost, section 1), so waiting
        at 1 MS/s takes half the iterations. Mismatch samples of ``cmp`` skip
        the trim characterisation.
-     - ``make compare-step`` (doc/simulation.rst, section 2): codes equal at
+     - ``make compare-step`` (Simulation cost, section 2): codes equal at
        ss, and at tt except one conversion where comparator B decides within
        0.24 mV of its trip (listed as ``step_comparison``, 6.9). The CPU
        table and the whole run's CPU time printed by ``.ci/run`` and kept in
@@ -275,7 +274,7 @@ below were entered with their fix and cover.
      - The bottom-plate tie M6 is 0.5 um long, which gives 2.05 V. At
        1.98 V the limit equals the supply, so clock feedthrough of 20 to
        50 mV past a rail still fails. Three further attempts are recorded in
-       doc/failures.rst (3.9, 3.10).
+       Design failures (3.9, 3.10).
      - ``ron.vmax_dev_v`` (project row ``bootstrap_device_voltage``) at every
        corner and at the crossings; open in ``signoff/pending``.
    * - FC3
@@ -295,11 +294,11 @@ below were entered with their fix and cover.
        and about 8 uA in the ``clkgen`` bias branch in both modes. Two
        returns of the trim switches that stop the reset current (to the
        tail, and through a clocked foot) both reversed the trim at ff, so
-       the current is not cut (doc/failures.rst 5.7). The calibration wait
+       the current is not cut (Design failures, 5.7). The calibration wait
        chain of ``clkgen`` no longer switches in normal conversions (5.9).
        The supply by block and mode is in the README and the datasheet, from ``make
        supply-table``.
-     - doc/failures.rst (5.7, 7.3); ``make supply-table``;
+     - Design failures (5.7, 7.3); ``make supply-table``;
        ``static_current`` in ``signoff/pending``.
    * - FC5
      - Every ramp started with ``clks`` low, so the operating point was
@@ -310,7 +309,7 @@ below were entered with their fix and cover.
        the first conversion is not counted. ``measure/ramp.py`` fails a run
        whose log shows the fallback.
      - Every ramp run of ``signoff run``; the first conversion after a start
-       in track is recorded in doc/simulation.rst, section 3.
+       in track is recorded in Simulation cost, section 3.
    * - FC6
      - The trim decode and the saved vector list were written several times
        in the benches.
@@ -346,7 +345,7 @@ findings below.
      - high
      - Each rail's trim bank is one row of vertical unit stripes with a
        52 um drain bus next to the core, so each drain node carries 16 to
-       17 fF (doc/failures.rst 5.4). The extracted pair decides in 2.39 ns
+       17 fF (Design failures, 5.4). The extracted pair decides in 2.39 ns
        at ss (nominal), and in 2.34 to 2.48 ns over 40 seeds.
      - ``comparator_decision``, ``comparator_pair_yield`` and
        ``comppair_decision`` in every ``signoff run``.
@@ -367,7 +366,7 @@ findings below.
      - Same as FC2. The peak comes in steady conversions (track edge and the
        input step in hold), not from the first phase.
      - ``bootstrap_device_voltage`` at every corner and at the crossings,
-       1.98 V at -40 C included (doc/crossings.rst).
+       1.98 V at -40 C included (Crossing corners).
    * - XR4
      - The latch register's load window (about 0.2 ns) is close to the
        settling time of q, and only tt, ss and ff were run.
@@ -407,7 +406,7 @@ findings below.
      - Same as FC3.
      - ``bootsw_well_diodes`` (pending).
 
-5 Review of the model and the calibration
+6 Review of the model and the calibration
 =========================================
 
 The model, the calibration logic, its flow constraints and the co-simulation
@@ -442,8 +441,8 @@ reading and hand calculation.
        converter with the drawn pair outside CI. ``ramp5mm`` with the
        logic at one conversion a bit and no rounding, which gives the same
        codes on silent devices, was tried and dropped, because five seeds
-       would cost at least 85 CPU-minutes against 33 (doc/failures.rst 9.5).
-     - ``make cal-cosim`` (doc/runs.rst, section 2): two seeds at ss, codes
+       would cost at least 85 CPU-minutes against 33 (Design failures, 9.5).
+     - ``make cal-cosim`` (Recorded runs, section 2): two seeds at ss, codes
        within one step of the bench search, no repeat;
        ``ramp5mm_cosim`` in ``signoff/pending``.
    * - RV3
@@ -465,7 +464,7 @@ reading and hand calculation.
      - low
      - Kept: without it the calibration bench's worst residual was 1.15 mV
        at a 1 mV step with 0.5 mV rms of noise, against 1.2 mV
-       (doc/failures.rst 9.1).
+       (Design failures, 9.1).
      - ``cal_tb``.
    * - RV6
      - A conversion that misses in every phase could hang the search, and a

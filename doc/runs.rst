@@ -2,9 +2,12 @@
 .. runs.rst  recorded comparator and calibration runs outside CI
 .. ----------------------------------------------------------------------------
 
-==============================
+======================
+BEISAR recorded runs
+======================
+
 1 Comparator runs outside CI
-==============================
+============================
 
 Each comparator of ``comppair`` is trimmed once, at start-up, by a search of
 its 6-bit current trim with the top plates shorted. The runs below measure
@@ -21,7 +24,7 @@ figure below comes from a run of 2026-12-24 and names its netlist. Mismatch
 samples are the fixed seeds 1 to N of ``signoff sim --samples N``.
 
 1.1 Trims held over temperature
-===============================
+-------------------------------
 
 ``benches/holdtrim.sp`` searches both trim codes at 27 C, then holds them and
 searches each comparator's trip point at -40, -15, 0, 27, 50, 75, 100 and
@@ -198,7 +201,7 @@ part of the offset rather than the distance of the code from 32. The largest
 held residual is 1.07 mV at -40 C and 1.76 mV at 125 C (sample 2), and the
 smallest window is 57.6 C above 27 C. The figure per code from 32 has no
 meaning there and is not quoted. The trim banks have since been redrawn
-(doc/failures.rst, 5.4), and the redrawn pair has not been run here.
+(Design failures, 5.4), and the redrawn pair has not been run here.
 
 A trimmed residual at 27 C lies between one trim step below the trip point
 and zero, because the search keeps the highest code that still reads high at
@@ -215,7 +218,7 @@ extracted pair. A trim step that does not grow with temperature, or a
 residual centred on zero at the trim, would widen the window.
 
 1.2 Decision bursts
-===================
+-------------------
 
 ``benches/burst.sp`` trims comparator A as ``cmp.sp`` does, finds its trip
 point with one decision, and then fires bursts of five decisions with the
@@ -319,7 +322,7 @@ ss, where the first drawn pair did not decide 1 mV within the 3 ns window of
 ``cmp``.
 
 1.3 Calibration at three held inputs
-====================================
+------------------------------------
 
 During the start-up calibration the switches sample the input, and
 ``calshort`` then joins the top plates, so the comparators see zero
@@ -376,7 +379,7 @@ codes from 32, further out than any seed of the held-trim runs. The sweep
 was not run on the extracted pair.
 
 1.4 Run cost
-============
+------------
 
 Every ngspice run uses one thread. The CPU time of each recorded run is given
 in the following table. None of these runs is part of CI.
@@ -420,7 +423,6 @@ in the following table. None of these runs is part of CI.
 A calsweep run costs about 10 CPU-minutes on the schematic, because each of
 its 18 trim steps simulates two conversions of the whole converter.
 
-==================================================
 2 Start-up calibration on the transistor converter
 ==================================================
 

@@ -18,7 +18,7 @@ track phase, they may grow to 2 ns (``benches/ramp_steps.inc``). The limits
 are set by probe capacitors, driven by sines that the truncation-error control
 follows, and the probes are not connected to the converter. The comparator
 pair is the project's own extraction, with the parallel units of each trim bit
-merged (doc/failures.rst, 6.7). The sample clock is high from time zero, so
+merged (Design failures, 6.7). The sample clock is high from time zero, so
 the operating point is taken in track with every latch reset, and the first
 conversion is never counted because the bootstrap capacitors charge only while
 holding. The saved vectors are listed once in ``benches/ramp_body.inc``.
@@ -156,8 +156,7 @@ benches/compare.toml ramp6 --corner CORNER -j 1`` run, with ``--at
 step_limit=0.05n`` for the fine step. The transient iteration count measures
 the work, since the machine was shared and each iteration evaluates every
 device. Each run took the pair's netlist in the order that Magic wrote it
-that time, before the extraction script fixed the order (doc/failures.rst,
-6.11), and the comparison has not been run again since.
+that time, before the extraction script fixed the order (Design failures, 6.11), and the comparison has not been run again since.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +219,7 @@ that time, before the extraction script fixed the order (doc/failures.rst,
 
 At tt the fifth code differs from the 0.05 ns run in every deck of the table,
 because comparator B decides that conversion 0.12 to 0.24 mV from its trip
-(doc/failures.rst, 6.9), so ``make compare-step`` fails there. The sampled
+(Design failures, 6.9), so ``make compare-step`` fails there. The sampled
 plate differences of the committed deck are within 0.011 mV (tt) and
 0.005 mV (ss) of the 0.05 ns run's, against 0.17 mV and 0.035 mV for the 0.2
 ns deck (6.8). KLU gave the codes of the sparse solver with 0.70 (tt) and
