@@ -191,18 +191,24 @@ build/supply/beisar_core_probed.spice: cells/beisar_core.spice benches/supply_co
 # Crossing corners
 # ==============================================================================
 # Block benches at the crossing corners, then the 5 MS/s ramp where the
-# passives cross the transistors. The configuration is outside signoff/ so that
-# CI does not run it.
+# passives cross the transistors. The skewed corners run the benches of the
+# ratioed circuits (trip, cmp) and the ramp. The configuration is outside
+# signoff/ so that CI does not run it.
 CROSSING_CONFIG  := crossings/crossings.toml
 CROSSING_CORNERS := ss_1v62_m40C_typ,ff_1v62_125C_typ,ss_1v62_125C_typ,ff_1v98_m40C_high,ss_1v62_m40C_low
+SKEWED_CORNERS   := sf_1v62_m40C,fs_1v62_m40C,sf_1v98_125C,fs_1v98_125C
 CROSSING_BENCHES := ron cdac calshort trip outreg cmp
+SKEWED_BENCHES   := trip cmp
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@set -o pipefail; status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
 	    | tee build/crossings/$$bench.txt || status=1; done; \
-	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2 \
+	for bench in $(SKEWED_BENCHES); do \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $(SKEWED_CORNERS) --samples 0 -j 4 \
+	    | tee build/crossings/$${bench}_skewed.txt || status=1; done; \
+	signoff sim $(CROSSING_CONFIG) ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low,$(SKEWED_CORNERS) -j 3 \
 	  | tee build/crossings/ramp5.txt || status=1; exit $$status
 
 # ==============================================================================
