@@ -325,6 +325,24 @@ while side < 2
 end
 
 * ==============================================================================
+* Current while reset
+* ==============================================================================
+* Two decisions of each comparator, then both clocks low. The supply current
+* is averaged from 200 ns to 300 ns, in the nominal runs only.
+
+let ireset = 0
+if jobs = 10
+  save vdd#branch
+  alter vsp dc = 0.9
+  alter vsn dc = 0.9
+  alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 2n 6n 2 ]
+  alter @vclkb[pulse] = [ 0 $&vsup 3.3n 100p 100p 2n 6n 2 ]
+  tran 1n 300n 200n
+  let ireset = -mean(vdd#branch)*1e6
+  destroy all
+end
+
+* ==============================================================================
 * Figures
 * ==============================================================================
 
@@ -410,6 +428,14 @@ if jobs = 10
   if jobclip[6] + jobclip[7] + jobclip[8] + jobclip[9] = 0
     echo "trim_span_mv = $&span_min"
   end
+  if jobclip[0] + jobclip[1] = 0
+    let systrip = abs(pre_a)
+    if abs(pre_b) > systrip
+      let systrip = abs(pre_b)
+    end
+    echo "sys_trip_mv = $&systrip"
+  end
+  echo "i_reset_ua = $&ireset"
 end
 .endc
 

@@ -99,6 +99,26 @@ converter. The run that showed it is named where one did.
    read 4.7 ns after the clock, which gives the same trip as 7.7 ns and costs
    22 s against 18 s a nominal run at ss.
 
+2.11 A minimum foot under every trim unit, switched by the comparator's clock
+   and the unit's code bit, reversed the trim. Each rail had 63 feet of
+   0.55/0.15 um, driven from a gated supply by one enable a bit and rail, so
+   the pair drew no trim current in reset. On the schematic at ss_1v62_m40C
+   (``cmp``, nominal, 2026-12-25) both searches ran to code 63 and the span
+   was -98.75 mV. The enable reached 0.97 V only 0.3 ns after ``clka``,
+   when the drains had already fallen to 1.06 V, and its edge lifted the
+   selected unit sources from 0.32 V to 0.40 V before the feet pulled them
+   down. The decision then followed the channel charge that the 0.5/4 um
+   units took from their drains as their sources fell, about four times the
+   effect of their current over the 0.25 ns of integration. Units of 2/1 um
+   still gave -14.25 mV at ss and -44.25 mV at ff_1v98_125C. An enable
+   driven 1 ns and 3 ns ahead of the clock by a bench source turned the trim
+   the right way, but the span was only 11.25 mV and 14.25 mV at ss
+   (32.25 mV with static units), because the units' gate charge pulls the
+   bias node down and it recovers through the 1350 um resistor over
+   microseconds. A unit that is switched at the comparator's own clock edge
+   cannot be used, so the static return of 5.7 stays. The reset current in
+   those runs was 1.4 uA at ss and 4.0 uA at ff, above 0.5 uA even then.
+
 3 Sampling switch and short
 ===========================
 
