@@ -86,7 +86,7 @@ main: netlists
 # What CI runs: the measurement tests, then the whole sign-off of every configuration
 test: unit signoff
 
-unit: netlists
+unit: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# comppair_layout.py  types the Magic script of the comparator pair
+# comppair_layout.py  Magic script of the comparator pair
 # ------------------------------------------------------------------------------
 
 import sys
@@ -11,45 +11,38 @@ import sys
 # Device geometry follows the kit's own generators: 0.17 um contacts 0.06 um
 # from the gate, so a shared column is 0.29 um wide.
 
-GRID          = 5        # Magic internal unit
-CONTACT       = 170
-GATE_GAP      = 60
-COLUMN        = 290
-ENDCAP        = 130
-PAD           = 330      # poly pad around a 0.17 um poly contact
-PAD_GAP       = 220      # poly spacing 0.21 um
-PAD_LIFT      = 155      # diffusion top to poly pad
-CONTACT_LIFT  = 235      # diffusion top to poly contact, pfet rule
-SEGMENT_GAP   = 400
-DUMMY_GAP     = 100
-TAP_GAP       = 300
-TAP_HEIGHT    = 410
-TRACK_PITCH   = 500
-TRACK_WIDTH   = 260
-TRACK_MARGIN  = 600
-TRUNK_PITCH   = 800
-QUIET_GAP     = 1500     # extra room each side of an integrating node
-QUIET_WIDTH   = 140
-TRUNK_WIDTH   = 330
-VIA1          = 260
-VIA2          = 280
-WELL_MARGIN   = 400
+GRID         = 5
+CONTACT      = 170
+GATE_GAP     = 60
+COLUMN       = 290
+ENDCAP       = 130
+PAD          = 330
+PAD_GAP      = 220
+PAD_LIFT     = 155
+CONTACT_LIFT = 235
+PAD_TOP      = CONTACT_LIFT + CONTACT + 30
+SEGMENT_GAP  = 400
+TRACK        = 500       # metal 2 track pitch
+TRACK_WIDTH  = 260
+MARGIN       = 600       # row edge to the nearest track
+TRUNK_WIDTH  = 330
+VIA1         = 260
+VIA2         = 280
+TAP_HEIGHT   = 410
 
-# trim unit stripes: W = 0.5 um across x, the 4 um channel along y
-STRIPE_WIDTH  = 500
-STRIPE_PITCH  = 800      # diffusion spacing 0.3 um
+STRIPE_WIDTH  = 500      # trim unit W, the 4 um channel along y
+STRIPE_PITCH  = 800
 STRIPE_LENGTH = 4000
-DRAIN_EXTENT  = 290      # 0.29 um past the gate, as in the schematic's ad
-BAR_END       = 350      # dummy edge to the bias contact, clear of licon.14
-BANK_GAP      = 2000
+DRAIN_EXTENT  = 290
+BAR_GAP       = 1100     # stripe gap that holds a bias bar contact
 
-# res_high_po bias resistor: Magic extracts l as the body plus 0.16 um, so
-# twenty bodies of 67.34 um give the schematic's 1350 um in series
-RES_SEGMENTS  = 20
-RES_BODY      = 67340
-RES_WIDTH     = 350
-RES_HEAD      = 2160
-RES_PITCH     = 830
+RES_SEGMENTS = 20        # res_high_po: Magic adds 0.16 um to each body, so
+RES_BODY     = 67340     # twenty bodies of 67.34 um give 1350 um in series
+RES_WIDTH    = 350
+RES_HEAD     = 2160
+RES_PITCH    = 830
+
+HALF_WIDTH   = 62000     # comparator axis to the edge of its p+ ring
 
 shapes = []
 labels = []
@@ -58,21 +51,49 @@ labels = []
 # ==============================================================================
 # Painting
 # ==============================================================================
+# Every comparator is drawn about its own axis. Its left half carries the p
+# nets, and the right half is the same drawing mirrored with every p net
+# named n, so the two nets of each matched pair have the same shapes.
 
-class Mirror:
+class Frame:
+    offset = 0
     sign = 1
+    swap = False
+    side = "b"
+
+
+SWAP = {"drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "inp": "inn"}
+SWAP |= {v: k for k, v in SWAP.items()}
+for _bit in range(6):
+    SWAP |= {f"src_p{_bit}": f"src_n{_bit}", f"src_n{_bit}": f"src_p{_bit}",
+             f"trim{_bit}": f"bar{_bit}", f"bar{_bit}": f"trim{_bit}"}
+
+
+def net(name):
+    """Cell net of a logical name in the present frame."""
+    if Frame.swap:
+        name = SWAP.get(name, name)
+    side = Frame.side
+    if name in ("drain_p", "drain_n", "latch_p", "latch_n", "tail", "bias"):
+        return f"{name}_{side}"
+    if name in ("outp", "outn", "clk"):
+        return f"{name}{side}"
+    if name.startswith("trim"):
+        return f"trim{side}[{name[4:]}]"
+    if name.startswith("bar"):
+        return f"trim_bar_{side}_{name[3:]}"
+    if name.startswith("src_"):
+        return f"trim_src_{name[4]}_{side}_{name[5:]}"
+    return name
 
 
 def rect(layer, x0, y0, x1, y1):
-    if Mirror.sign < 0:
-        x0, x1 = -x1, -x0
+    x0, x1 = Frame.offset + Frame.sign * x0, Frame.offset + Frame.sign * x1
     shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
-def label(net, layer, x, y, port=False):
-    if Mirror.sign < 0:
-        x = -x
-    labels.append((net, layer, x, y, port))
+def label(name, layer, x, y):
+    labels.append((net(name), layer, Frame.offset + Frame.sign * x, y))
 
 
 def via1(x, y):
@@ -87,530 +108,656 @@ def via2(x, y):
     rect("metal3", x - TRUNK_WIDTH // 2, y - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2, y + TRUNK_WIDTH // 2)
 
 
+def track(x0, x1, y, width=TRACK_WIDTH):
+    rect("metal2", min(x0, x1) - 200, y - width // 2, max(x0, x1) + 200, y + width // 2)
+
+
+def stub(x, y_pin, y_track):
+    """Metal 1 from a pin to a metal 2 track, with its via."""
+    rect("metal1", x - 115, min(y_pin, y_track), x + 115, max(y_pin, y_track))
+    via1(x, y_track)
+
+
+def trunk(x, y0, y1):
+    """Metal 3 between two tracks of one net, with a via on each."""
+    rect("metal3", x - TRUNK_WIDTH // 2, min(y0, y1) - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2,
+         max(y0, y1) + TRUNK_WIDTH // 2)
+    via2(x, y0)
+    via2(x, y1)
+
+
+def tap_strip(kind, x0, x1, y_top, inset=120):
+    """Substrate or well tap strapped in metal 1, contacts along its length."""
+    tap, contact = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
+    y0 = y_top - TAP_HEIGHT
+    rect(tap, x0, y0, x1, y_top)
+    rect(contact, x0 + inset, y0 + 120, x1 - inset, y_top - 120)
+    rect("locali", x0 + inset - 80, y0 + 120, x1 - inset + 80, y_top - 120)
+    rect("viali", x0 + inset, y0 + 120, x1 - inset, y_top - 120)
+    rect("metal1", x0 + 90, y0 + 60, x1 - 90, y_top - 60)
+
+
+def ring(kind, x0, y0, x1, y1, middle=None):
+    """Tap ring on the rectangle, and a middle side at x = middle if given.
+
+    The sides hold their contacts clear of the top and bottom strips, whose
+    contacts run the full width.
+    """
+    tap_strip(kind, x0, x1, y1)
+    tap_strip(kind, x0, x1, y0 + TAP_HEIGHT)
+    tap, contact = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
+    sides = [x0, x1 - TAP_HEIGHT] + ([middle - TAP_HEIGHT // 2] if middle is not None else [])
+    for x in sides:
+        c0, c1 = y0 + 2 * TAP_HEIGHT + 100, y1 - 2 * TAP_HEIGHT - 100
+        rect(tap, x, y0, x + TAP_HEIGHT, y1)
+        rect(contact, x + 120, c0, x + TAP_HEIGHT - 120, c1)
+        rect("locali", x + 120, c0 - 80, x + TAP_HEIGHT - 120, c1 + 80)
+        rect("viali", x + 120, c0, x + TAP_HEIGHT - 120, c1)
+        rect("metal1", x + 60, y0 + 90, x + TAP_HEIGHT - 60, y1 - 90)
+
+
 # ==============================================================================
-# Device rows
+# Device strips
 # ==============================================================================
-# A segment is one diffusion strip, written as columns (net names) and fingers
-# (gate net, length) in turn. Consecutive fingers with one gate net share a
-# poly bar above the strip. Every source and drain column is wired down to
-# the channel below the row, every gate bar up to the channel above.
+# A strip is one diffusion, written as columns (nets) and fingers (gate net,
+# length) in turn. Fingers with one gate net in a row share a poly bar with one
+# contact above the diffusion. Columns are metal 1 over the diffusion.
 
-class Segment:
-    def __init__(self, width, items, dummy=None):
-        self.width = width
-        self.items = items
-        self.columns = items[0::2]
-        self.fingers = items[1::2]
-        self.dummy = dummy       # gate net of poly-only dummies at both ends
-
-
-class Row:
-    def __init__(self, kind, segments, name):
-        self.kind = kind
-        self.segments = segments
-        self.name = name
-        self.pins_above = []     # (net, x, y)
-        self.pins_below = []
-
-
-def group_fingers(fingers):
-    groups = []
+def groups(fingers):
+    found = []
     for index, (gate, _) in enumerate(fingers):
-        if groups and groups[-1][0] == gate:
-            groups[-1][1].append(index)
+        if found and found[-1][0] == gate:
+            found[-1][1].append(index)
         else:
-            groups.append((gate, [index]))
-    return groups
+            found.append((gate, [index]))
+    return found
 
 
-def pad_reach(lengths):
-    return max(0, (PAD - sum(lengths) - COLUMN * (len(lengths) - 1)) // 2)
+def widths(items):
+    fingers = items[1::2]
+    result = [COLUMN] * len(items[0::2])
+    for (_, left), (_, right) in zip(groups(fingers), groups(fingers)[1:]):
+        reach = sum(max(0, (PAD - sum(fingers[i][1] for i in g) - COLUMN * (len(g) - 1)) // 2)
+                    for g in (left, right))
+        result[right[0]] = max(COLUMN, PAD_GAP + reach)
+    return result
 
 
-def column_widths(segment):
-    widths = [COLUMN] * len(segment.columns)
-    groups = group_fingers(segment.fingers)
-    for (_, left), (_, right) in zip(groups, groups[1:]):
-        reach = (pad_reach([segment.fingers[i][1] for i in left])
-                 + pad_reach([segment.fingers[i][1] for i in right]))
-        widths[right[0]] = max(COLUMN, PAD_GAP + reach)
-    return widths
+def length(items):
+    return sum(widths(items)) + sum(f[1] for f in items[1::2])
 
 
-def dummy_length(segment):
-    return segment.fingers[0][1] + DUMMY_GAP if segment.dummy else 0
+def strip(kind, x, y_top, width, items):
+    """Draws the strip from x with its diffusion top at y_top; returns its pins.
 
-
-def segment_length(segment):
-    return (sum(column_widths(segment)) + sum(length for _, length in segment.fingers)
-            + 2 * dummy_length(segment))
-
-
-def gate_contact(row, gate, left, right, y1):
-    reach = max(0, (PAD - (right - left)) // 2)
-    centre = (left + right) // 2
-    rect("poly", left - reach, y1 + PAD_LIFT, right + reach, y1 + PAD_LIFT + PAD)
-    p0, p1 = y1 + CONTACT_LIFT, y1 + CONTACT_LIFT + CONTACT
-    rect("polycont", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
-    rect("locali", centre - CONTACT // 2 - 80, p0, centre + CONTACT // 2 + 80, p1)
-    rect("viali", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
-    rect("metal1", centre - CONTACT // 2 - 60, p0 - 30, centre + CONTACT // 2 + 60, p1 + 30)
-    row.pins_above.append((gate, centre, p1 + 30))
-
-
-def row_length(row):
-    return sum(segment_length(s) for s in row.segments) + SEGMENT_GAP * (len(row.segments) - 1)
-
-
-def draw_segment(row, segment, x, y0):
-    diff, contact = ("ndiff", "ndiffc") if row.kind == "n" else ("pdiff", "pdiffc")
-    y1 = y0 + segment.width
-    widths = column_widths(segment)
-
-    # poly-only dummies, so the end fingers see the same poly as the inner ones
-    if segment.dummy:
-        length = segment.fingers[0][1]
-        right = x + segment_length(segment)
-        for g0 in (x, right - length):
-            rect("poly", g0, y0 - ENDCAP, g0 + length, y1 + PAD_LIFT)
-            gate_contact(row, segment.dummy, g0, g0 + length, y1)
-        x += dummy_length(segment)
-    rect(diff, x, y0, x + segment_length(segment) - 2 * dummy_length(segment), y1)
-
-    # source and drain columns
-    gates = []
-    for index, net in enumerate(segment.columns):
-        width = widths[index]
+    Columns are (net, x, bottom of the diffusion), pads (net, x, top of pad).
+    """
+    diff, contact = ("ndiff", "ndiffc") if kind == "n" else ("pdiff", "pdiffc")
+    y0, y1 = y_top - width, y_top
+    columns, fingers = items[0::2], items[1::2]
+    rect(diff, x, y0, x + length(items), y1)
+    cols, gates, pads = [], [], []
+    for index, (name, w) in enumerate(zip(columns, widths(items))):
         if index == 0:
             centre = x + GATE_GAP + CONTACT // 2
-        elif index == len(segment.columns) - 1:
-            centre = x + width - GATE_GAP - CONTACT // 2
+        elif index == len(columns) - 1:
+            centre = x + w - GATE_GAP - CONTACT // 2
         else:
-            centre = x + width // 2
+            centre = x + w // 2
         c0, c1 = centre - CONTACT // 2, centre + CONTACT // 2
         rect(contact, c0, y0 + GATE_GAP, c1, y1 - GATE_GAP)
         rect("locali", c0, y0 + GATE_GAP - 80, c1, y1 - GATE_GAP + 80)
         rect("viali", c0, y0 + GATE_GAP, c1, y1 - GATE_GAP)
         rect("metal1", c0 - 30, y0, c1 + 30, y1)
-        row.pins_below.append((net, centre, y1))
-        x += width
-        if index < len(segment.fingers):
-            gate, length = segment.fingers[index]
-            gates.append((gate, x, x + length))
-            x += length
-
-    # gate bars and contacts
-    for gate, members in group_fingers(segment.fingers):
-        left, right = gates[members[0]][1], gates[members[-1]][2]
-        for _, g0, g1 in (gates[i] for i in members):
+        cols.append((name, centre, y0))
+        x += w
+        if index < len(fingers):
+            gates.append((x, x + fingers[index][1]))
+            x += fingers[index][1]
+    for gate, members in groups(fingers):
+        left, right = gates[members[0]][0], gates[members[-1]][1]
+        for g0, g1 in (gates[i] for i in members):
             rect("poly", g0, y0 - ENDCAP, g1, y1 + PAD_LIFT)
-        gate_contact(row, gate, left, right, y1)
+        reach = max(0, (PAD - (right - left)) // 2)
+        centre = (left + right) // 2
+        rect("poly", left - reach, y1 + PAD_LIFT, right + reach, y1 + PAD_LIFT + PAD)
+        p0, p1 = y1 + CONTACT_LIFT, y1 + CONTACT_LIFT + CONTACT
+        rect("polycont", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
+        rect("locali", centre - CONTACT // 2 - 80, p0, centre + CONTACT // 2 + 80, p1)
+        rect("viali", centre - CONTACT // 2, p0, centre + CONTACT // 2, p1)
+        rect("metal1", centre - CONTACT // 2 - 60, p0 - 30, centre + CONTACT // 2 + 60, p1 + 30)
+        pads.append((gate, centre, p1 + 30))
+
+        # a dummy pair's gate pad reaches down to the column between its fingers
+        if all(items[2 * i] == gate and items[2 * i + 2] == gate for i in members):
+            middle = next(c for c in cols if abs(c[1] - centre) < COLUMN)
+            rect("metal1", middle[1] - 115, y1 - 100, middle[1] + 115, p0)
+    return cols, pads
 
 
-def draw_row(row, x0, y_top, body_net):
-    """Draws the row with its pads ending at y_top; returns the bottom of its tap."""
-    tallest = max(s.width for s in row.segments)
-    y0 = y_top - (CONTACT_LIFT + CONTACT + 30) - tallest
-    x = x0
-    for segment in row.segments:
-        draw_segment(row, segment, x, y0)
-        x += segment_length(segment) + SEGMENT_GAP
-    x1 = x - SEGMENT_GAP
-
-    # body tap strip under the row, reached at its right end
-    tap, tap_contact = ("psubdiff", "psubdiffcont") if row.kind == "n" else ("nsubdiff", "nsubdiffcont")
-    t1 = y0 - TAP_GAP
-    t0 = t1 - TAP_HEIGHT
-    rect(tap, x0 - 300, t0, x1 + 1000, t1)
-    rect(tap_contact, x0 - 180, t0 + 120, x1 + 880, t1 - 120)
-    rect("locali", x0 - 260, t0 + 120, x1 + 960, t1 - 120)
-    tap_x = x1 + 600
-    rect("viali", tap_x - 85, t0 + 120, tap_x + 85, t1 - 120)
-    rect("metal1", tap_x - 115, t0 + 60, tap_x + 115, t1 - 60)
-    row.pins_below.append((body_net, tap_x, t0 + 60))
-    if row.kind == "p":
-        rect("nwell", x0 - 300 - WELL_MARGIN, t0 - WELL_MARGIN, x1 + 1000 + WELL_MARGIN, y0 + tallest + 200)
-    row.x0, row.x1 = x0, x1 + 1000
-    return t0
+def pin(pins, name, index=0):
+    return [p for p in pins if p[0] == name][index]
 
 
 # ==============================================================================
-# Trim unit banks
+# Comparator core
 # ==============================================================================
-# Each rail is one row of vertical stripes under a shared bias bar, with the
-# drains joined along the top edge by one metal 1 bus and every source
-# dropped to its bit's track below. A dummy stripe at each end has its gate,
-# drain and source on bias, so LVS drops it.
+# Rows top down: PMOS latch, resets and output pull-ups inside an n-well ring;
+# NMOS latch and output pull-downs; input pair; tail. Pads face up and
+# columns down, so each channel holds an upper band of tracks for the columns
+# of the row above and a lower band for the pads of the row below, and a stub
+# never passes a stub of the other row.
 
-class Bank:
-    def __init__(self, rails, gate, name):
-        self.rails = rails       # (drain net, [source net of each stripe]) per rail, left to right
-        self.gate = gate
-        self.name = name
-        self.pins_above = []
-        self.pins_below = []
+L_OUT_P, L_OUT_N, L_CROSS, L_RESET, L_PAIR, L_TAIL = 400, 150, 300, 150, 350, 150
 
-    def rail_length(self, sources):
-        return BAR_END * 2 + 2 * PAD + STRIPE_PITCH * (len(sources) + 1) + STRIPE_WIDTH
+# two real dummies at each row end, tied to the supply or to the tail
+P1 = ["vdd", ("vdd", L_OUT_P), "vdd", ("vdd", L_OUT_P), "vdd", ("latch_p", L_OUT_P), "outp"]
+P2 = ["drain_p", ("clk", L_RESET), "vdd", ("clk", L_RESET), "latch_p"]
+P3 = ["latch_p", ("latch_n", L_CROSS), "vdd", ("latch_p", L_CROSS), "latch_n"]
+N1 = ["vss", ("vss", L_OUT_N), "vss", ("vss", L_OUT_N), "vss", ("latch_p", L_OUT_N), "outp"]
+N2 = ["drain_p", ("latch_n", L_CROSS), "latch_p"]
+PAIR = (["tail", ("tail", L_PAIR), "tail", ("tail", L_PAIR), "tail",
+         ("inp", L_PAIR), "drain_p", ("inp", L_PAIR), "tail", ("inp", L_PAIR), "drain_p", ("inp", L_PAIR), "tail",
+         ("inn", L_PAIR), "drain_n", ("inn", L_PAIR), "tail", ("inn", L_PAIR), "drain_n", ("inn", L_PAIR), "tail",
+         ("tail", L_PAIR), "tail", ("tail", L_PAIR), "tail"])
+TAIL = ["vss", ("clk", L_TAIL), "tail", ("clk", L_TAIL), "vss"]
 
-    def length(self):
-        return sum(self.rail_length(s) for _, s in self.rails) + BANK_GAP * (len(self.rails) - 1)
+# trunk x in the left half, mirrored on the right
+X_LATCH  = -1000
+X_TAIL   = -1700
+X_DRAIN  = -2600
+X_INPUT  = -3400
+X_OUT    = -4300
 
-
-def stripe_contact(x, y, row, net, above):
-    """Diffusion contact of a stripe centred at (x, y), with its metal 1 pad."""
-    c0, c1 = x - CONTACT // 2, x + CONTACT // 2
-    rect("ndiffc", c0, y - CONTACT // 2, c1, y + CONTACT // 2)
-    rect("locali", c0 - 80, y - CONTACT // 2, c1 + 80, y + CONTACT // 2)
-    rect("viali", c0, y - CONTACT // 2, c1, y + CONTACT // 2)
-    rect("metal1", c0 - 30, y - CONTACT // 2 - 60, c1 + 30, y + CONTACT // 2 + 60)
-    if net is not None:
-        pins = row.pins_above if above else row.pins_below
-        pins.append((net, x, y + CONTACT // 2 + 60 if above else y - CONTACT // 2 - 60))
-
-
-def bar_contact(x, y):
-    rect("polycont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
-    rect("locali", x - CONTACT // 2, y - CONTACT // 2 - 80, x + CONTACT // 2, y + CONTACT // 2 + 80)
-    rect("viali", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
-    rect("metal1", x - CONTACT // 2 - 30, y - CONTACT // 2 - 60, x + CONTACT // 2 + 30, y + CONTACT // 2 + 60)
+# y of the pair's top edge, the input buses and the supply strap
+TOP       = 6000
+INPUT_P   = 4200
+INPUT_N   = 3000
+VDD_STRAP = 1800
+RING_TOP  = 1000
 
 
-def draw_bank(bank, x0, y_top):
-    """Draws the bank with its drain buses ending at y_top; returns the bottom of its tap."""
-    y1 = y_top
+def mirrored(draw):
+    """Runs a left-half drawing, then again mirrored with its nets swapped."""
+    results = [draw()]
+    Frame.sign, Frame.swap = -1, True
+    results.append(draw())
+    Frame.sign, Frame.swap = 1, False
+    return results
+
+
+def core():
+    """Draws the core; returns the y under its last track and the drain trunk's y."""
+
+    # ----------------------------------------------------------------------
+    # Channel A: clock, the two latch nets crossing the axis between vdd
+    # shields, so that each has one shield beside it
+    # ----------------------------------------------------------------------
+    well_top = 0
+    a_clk, a_shield, a_latch_p, a_latch_n, a_floor = (well_top - TAP_HEIGHT - MARGIN - TRACK * k for k in range(5))
+
+    p_top = a_floor - MARGIN - PAD_TOP
+    l3 = length(P3)
+    cols3, pads3 = strip("p", -l3 // 2, p_top, 2000, P3)
+
+    def pmos_half():
+        x2 = -l3 // 2 - SEGMENT_GAP - length(P2)
+        x1 = x2 - SEGMENT_GAP - length(P1)
+        return strip("p", x2, p_top, 840, P2), strip("p", x1, p_top, 1100, P1)
+    (p2, p1), _ = mirrored(pmos_half)
+    p_bottom = p_top - 2000
+
+    gate_p1 = pin(p1[1], "latch_p")
+    gate_p3p, gate_p3n = pin(pads3, "latch_p"), pin(pads3, "latch_n")
+    track(gate_p1[1], gate_p3p[1], a_latch_p)
+    track(gate_p3n[1], -gate_p1[1], a_latch_n)
+    stub(gate_p1[1], gate_p1[2], a_latch_p)
+    stub(gate_p3p[1], gate_p3p[2], a_latch_p)
+    stub(-gate_p1[1], gate_p1[2], a_latch_n)
+    stub(gate_p3n[1], gate_p3n[2], a_latch_n)
+
+    clock = pin(p2[1], "clk")
+    track(clock[1], -clock[1], a_clk)
+    stub(clock[1], clock[2], a_clk)
+    stub(-clock[1], clock[2], a_clk)
+
+    # ----------------------------------------------------------------------
+    # Channel B: PMOS columns, the n-well ring, then the NMOS pads
+    # ----------------------------------------------------------------------
+    b_vdd, b_out, b_drain, b_latch = (p_bottom - MARGIN - TRACK * k for k in range(4))
+    well_bottom = b_latch - MARGIN - TAP_HEIGHT
+    guard_top = well_bottom - 500
+    b_latch_n, b_latch_p = guard_top - TAP_HEIGHT - MARGIN, guard_top - TAP_HEIGHT - MARGIN - TRACK
+    n_top = b_latch_p - MARGIN - PAD_TOP
+
+    def channel_b():
+        for name, x, bottom in p1[0] + p2[0]:
+            if name == "vdd":
+                stub(x, bottom, b_vdd)
+        out, drain, latch, own = pin(p1[0], "outp"), pin(p2[0], "drain_p"), pin(p2[0], "latch_p"), pin(cols3, "latch_p")
+        track(out[1], X_OUT, b_out)
+        stub(out[1], out[2], b_out)
+        track(drain[1], X_DRAIN, b_drain)
+        stub(drain[1], drain[2], b_drain)
+        track(X_LATCH, own[1], b_latch)
+        stub(latch[1], latch[2], b_latch)
+        stub(own[1], own[2], b_latch)
+        label("drain_p", "metal2", drain[1], b_drain)
+        label("latch_p", "metal2", own[1], b_latch)
+    mirrored(channel_b)
+    stub(0, pin(cols3, "vdd")[2], b_vdd)
+
+    # n-well ring round the PMOS row and channel A; vdd joins it on metal 2
+    well_x = pin(p1[0], "vdd")[1] - 1200
+    ring("n", well_x, well_bottom, -well_x, well_top)
+    rect("nwell", well_x - 200, well_bottom - 200, -well_x + 200, well_top + 200)
+    track(well_x + TAP_HEIGHT // 2, -well_x - TAP_HEIGHT // 2, b_vdd)
+    for y in (a_shield, a_floor):
+        track(well_x + TAP_HEIGHT // 2, -well_x - TAP_HEIGHT // 2, y, 200)
+    for x in (well_x + TAP_HEIGHT // 2, -well_x - TAP_HEIGHT // 2):
+        via1(x, b_vdd)
+        via1(x, a_shield)
+        via1(x, a_floor)
+        trunk(x, b_vdd, VDD_STRAP)
+    label("vdd", "metal2", 0, b_vdd)
+
+    # NMOS row: N2's gate pad falls between two PMOS columns above it
+    def nmos_half():
+        x2 = -l3 // 2 - 1100
+        x1 = x2 - SEGMENT_GAP - length(N1)
+        return strip("n", x2, n_top, 2000, N2), strip("n", x1, n_top, 4000, N1)
+    (n2, n1), _ = mirrored(nmos_half)
+    n_bottom = n_top - 4000
+
+    gate_n1, gate_n2 = pin(n1[1], "latch_p"), pin(n2[1], "latch_n")
+    track(min(gate_n1[1], X_LATCH), -gate_n2[1], b_latch_p)
+    track(gate_n2[1], max(-gate_n1[1], -X_LATCH), b_latch_n)
+    stub(gate_n1[1], gate_n1[2], b_latch_p)
+    stub(-gate_n2[1], gate_n2[2], b_latch_p)
+    stub(gate_n2[1], gate_n2[2], b_latch_n)
+    stub(-gate_n1[1], gate_n1[2], b_latch_n)
+
+    # ----------------------------------------------------------------------
+    # Channel C: NMOS columns, then the input pads
+    # ----------------------------------------------------------------------
+    c_vss, c_out, c_drain, c_latch, c_input = (n_bottom - MARGIN - TRACK * k for k in range(5))
+    pair_top = c_input - MARGIN - PAD_TOP
+    lp = length(PAIR)
+    pair_cols, pair_pads = strip("n", -lp // 2, pair_top, 2000, PAIR)
+    pair_bottom = pair_top - 2000
+    d_drain, d_tail, d_shield, d_clk = (pair_bottom - MARGIN - TRACK * k for k in range(4))
+
+    def channel_c():
+        for name, x, bottom in n1[0]:
+            if name == "vss":
+                stub(x, bottom, c_vss)
+        out, drain, latch = pin(n1[0], "outp"), pin(n2[0], "drain_p"), pin(n2[0], "latch_p")
+        track(out[1], X_OUT, c_out)
+        stub(out[1], out[2], c_out)
+        track(drain[1], X_DRAIN, c_drain)
+        stub(drain[1], drain[2], c_drain)
+        track(latch[1], X_LATCH, c_latch)
+        stub(latch[1], latch[2], c_latch)
+
+        # latch, output and input trunks
+        rect("metal3", X_LATCH - TRUNK_WIDTH // 2, c_latch - TRUNK_WIDTH // 2, X_LATCH + TRUNK_WIDTH // 2,
+             a_latch_p + TRUNK_WIDTH // 2)
+        for y in (a_latch_n if Frame.swap else a_latch_p, b_latch, b_latch_n if Frame.swap else b_latch_p, c_latch):
+            via2(X_LATCH, y)
+        trunk(X_OUT, b_out, c_out)
+        rect("metal3", X_OUT - TRUNK_WIDTH // 2, c_out, X_OUT + TRUNK_WIDTH // 2, TOP)
+        label("outp", "metal3", X_OUT, TOP - 200)
+
+        # both input trunks reach the upper bus, so they have one length
+        pad = pin(pair_pads, "inp")
+        track(pad[1], X_INPUT, c_input)
+        stub(pad[1], pad[2], c_input)
+        rect("metal3", X_INPUT - TRUNK_WIDTH // 2, c_input - TRUNK_WIDTH // 2, X_INPUT + TRUNK_WIDTH // 2,
+             INPUT_P + TRUNK_WIDTH // 2)
+        via2(X_INPUT, c_input)
+        via2(X_INPUT, INPUT_P if not Frame.swap else INPUT_N)
+
+        # drains of the pair, joined by the drain trunk
+        xs = [x for name, x, _ in pair_cols if name == "drain_p"]
+        track(X_DRAIN, max(xs), d_drain)
+        for x in xs:
+            stub(x, pair_bottom, d_drain)
+        via2(X_DRAIN, c_drain)
+        via2(X_DRAIN, d_drain)
+    mirrored(channel_c)
+    track(pin(n1[0], "vss")[1], -pin(n1[0], "vss")[1], c_vss)
+
+    # ----------------------------------------------------------------------
+    # Channel D: pair drains and tail, vss shield, clock of the tail row
+    # ----------------------------------------------------------------------
+    tails = [x for name, x, _ in pair_cols if name == "tail"]
+    track(min(tails), max(tails), d_tail)
+    for x in tails:
+        stub(x, pair_bottom, d_tail)
+    track(min(tails), max(tails), d_shield, 200)
+    label("tail", "metal2", 0, d_tail)
+
+    tail_top = d_clk - MARGIN - PAD_TOP
+    lt = length(TAIL)
+    tail_cols, tail_pads = strip("n", -lt // 2, tail_top, 2000, TAIL)
+    track(-300, 300, d_clk)
+    stub(0, tail_pads[0][2], d_clk)
+
+    # clock trunk on the axis, from the top edge to the tail row
+    rect("metal3", -TRUNK_WIDTH // 2, d_clk - TRUNK_WIDTH // 2, TRUNK_WIDTH // 2, TOP)
+    via2(0, a_clk)
+    via2(0, d_clk)
+    label("clk", "metal3", 0, TOP - 200)
+
+    # ----------------------------------------------------------------------
+    # Channel E: tail row columns; the tail joins on two mirrored trunks
+    # ----------------------------------------------------------------------
+    tail_bottom = tail_top - 2000
+    e_vss, e_tail = tail_bottom - MARGIN, tail_bottom - MARGIN - TRACK
+    for name, x, bottom in tail_cols:
+        stub(x, bottom, e_vss if name == "vss" else e_tail)
+    track(X_TAIL, -X_TAIL, e_tail)
+    mirrored(lambda: trunk(X_TAIL, d_tail, e_tail))
+
+    # p+ ring round the NMOS rows; its bottom is the tap over the bank
+    guard_x = well_x - 400
+    guard_bottom = e_tail - MARGIN
+    ring("p", guard_x, guard_bottom - TAP_HEIGHT, -guard_x, guard_top)
+    for y in (c_vss, d_shield, e_vss):
+        track(guard_x + TAP_HEIGHT // 2, -guard_x - TAP_HEIGHT // 2, y, 200 if y != c_vss else TRACK_WIDTH)
+        for x in (guard_x + TAP_HEIGHT // 2, -guard_x - TAP_HEIGHT // 2):
+            via1(x, y)
+    return guard_bottom, b_drain
+
+
+def draw_comparator(side, offset):
+    Frame.offset, Frame.sign, Frame.swap, Frame.side = offset, 1, False, side
+    bottom, drain_top = core()
+    return bank(bottom, drain_top)
+
+
+# ==============================================================================
+# Trim bank
+# ==============================================================================
+# One row of vertical unit stripes under one bias bar: rail p on the left,
+# rail n mirrored on the right, and four diode stripes beyond each rail, so
+# the mirror's diode is drawn exactly like its units. Bar contacts sit at the
+# axis and at both ends, between dummy stripes whose gate, drain and source
+# are all bias, which LVS drops.
+
+FINGERS = {0: 1, 1: 2, 2: 4, 3: 16, 4: 16, 5: 32}
+
+# stripe k + 1 of a rail belongs to the bit of its lowest set bit, so every
+# bit is centred on its rail and bit 0 is the middle stripe
+ORDER = [5 - ((k & -k).bit_length() - 1) for k in range(1, 64)]
+
+SOURCE_X   = {b: -HALF_WIDTH + 2400 + 700 * b for b in range(6)}
+INVERTER_X = {f"{kind}{b}": -3900 + 1300 * b + (650 if kind == "bar" else 0) for b in range(6)
+              for kind in ("trim", "bar")}
+BIAS_X     = -30000
+SUPPLY_X   = -HALF_WIDTH + 1400
+
+
+def switch_items(bit):
+    items = ["vss"]
+    for index in range(FINGERS[bit]):
+        items += [(f"bar{bit}", 150), f"src_p{bit}" if index % 2 == 0 else "vss"]
+    return items
+
+
+def park_items(bit):
+    return [f"src_p{bit}", (f"trim{bit}", 150), "bias"]
+
+
+def bank(y, drain_top):
+    """Draws the bank, its switches and bias under y; returns the lowest y."""
+    tap_strip("p", -HALF_WIDTH, HALF_WIDTH, y, inset=600)
+    y1 = y - TAP_HEIGHT - 1200
     bar_top = y1 - DRAIN_EXTENT
     bar_bottom = bar_top - STRIPE_LENGTH
     y0 = bar_bottom - DRAIN_EXTENT
+    bar_y = (bar_top + bar_bottom) // 2
     drain_y = bar_top + GATE_GAP + CONTACT // 2
     source_y = bar_bottom - GATE_GAP - CONTACT // 2
-    x = x0
-    for index, (drain, sources) in enumerate(bank.rails):
-        left, right = x, x + bank.rail_length(sources)
-        rect("poly", left, bar_bottom, right, bar_top)
-        ends = (left + PAD // 2, right - PAD // 2)
-        first = left + PAD + BAR_END
-        stripes = [first + STRIPE_PITCH * k for k in range(len(sources) + 2)]
-        for k, s0 in enumerate(stripes):
-            centre = s0 + STRIPE_WIDTH // 2
-            rect("ndiff", s0, y0, s0 + STRIPE_WIDTH, y1)
-            dummy = k in (0, len(stripes) - 1)
-            stripe_contact(centre, drain_y, bank, None, True)
-            stripe_contact(centre, source_y, bank, None if dummy else sources[k - 1], False)
 
-        # dummies join the bias contact at each end of the bar
-        for end, stripe in zip(ends, (stripes[0], stripes[-1])):
-            bar_contact(end, (bar_top + bar_bottom) // 2)
-            lo, hi = min(end, stripe + STRIPE_WIDTH // 2), max(end, stripe + STRIPE_WIDTH // 2)
-            rect("metal1", lo - CONTACT // 2 - 30, y0, hi + CONTACT // 2 + 30, y1)
-            bank.pins_below.append((bank.gate, end, y0))
+    def contact(layer, x, yy, wide):
+        w, h = (CONTACT, CONTACT)
+        rect(layer, x - w // 2, yy - h // 2, x + w // 2, yy + h // 2)
+        if wide:
+            rect("locali", x - w // 2 - 80, yy - h // 2, x + w // 2 + 80, yy + h // 2)
+        else:
+            rect("locali", x - w // 2, yy - h // 2 - 80, x + w // 2, yy + h // 2 + 80)
+        rect("viali", x - w // 2, yy - h // 2, x + w // 2, yy + h // 2)
+        rect("metal1", x - w // 2 - 30, yy - h // 2 - 60, x + w // 2 + 30, yy + h // 2 + 60)
 
-        # drain bus over the active stripes, reached at its end nearest the core
-        bus0 = stripes[1] + STRIPE_WIDTH // 2 - CONTACT // 2 - 30
-        bus1 = stripes[-2] + STRIPE_WIDTH // 2 + CONTACT // 2 + 30
-        rect("metal1", bus0, drain_y - CONTACT // 2 - 60, bus1, y1)
-        inner = stripes[-2] if index == 0 else stripes[1]
-        bank.pins_above.append((drain, inner + STRIPE_WIDTH // 2, y1))
-        x = right + BANK_GAP
-    x1 = x - BANK_GAP
+    # stripes of the left half from the axis out: dummies, rail, diode, dummies
+    first = -BAR_GAP // 2 - STRIPE_WIDTH
+    xs = [first - STRIPE_PITCH * k for k in range(2 + 63 + 4 + 2)]
+    inner, rail, diode, outer = xs[:2], xs[2:65], xs[65:69], xs[69:]
+    end = outer[-1] - BAR_GAP // 2
+    rect("poly", end - 300, bar_bottom, -end + 300, bar_top)
+    contact("polycont", 0, bar_y, False)
 
-    # body tap strip under the bank, reached at its right end
-    t1 = y0 - TAP_GAP
-    t0 = t1 - TAP_HEIGHT
-    rect("psubdiff", x0 - 300, t0, x1 + 1000, t1)
-    rect("psubdiffcont", x0 - 180, t0 + 120, x1 + 880, t1 - 120)
-    rect("locali", x0 - 260, t0 + 120, x1 + 960, t1 - 120)
-    tap_x = x1 + 600
-    rect("viali", tap_x - 85, t0 + 120, tap_x + 85, t1 - 120)
-    rect("metal1", tap_x - 115, t0 + 60, tap_x + 115, t1 - 60)
-    bank.pins_below.append(("vss", tap_x, t0 + 60))
-    bank.x0, bank.x1 = x0, x1 + 1000
-    return t0
+    def half():
+        for x in xs:
+            rect("ndiff", x, y0, x + STRIPE_WIDTH, y1)
+            contact("ndiffc", x + STRIPE_WIDTH // 2, drain_y, True)
+            contact("ndiffc", x + STRIPE_WIDTH // 2, source_y, True)
+        contact("polycont", end, bar_y, False)
 
+        # dummies: drain, source and bar contact joined in metal 1
+        for group, x_bar in ((inner, 0), (outer, end)):
+            centres = [x + STRIPE_WIDTH // 2 for x in group] + [x_bar]
+            rect("metal1", min(centres) - 115, source_y - 145, max(centres) + 115, drain_y + 145)
 
-# ==============================================================================
-# Channels, tracks and trunks
-# ==============================================================================
+        # diode drains to the end contact, sources down to the tap below
+        centres = [x + STRIPE_WIDTH // 2 for x in diode]
+        rect("metal1", end, drain_y - 145, max(centres) + 115, drain_y + 145)
+        rect("metal1", min(centres) - 115, source_y - 145, max(centres) + 115, source_y + 145)
 
-class Channel:
-    def __init__(self):
-        self.pins = []           # (net, x, y_from)
-        self.tracks = {}         # net -> y
+        # drain bus of the rail, joined to the drain trunk at its inner end
+        centres = [x + STRIPE_WIDTH // 2 for x in rail]
+        rect("metal1", min(centres) - 115, drain_y - 145, max(centres) + 115, y1)
+        via1(max(centres), drain_y)
+        track(max(centres), X_DRAIN, drain_y)
+        rect("metal3", X_DRAIN - TRUNK_WIDTH // 2, drain_y - TRUNK_WIDTH // 2, X_DRAIN + TRUNK_WIDTH // 2,
+             drain_top + TRUNK_WIDTH // 2)
+        via2(X_DRAIN, drain_y)
+        via2(X_DRAIN, drain_top)
+        label("drain_p", "metal1", centres[30], drain_y)
+    mirrored(half)
+    label("bias", "metal1", 0, bar_y)
 
+    # ----------------------------------------------------------------------
+    # Source tracks under each rail
+    # ----------------------------------------------------------------------
+    u = [y0 - MARGIN - TRACK * k for k in range(6)]
 
-def quiet(net):
-    return net.startswith("drain_")
-
-
-def isolated(net):
-    """Quiet nets and the inputs, which run the length of the pair side by side."""
-    return quiet(net) or net in ("inp", "inn")
-
-
-def spread(nets, pitch):
-    """Offsets of tracks or trunks in order, with room kept around quiet nets."""
-    offsets, position = {}, 0
-    for index, net in enumerate(nets):
-        if index and (isolated(net) or isolated(nets[index - 1])):
-            position += QUIET_GAP
-        offsets[net] = position
-        position += pitch
-    return offsets, max(0, position - pitch)
-
-
-def draw_channel(channel, reach, trunks, axis):
-    for net, y in channel.tracks.items():
-        xs = [x for n, x, _ in channel.pins if n == net]
-        if net in trunks:
-            xs.append(trunks[net])
-        if net in reach:
-            xs.append(reach[net])
-        lo, hi = min(xs) - 200, max(xs) + 200
-
-        # a clock track is drawn as far left of the core's axis as right of it,
-        # so that it crosses both drain trunks and its kick stays common mode
-        if net.startswith("clk"):
-            lo = min(lo, 2 * axis - hi)
-        width = QUIET_WIDTH if isolated(net) else TRACK_WIDTH
-        rect("metal2", lo, y - width // 2, hi, y + width // 2)
-        if net in trunks:
-            via2(trunks[net], y)
-
-            # a pin pad close to the trunk's pad is joined to it, to avoid a notch
-            for n, x, _ in channel.pins:
-                if n == net and abs(x - trunks[net]) < 700:
-                    rect("metal2", min(x, trunks[net]) - 185, y - VIA1 // 2, max(x, trunks[net]) + 185, y + VIA1 // 2)
-    for net, x, y_from in channel.pins:
-        y = channel.tracks[net]
-        rect("metal1", x - 115, min(y, y_from), x + 115, max(y, y_from))
-        via1(x, y)
-
-
-# ==============================================================================
-# Comparator contents
-# ==============================================================================
-
-def comparator(side):
-    def n(name):
-        return f"{name}_{side}"
-
-    clock = f"clk{side}"
-    outp, outn = f"outp{side}", f"outn{side}"
-    latch_p, latch_n = n("latch_p"), n("latch_n")
-    drain_p, drain_n, tail, bias = n("drain_p"), n("drain_n"), n("tail"), n("bias")
-
-    def trim(bit):
-        return f"trim{side}[{bit}]"
-
-    def bar(bit):
-        return f"trim_bar_{side}_{bit}"
-
-    def source(rail):
-        return lambda bit: f"trim_src_{rail}_{side}_{bit}"
-
-    # latch, resets and output inverters, mirrored about the comparator axis
-    pmos = Row("p", [
-        Segment(1100, [outp, (latch_p, 400), "vdd"]),
-        Segment(840,  [drain_p, (clock, 150), "vdd", (clock, 150), latch_p]),
-        Segment(2000, [latch_p, (latch_n, 300), "vdd", (latch_p, 300), latch_n], "vdd"),
-        Segment(840,  [latch_n, (clock, 150), "vdd", (clock, 150), drain_n]),
-        Segment(1100, ["vdd", (latch_n, 400), outn]),
-    ], "latch_p")
-    nmos = Row("n", [
-        Segment(4000, [outp, (latch_p, 150), "vss"]),
-        Segment(2000, [drain_p, (latch_n, 300), latch_p], "vss"),
-        Segment(2000, [latch_n, (latch_p, 300), drain_n], "vss"),
-        Segment(4000, ["vss", (latch_n, 150), outn]),
-    ], "latch_n")
-
-    # input pair in common centroid (A B B A in finger pairs) between dummies
-    # tied to the tail, which LVS drops as shorted devices
-    a = [("inp", 350), drain_p, ("inp", 350)]
-    b = [("inn", 350), drain_n, ("inn", 350)]
-    pair = Row("n", [Segment(2000, [tail, (tail, 350), tail] + a + [tail] + b + [tail] + b
-                             + [tail] + a + [tail, (tail, 350), tail])], "pair")
-    tail_row = Row("n", [Segment(2000, ["vss", (clock, 150), tail, (clock, 150), "vss"])], "tail")
-
-    # trim code inverters
-    inverter_p = Row("p", [Segment(550, [bar(k), (trim(k), 150), "vdd", (trim(k + 1), 150), bar(k + 1)])
-                           for k in (0, 2, 4)], "inverter_p")
-    inverter_n = Row("n", [Segment(550, [bar(k), (trim(k), 150), "vss", (trim(k + 1), 150), bar(k + 1)])
-                           for k in (0, 2, 4)], "inverter_n")
-
-    # source switches, fingers of 0.55 um as in the schematic, and park devices
-    fingers = {0: 1, 1: 2, 2: 4, 3: 16, 4: 16, 5: 32}
-
-    def switches(rail, gate, park):
-        segments = []
+    def sources():
+        for k, bit in enumerate(ORDER):
+            stub(rail[k] + STRIPE_WIDTH // 2, source_y, u[bit])
         for bit in range(6):
-            items = ["vss"]
-            for index in range(fingers[bit]):
-                items += [(gate(bit), 150), source(rail)(bit) if index % 2 == 0 else "vss"]
-            segments.append(Segment(550, items))
-            segments.append(Segment(550, [source(rail)(bit), (park(bit), 150), bias]))
-        return Row("n", segments, f"switch_{rail}")
-
-    switch_p = switches("p", bar, trim)
-    switch_n = switches("n", trim, bar)
+            xs_bit = [rail[k] + STRIPE_WIDTH // 2 for k, b in enumerate(ORDER) if b == bit]
+            track(SOURCE_X[bit], max(xs_bit), u[bit])
+        diode_x = diode[-1] + STRIPE_WIDTH // 2
+        via1(diode_x, source_y)
+        track(diode_x, -HALF_WIDTH + 100, source_y)
+        via1(-HALF_WIDTH + 100, source_y)
+    mirrored(sources)
 
     # ----------------------------------------------------------------------
-    # Trim bank wiring
+    # Switch row: gate tracks above it, source and bias tracks below
     # ----------------------------------------------------------------------
-    # Units of rail p sink drain_p and are switched on by trim_bar, units of
-    # rail n sink drain_n and are switched on by trim, so a higher code pulls
-    # drain_n harder. This table is the one place that ties the bank to the
-    # integrating nodes.
-    TRIM_DRAIN = {"p": drain_p, "n": drain_n}
+    names = [f"bar{b}" for b in range(6)] + [f"trim{b}" for b in range(6)]
+    g = {name: u[-1] - 2 * MARGIN - TRACK * k for k, name in enumerate(names)}
+    switch_top = g[names[-1]] - MARGIN - PAD_TOP
+    s = [switch_top - 550 - MARGIN - TRACK * k for k in range(7)]
+    tap_top = s[-1] - MARGIN
+    gate_pins = {}
 
-    # stripe k + 1 belongs to the bit of its lowest set bit, so every bit is
-    # centred on the bank and bit 0 is the middle stripe
-    order = [5 - ((k & -k).bit_length() - 1) for k in range(1, 64)]
-    bank = Bank([(TRIM_DRAIN[rail], [source(rail)(bit) for bit in order]) for rail in ("p", "n")], bias, "bank")
+    def switches():
+        x = -6000
+        for bit in range(6):
+            src = []
+            for items in (park_items(bit), switch_items(bit)):
+                x -= length(items)
+                cols, pads = strip("n", x, switch_top, 550, items)
+                x -= SEGMENT_GAP
+                for name, xc, bottom in cols:
+                    if name == "vss":
+                        rect("metal1", xc - 115, tap_top - 100, xc + 115, bottom)
+                    else:
+                        stub(xc, bottom, s[6] if name == "bias" else s[bit])
+                        src += [xc] if name != "bias" else []
+                for name, xc, top in pads:
+                    gate_pins.setdefault(name if not Frame.swap else SWAP[name], []).append(
+                        (Frame.sign * xc, top))
+            track(SOURCE_X[bit], max(src), s[bit])
+            trunk(SOURCE_X[bit], u[bit], s[bit])
+    mirrored(switches)
+    track(-HALF_WIDTH + 2000, HALF_WIDTH - 2000, s[6])
 
-    diode = Row("n", [
-        Segment(500, sum([["vss", (bias, 4000), bias, (bias, 4000)] for _ in range(4)], []) + ["vss"], "vss"),
-        Segment(8000, ["vss", (bias, 8000), "vss"]),
-    ], "diode")
-    return [pmos, nmos, pair, tail_row], [bank, diode, switch_p, switch_n, inverter_n, inverter_p]
+    # inverters of the code bits on the axis, in the switch row
+    inverter_n = [[f"bar{b}", (f"trim{b}", 150), "vss", (f"trim{b + 1}", 150), f"bar{b + 1}"] for b in (0, 2, 4)]
+    x = -2155
+    for items in inverter_n:
+        cols, pads = strip("n", x, switch_top, 550, items)
+        x += length(items) + SEGMENT_GAP
+        for name, xc, bottom in cols:
+            if name == "vss":
+                rect("metal1", xc - 115, tap_top - 100, xc + 115, bottom)
+            else:
+                stub(xc, bottom, s[int(name[3:])])
+                track(xc, INVERTER_X[name], s[int(name[3:])])
+        for name, xc, top in pads:
+            gate_pins.setdefault(name, []).append((xc, top))
 
+    # gate tracks run the full width, drawn once without mirror
+    for name in names:
+        xs_pin = [x for x, _ in gate_pins[name]]
+        for x, top in gate_pins[name]:
+            stub(x, top, g[name])
+        track(min(xs_pin + [INVERTER_X[name]]), max(xs_pin + [INVERTER_X[name]]), g[name])
+        label(name, "metal2", xs_pin[0], g[name])
 
-# ==============================================================================
-# Placement and wiring of one comparator
-# ==============================================================================
-# Comparator B is drawn right of the centre line and A is its mirror image.
-# Nets of both halves (inputs and supplies) run to the centre line, where the
-# two halves meet, so both comparators see the same input routes. Each net in
-# more than one channel gets a metal 3 trunk near the middle of its pins.
+    # bias reaches the track under the switches at both ends of the bar
+    def bias_drop():
+        rect("metal1", end - 115, bar_y, end + 115, s[6])
+        via1(end, s[6])
+    mirrored(bias_drop)
 
-SHARED = {"vdd", "vss", "inp", "inn"}
-
-
-def net_of(item):
-    return item if isinstance(item, str) else item[0]
-
-
-def place(side):
-    core, trim = comparator(side)
-    rows = core + trim
-    bank = next(r for r in trim if isinstance(r, Bank))
-    width = max(bank.length(), max(row_length(r) for r in rows if r is not bank)) + 1000
-    x_rows = 1000 + TRUNK_PITCH * 2 + 1500
-    x_res = x_rows + width + 2000
-
-    # the core sits over the gap between the two rails, so both drain routes match
-    centre = x_rows + bank.rail_length(bank.rails[0][1]) + BANK_GAP // 2
-
-    # rows top down, each between its gate channel and its diffusion channel
-    channels = []
-    y = 0
-    for row in rows:
-        if row is bank:
-            gates = {drain for drain, _ in bank.rails}
-        else:
-            gates = {g for s in row.segments for g, _ in s.fingers} | {s.dummy for s in row.segments if s.dummy}
-        offsets, span = spread(sorted(gates), TRACK_PITCH)
-        top = y - TRACK_MARGIN * 2 - span
-        if row is bank:
-            bottom = draw_bank(bank, x_rows, top)
-        else:
-            bottom = draw_row(row, centre - row_length(row) // 2, top, "vss" if row.kind == "n" else "vdd")
-
-        above = Channel()
-        above.pins = list(row.pins_above)
-        above.tracks = {net: top + TRACK_MARGIN + offset for net, offset in offsets.items()}
-
-        below = Channel()
-        below.pins = list(row.pins_below)
-        if row.name == "diode":
-            draw_resistor(x_res, bottom)
-            below.pins.append(("vdd", x_res + RES_WIDTH // 2, bottom + 600))
-            below.pins.append((f"bias_{side}", x_res + RES_PITCH * (RES_SEGMENTS - 1) + RES_WIDTH // 2, bottom + 600))
-        names = sorted({net for net, _, _ in below.pins},
-                       key=lambda net: (not net.startswith("tail"), not quiet(net), net))
-        offsets, span = spread(names, TRACK_PITCH)
-        below.tracks = {net: bottom - TRACK_MARGIN - offset for net, offset in offsets.items()}
-        y = bottom - TRACK_MARGIN * 2 - span
-        channels += [above, below]
-
-    counts = {}
-    for channel in channels:
-        for net in channel.tracks:
-            counts[net] = counts.get(net, 0) + 1
-    trunk_nets = [net for net, count in counts.items()
-                  if (count > 1 or is_port(net)) and net not in ("inp", "inn")]
-    used = place_trunks(trunk_nets, channels, centre, max(row.x1 for row in core))
-    reach = {net: 0 for net in SHARED}
-    for channel in channels:
-        draw_channel(channel, reach, used, centre)
-
-    # trunks and labels
-    for net, x in used.items():
-        ys = [c.tracks[net] for c in channels if net in c.tracks]
-        rect("metal3", x - TRUNK_WIDTH // 2, min(ys) - TRUNK_WIDTH // 2, x + TRUNK_WIDTH // 2,
-             max(ys) + TRUNK_WIDTH // 2)
-        label(net, "metal3", x, max(ys) + VIA2 // 2 + 10, is_port(net))
-    for channel in channels:
-        for net, y in channel.tracks.items():
-            if net in ("inp", "inn"):
-                label(net, "metal2", 0, y, True)
-            elif net not in used:
-                label(net, "metal2", next(x for n, x, _ in channel.pins if n == net), y)
-    return y
+    tap_strip("p", -HALF_WIDTH, HALF_WIDTH, tap_top, inset=600)
+    return inverters_p(tap_top - TAP_HEIGHT, g, s)
 
 
-def place_trunks(nets, channels, centre, core_right):
-    """Puts each trunk near the middle of its pins, clear of the trunks beside it."""
-    placed = []
-    result = {}
-    spans = {net: [c.tracks[net] for c in channels if net in c.tracks] for net in nets}
-    pins = {net: sorted(x for c in channels for n, x, _ in c.pins if n == net) for net in nets}
+def inverters_p(y, g, s):
+    """PMOS halves of the code inverters in an n-well ring, then bias parts."""
+    well_top = y - MARGIN
+    t = {f"trim{b}": well_top - TAP_HEIGHT - MARGIN - TRACK * b for b in range(6)}
+    p_top = t["trim5"] - MARGIN - PAD_TOP
+    b = {f"bar{k}": p_top - 550 - MARGIN - TRACK * k for k in range(6)}
+    vdd_y = b["bar5"] - TRACK
+    well_bottom = vdd_y - MARGIN - TAP_HEIGHT
+    ring("n", -7000, well_bottom, 7000, well_top)
+    rect("nwell", -7200, well_bottom - 200, 7200, well_top + 200)
 
-    # supplies at the centre line, clocks beyond the core's right end, away
-    # from the inputs. The tail takes the core's axis first, so that the two
-    # drain trunks land at equal distances either side of it.
-    def wanted(net):
-        if net in SHARED:
-            return 1000
-        if net.startswith("tail"):
-            return centre
-        if net.startswith("clk"):
-            return core_right + 3000
-        return pins[net][len(pins[net]) // 2]
+    items_all = [[f"bar{k}", (f"trim{k}", 150), "vdd", (f"trim{k + 1}", 150), f"bar{k + 1}"] for k in (0, 2, 4)]
+    x = -2155
+    for items in items_all:
+        cols, pads = strip("p", x, p_top, 550, items)
+        x += length(items) + SEGMENT_GAP
+        for name, xc, bottom in cols:
+            stub(xc, bottom, vdd_y if name == "vdd" else b[name])
+            if name != "vdd":
+                track(xc, INVERTER_X[name], b[name])
+        for name, xc, top in pads:
+            stub(xc, top, t[name])
+            track(xc, INVERTER_X[name], t[name])
+    track(-7000 + TAP_HEIGHT // 2, 7000 - TAP_HEIGHT // 2, vdd_y)
+    for xx in (-7000 + TAP_HEIGHT // 2, 7000 - TAP_HEIGHT // 2):
+        via1(xx, vdd_y)
 
-    order = sorted(nets, key=lambda net: (net not in SHARED, not net.startswith("tail"), not quiet(net),
-                                          not net.startswith("clk"), net))
-    for net in order:
-        low, high = min(spans[net]) - TRUNK_PITCH, max(spans[net]) + TRUNK_PITCH
-        for step in range(0, 4000):
-            x = wanted(net) + (step + 1) // 2 * 100 * (1 if step % 2 else -1)
-            if x < 1000:
-                continue
-            if all(abs(x - other) >= TRUNK_PITCH + (QUIET_GAP if quiet(net) or quiet(name) else 0)
-                   or hi < low or lo > high for name, other, lo, hi in placed):
-                break
-        placed.append((net, x, low, high))
-        result[net] = x
-    return result
+    # code nets cross the bottom tap and the switch row on metal 3
+    for k in range(6):
+        trunk(INVERTER_X[f"trim{k}"], g[f"trim{k}"], t[f"trim{k}"])
+        x_bar = INVERTER_X[f"bar{k}"]
+        trunk(x_bar, g[f"bar{k}"], b[f"bar{k}"])
+        via2(x_bar, s[k])
 
-
-def draw_resistor(x0, y0):
-    """Straight res_high_po segments joined in metal 1 at alternate ends."""
+    # ----------------------------------------------------------------------
+    # Bias resistor and decoupling
+    # ----------------------------------------------------------------------
+    res_top = well_bottom - 1500
+    x0 = -(2 * RES_HEAD + RES_BODY) // 2
     for index in range(RES_SEGMENTS):
-        x = x0 + RES_PITCH * index
-        b0, b1 = y0 + RES_HEAD, y0 + RES_HEAD + RES_BODY
-        rect("xpolycontact", x, y0, x + RES_WIDTH, b0)
-        rect("xpolycontact", x, b1, x + RES_WIDTH, b1 + RES_HEAD)
-        rect("ppolyres", x, b0, x + RES_WIDTH, b1)
-        for h0, h1 in ((y0, b0), (b1, b1 + RES_HEAD)):
-            rect("viali", x + 80, h0 + 85, x + RES_WIDTH - 80, h1 - 85)
-            rect("metal1", x + 50, h0 + 25, x + RES_WIDTH - 50, h1 - 25)
+        yy = res_top - RES_PITCH * index
+        b0, b1 = x0 + RES_HEAD, x0 + RES_HEAD + RES_BODY
+        rect("xpolycontact", x0, yy - RES_WIDTH, b0, yy)
+        rect("xpolycontact", b1, yy - RES_WIDTH, b1 + RES_HEAD, yy)
+        rect("ppolyres", b0, yy - RES_WIDTH, b1, yy)
+        for h0, h1 in ((x0, b0), (b1, b1 + RES_HEAD)):
+            rect("viali", h0 + 85, yy - RES_WIDTH + 80, h1 - 85, yy - 80)
+            rect("metal1", h0 + 25, yy - RES_WIDTH + 50, h1 - 25, yy - 50)
         if index + 1 < RES_SEGMENTS:
-            h0, h1 = (b1, b1 + RES_HEAD) if index % 2 == 0 else (y0, b0)
-            rect("metal1", x + 50, h0 + 25, x + RES_PITCH + RES_WIDTH - 50, h0 + 525)
+            h0 = b1 if index % 2 == 0 else x0
+            rect("metal1", h0 + 25, yy - RES_PITCH - RES_WIDTH + 50, h0 + 525, yy - 50)
+    res_bottom = res_top - RES_PITCH * (RES_SEGMENTS - 1) - RES_WIDTH
+
+    # the first segment's free head takes vdd, the last one's gives bias
+    head_x = x0 + RES_HEAD // 2
+    track(head_x, SUPPLY_X, res_top - RES_WIDTH // 2)
+    via1(head_x, res_top - RES_WIDTH // 2)
+    bias_y = res_bottom + RES_WIDTH // 2
+    track(head_x, BIAS_X, bias_y)
+    via1(head_x, bias_y)
+    trunk(BIAS_X, bias_y, s[6])
+
+    # vdd from the top strap down the outer edge to the inverters and resistor
+    rect("metal3", SUPPLY_X - TRUNK_WIDTH // 2, res_top - RES_WIDTH // 2 - TRUNK_WIDTH // 2,
+         SUPPLY_X + TRUNK_WIDTH // 2, VDD_STRAP + TRUNK_WIDTH // 2)
+    for yy in (res_top - RES_WIDTH // 2, vdd_y, VDD_STRAP):
+        via2(SUPPLY_X, yy)
+    track(SUPPLY_X, -7000, vdd_y)
+
+    # decoupling beside the resistor, gate on bias
+    cap_items = ["vss", ("bias", 8000), "vss"]
+    x_cap = -x0 + 3000
+    cols, pads = strip("n", x_cap, res_top - 500, 8000, cap_items)
+    cap_bottom = res_top - 500 - 8000
+    tap_strip("p", x_cap - 200, x_cap + length(cap_items) + 200, cap_bottom - 300)
+    for name, xc, bottom in cols:
+        rect("metal1", xc - 115, cap_bottom - 300 - TAP_HEIGHT + 60, xc + 115, bottom)
+    pad = pads[0]
+    track(pad[1], BIAS_X, pad[2] + MARGIN)
+    stub(pad[1], pad[2], pad[2] + MARGIN)
+    via2(BIAS_X, pad[2] + MARGIN)
+    rect("metal3", BIAS_X - TRUNK_WIDTH // 2, bias_y, BIAS_X + TRUNK_WIDTH // 2, pad[2] + MARGIN)
+    lowest = min(res_bottom, cap_bottom - 300 - TAP_HEIGHT) - 1500
+    rect("metal1", x_cap, lowest + 100, x_cap + 230, cap_bottom - 300 - 60)
+    return lowest
 
 
-def is_port(net):
-    return net in PORTS
+# ==============================================================================
+# Inputs and supplies shared by both comparators
+# ==============================================================================
+
+def shared(lowest):
+    Frame.offset, Frame.sign, Frame.swap, Frame.side = 0, 1, False, "a"
+    ring("p", -2 * HALF_WIDTH, lowest, 2 * HALF_WIDTH, RING_TOP, middle=0)
+    label("vss", "metal1", -2 * HALF_WIDTH + TAP_HEIGHT // 2, lowest + 2000)
+    reach = HALF_WIDTH + abs(X_INPUT) + 500
+    for name, y in (("inp", INPUT_P), ("inn", INPUT_N)):
+        track(-reach, reach, y)
+        label(name, "metal2", 0, y)
+
+    # vss over inp as far as the vdd strap is under inn, so the buses match
+    shield = INPUT_P + INPUT_N - VDD_STRAP
+    track(-reach, reach, shield)
+    for x in (-reach, reach):
+        via1(x, shield)
+        rect("metal1", x - 115, RING_TOP - 300, x + 115, shield)
+    track(-2 * HALF_WIDTH + 1400, 2 * HALF_WIDTH - 1400, VDD_STRAP)
+    label("vdd", "metal2", 0, VDD_STRAP)
 
 
 # ==============================================================================
@@ -622,28 +769,27 @@ PORTS = (["inp", "inn", "clka", "clkb", "outpa", "outna", "outpb", "outnb"]
          + ["vdd", "vss"])
 
 
-def tcl(path):
-    out = ["drc off", "snap internal", f"file delete -force {path}.mag", f"load {path} -silent"]
+def tcl(cell):
+    out = ["drc off", "snap internal", f"file delete -force {cell}.mag", f"load {cell} -silent"]
     for layer, x0, y0, x1, y1 in shapes:
         out.append(f"box values {x0 // GRID} {y0 // GRID} {x1 // GRID} {y1 // GRID}")
         out.append(f"paint {layer}")
     done = set()
-    for net, layer, x, y, port in labels:
-        if (net, x, y) in done:
+    for name, layer, x, y in labels:
+        if (name, x, y) in done:
             continue
         out.append(f"box values {x // GRID} {y // GRID} {x // GRID} {y // GRID}")
-        out.append(f"label {{{net}}} c {layer}")
-        if port and net not in done:
-            out.append(f"port make {PORTS.index(net) + 1}")
-        done |= {(net, x, y), net}
-    out.append(f"save {path}")
+        out.append(f"label {{{name}}} c {layer}")
+        if name in PORTS and name not in done:
+            out.append(f"port make {PORTS.index(name) + 1}")
+        done |= {(name, x, y), name}
+    out.append(f"save {cell}")
     out.append("quit -noprompt")
     return "\n".join(out) + "\n"
 
 
 if __name__ == "__main__":
-    Mirror.sign = 1
-    place("b")
-    Mirror.sign = -1
-    place("a")
+    draw_comparator("a", -HALF_WIDTH)
+    lowest = draw_comparator("b", HALF_WIDTH)
+    shared(lowest)
     sys.stdout.write(tcl(sys.argv[1] if len(sys.argv) > 1 else "comppair"))

@@ -70,3 +70,14 @@ def test_units_are_read():
     assert symmetry.femtofarads("0.002p") == pytest.approx(2)
     with pytest.raises(ValueError):
         symmetry.femtofarads("1.2.3f")
+
+
+# ==============================================================================
+# Drawn pair
+# ==============================================================================
+
+def test_drawn_pair_is_symmetric():
+    netlist = ROOT / "build" / "layout" / "comppair_merged.spice"
+    assert netlist.exists(), "no extracted pair: run make layout"
+    result = run(netlist)
+    assert result.returncode == 0, result.stdout + result.stderr
