@@ -119,6 +119,48 @@ converter. The run that showed it is named where one did.
    cannot be used, so the static return of 5.7 stays. The reset current in
    those runs was 1.4 uA at ss and 4.0 uA at ff, above 0.5 uA even then.
 
+2.12 The trim span of the redrawn pair at ss_1v62_m40C is 28.75 mV against
+   the 31 mV that covers 4 sigma of the pre-trim offset each way. It cannot
+   be raised with the unit current alone, because the step at sf_1v98_125C
+   is about twice the step at ss, so a 31 mV span at ss would need about
+   1 mV a step there.
+   ``cmp`` on the extracted pair (nominal, 2026-12-25) gave the figures in
+   the table below for the bias resistor of 1350 um and for one of 1215 um.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Span, 1350 um
+        - Step, 1350 um
+        - Span, 1215 um
+        - Step, 1215 um
+      * - ss_1v62_m40C
+        - 28.75 mV
+        - 0.46 mV
+        - 30.25 mV
+        - 0.48 mV
+      * - fs_1v62_m40C
+        - 25.5 mV
+        - 0.41 mV
+        - 27.25 mV
+        - 0.43 mV
+      * - ff_1v98_125C
+        - 50.5 mV
+        - 0.80 mV
+        - 53.5 mV
+        - 0.85 mV
+      * - sf_1v98_125C
+        - 57.0 mV
+        - 0.90 mV
+        - 60.5 mV
+        - 0.96 mV
+
+   The shorter resistor gave 1.5 mV more span for 10% more static current
+   and left 4% of margin on the step at sf_1v98_125C, so the resistor stays
+   at 1350 um. The skewed corners were run from a configuration outside
+   ``signoff/`` and are not held by a row.
+
 3 Sampling switch and short
 ===========================
 
@@ -339,6 +381,65 @@ converter. The run that showed it is named where one did.
    to 27.9 ns after ``clks`` fell. With the chain still in normal
    conversions, ``ramp5`` at ss_1v62_m40C (2026-12-24) gives 0.62 LSB of
    code error and 48.4 ns of slack.
+
+5.10 The drawn pair put more wiring on the p net of every matched pair than
+   on the n net (drain 17.06 against 15.92 fF, latch 12.24 against
+   11.26 fF, input 13.43 against 12.15 fF), and the clock coupled 0.325 fF
+   to drain_n against 0.090 fF to drain_p, because the generator spread its
+   tracks in name order and searched for free trunk positions. The pair is
+   now drawn by a short script: each comparator's left half carries the p
+   nets and its right half is the same drawing mirrored, the clock trunk
+   takes the axis, and the tail joins on two mirrored trunks.
+   ``layout/symmetry.py`` reads the extracted netlist and holds every
+   matched pair within 3% and the clock's coupling to the two sides within
+   10%. Every matched row now ends in two real dummies on the supply or the
+   tail, the diode is four unit stripes at each end of the bias bar, and
+   every tap is strapped in metal 1 with contacts along its length. The
+   extracted figures are given in 5.13.
+
+5.11 The first mirrored draw left latch_p carrying 1.6% more wiring than
+   latch_n (8.154 against 8.022 fF). The two latch nets cross the axis on
+   two tracks, and only the upper one had the vdd shield beside it. A
+   second vdd shield under the lower track gives 8.535 against 8.549 fF.
+
+5.12 Without shields the input buses differed by 6% (23.6 against 25.0 fF),
+   because only inn, the lower bus, had the vdd strap as a neighbour. A vss
+   line over inp at the same distance gives 25.25 against 25.35 fF. Both
+   buses run the full width of the pair so that they have one length, and
+   each input net now carries about 12 fF more than before. That adds to
+   the top-plate parasitic, so the full scale falls by about 0.4%.
+
+5.13 The extracted figures of the redrawn pair (``make layout``,
+   2026-12-25) are given in the table below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net pair
+        - p net
+        - n net
+      * - drain_p, drain_n
+        - 14.630 fF
+        - 14.627 fF
+      * - latch_p, latch_n
+        - 8.535 fF
+        - 8.549 fF
+      * - inp, inn
+        - 25.25 fF
+        - 25.35 fF
+      * - clock to drain
+        - 0.169 fF
+        - 0.169 fF
+      * - clock to latch
+        - 1.549 fF
+        - 1.505 fF
+
+   The pair has 176 devices after the merge, against 174 before, and an
+   area of 21,450 um2 against 32,403 um2. ``cmp`` on the extracted pair
+   (nominal, 2026-12-25) gives a decision time of 2.25 ns at ss_1v62_m40C,
+   and trips at code 32 of 0.66 mV at tt_1v80_27C, 0.47 mV at ss_1v62_m40C
+   and 0.66 mV at ff_1v98_125C, of which about half a trim step comes from
+   the one unit more that code 32 selects on rail n.
 
 6 Simulation cost
 =================

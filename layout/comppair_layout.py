@@ -55,11 +55,7 @@ labels = []
 # nets, and the right half is the same drawing mirrored with every p net
 # named n, so the two nets of each matched pair have the same shapes.
 
-class Frame:
-    offset = 0
-    sign = 1
-    swap = False
-    side = "b"
+frame = {"offset": 0, "sign": 1, "swap": False, "side": "b"}
 
 
 SWAP = {"drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "inp": "inn"}
@@ -71,9 +67,9 @@ for _bit in range(6):
 
 def net(name):
     """Cell net of a logical name in the present frame."""
-    if Frame.swap:
+    if frame["swap"]:
         name = SWAP.get(name, name)
-    side = Frame.side
+    side = frame["side"]
     if name in ("drain_p", "drain_n", "latch_p", "latch_n", "tail", "bias"):
         return f"{name}_{side}"
     if name in ("outp", "outn", "clk"):
@@ -88,12 +84,12 @@ def net(name):
 
 
 def rect(layer, x0, y0, x1, y1):
-    x0, x1 = Frame.offset + Frame.sign * x0, Frame.offset + Frame.sign * x1
+    x0, x1 = frame["offset"] + frame["sign"] * x0, frame["offset"] + frame["sign"] * x1
     shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def label(name, layer, x, y):
-    labels.append((net(name), layer, Frame.offset + Frame.sign * x, y))
+    labels.append((net(name), layer, frame["offset"] + frame["sign"] * x, y))
 
 
 def via1(x, y):
@@ -262,12 +258,14 @@ PAIR = (["tail", ("tail", L_PAIR), "tail", ("tail", L_PAIR), "tail",
          ("tail", L_PAIR), "tail", ("tail", L_PAIR), "tail"])
 TAIL = ["vss", ("clk", L_TAIL), "tail", ("clk", L_TAIL), "vss"]
 
-# trunk x in the left half, mirrored on the right
+# trunk x in the left half, mirrored on the right. The clock owns the axis,
+# the latch trunks sit nearest it because their tracks cross it, and every
+# other trunk keeps 0.3 um or more of metal 3 spacing from its neighbours.
 X_LATCH  = -1000
 X_TAIL   = -1700
-X_DRAIN  = -2600
+X_DRAIN  = -2600     # between the reset drain column and the pair's drains
 X_INPUT  = -3400
-X_OUT    = -4300
+X_OUT    = -4300     # over the output inverter columns
 
 # y of the pair's top edge, the input buses and the supply strap
 TOP       = 6000
@@ -280,9 +278,9 @@ RING_TOP  = 1000
 def mirrored(draw):
     """Runs a left-half drawing, then again mirrored with its nets swapped."""
     results = [draw()]
-    Frame.sign, Frame.swap = -1, True
+    frame.update(sign=-1, swap=True)
     results.append(draw())
-    Frame.sign, Frame.swap = 1, False
+    frame.update(sign=1, swap=False)
     return results
 
 
@@ -361,7 +359,7 @@ def core():
         trunk(x, b_vdd, VDD_STRAP)
     label("vdd", "metal2", 0, b_vdd)
 
-    # NMOS row: N2's gate pad falls between two PMOS columns above it
+    # NMOS row, N2 under P2 so that the drain stubs stay short
     def nmos_half():
         x2 = -l3 // 2 - 1100
         x1 = x2 - SEGMENT_GAP - length(N1)
@@ -402,7 +400,7 @@ def core():
         # latch, output and input trunks
         rect("metal3", X_LATCH - TRUNK_WIDTH // 2, c_latch - TRUNK_WIDTH // 2, X_LATCH + TRUNK_WIDTH // 2,
              a_latch_p + TRUNK_WIDTH // 2)
-        for y in (a_latch_n if Frame.swap else a_latch_p, b_latch, b_latch_n if Frame.swap else b_latch_p, c_latch):
+        for y in (a_latch_n if frame["swap"] else a_latch_p, b_latch, b_latch_n if frame["swap"] else b_latch_p, c_latch):
             via2(X_LATCH, y)
         trunk(X_OUT, b_out, c_out)
         rect("metal3", X_OUT - TRUNK_WIDTH // 2, c_out, X_OUT + TRUNK_WIDTH // 2, TOP)
@@ -415,7 +413,7 @@ def core():
         rect("metal3", X_INPUT - TRUNK_WIDTH // 2, c_input - TRUNK_WIDTH // 2, X_INPUT + TRUNK_WIDTH // 2,
              INPUT_P + TRUNK_WIDTH // 2)
         via2(X_INPUT, c_input)
-        via2(X_INPUT, INPUT_P if not Frame.swap else INPUT_N)
+        via2(X_INPUT, INPUT_P if not frame["swap"] else INPUT_N)
 
         # drains of the pair, joined by the drain trunk
         xs = [x for name, x, _ in pair_cols if name == "drain_p"]
@@ -471,7 +469,7 @@ def core():
 
 
 def draw_comparator(side, offset):
-    Frame.offset, Frame.sign, Frame.swap, Frame.side = offset, 1, False, side
+    frame.update(offset=offset, sign=1, swap=False, side=side)
     bottom, drain_top = core()
     return bank(bottom, drain_top)
 
@@ -521,14 +519,14 @@ def bank(y, drain_top):
     source_y = bar_bottom - GATE_GAP - CONTACT // 2
 
     def contact(layer, x, yy, wide):
-        w, h = (CONTACT, CONTACT)
-        rect(layer, x - w // 2, yy - h // 2, x + w // 2, yy + h // 2)
+        c = CONTACT // 2
+        rect(layer, x - c, yy - c, x + c, yy + c)
         if wide:
-            rect("locali", x - w // 2 - 80, yy - h // 2, x + w // 2 + 80, yy + h // 2)
+            rect("locali", x - c - 80, yy - c, x + c + 80, yy + c)
         else:
-            rect("locali", x - w // 2, yy - h // 2 - 80, x + w // 2, yy + h // 2 + 80)
-        rect("viali", x - w // 2, yy - h // 2, x + w // 2, yy + h // 2)
-        rect("metal1", x - w // 2 - 30, yy - h // 2 - 60, x + w // 2 + 30, yy + h // 2 + 60)
+            rect("locali", x - c, yy - c - 80, x + c, yy + c + 80)
+        rect("viali", x - c, yy - c, x + c, yy + c)
+        rect("metal1", x - c - 30, yy - c - 60, x + c + 30, yy + c + 60)
 
     # stripes of the left half from the axis out: dummies, rail, diode, dummies
     first = -BAR_GAP // 2 - STRIPE_WIDTH
@@ -550,7 +548,7 @@ def bank(y, drain_top):
             centres = [x + STRIPE_WIDTH // 2 for x in group] + [x_bar]
             rect("metal1", min(centres) - 115, source_y - 145, max(centres) + 115, drain_y + 145)
 
-        # diode drains to the end contact, sources down to the tap below
+        # diode drains to the end contact; sources reach the p+ ring on metal 2
         centres = [x + STRIPE_WIDTH // 2 for x in diode]
         rect("metal1", end, drain_y - 145, max(centres) + 115, drain_y + 145)
         rect("metal1", min(centres) - 115, source_y - 145, max(centres) + 115, source_y + 145)
@@ -610,8 +608,8 @@ def bank(y, drain_top):
                         stub(xc, bottom, s[6] if name == "bias" else s[bit])
                         src += [xc] if name != "bias" else []
                 for name, xc, top in pads:
-                    gate_pins.setdefault(name if not Frame.swap else SWAP[name], []).append(
-                        (Frame.sign * xc, top))
+                    gate_pins.setdefault(name if not frame["swap"] else SWAP[name], []).append(
+                        (frame["sign"] * xc, top))
             track(SOURCE_X[bit], max(src), s[bit])
             trunk(SOURCE_X[bit], u[bit], s[bit])
     mirrored(switches)
@@ -742,7 +740,7 @@ def inverters_p(y, g, s):
 # ==============================================================================
 
 def shared(lowest):
-    Frame.offset, Frame.sign, Frame.swap, Frame.side = 0, 1, False, "a"
+    frame.update(offset=0, sign=1, swap=False, side="a")
     ring("p", -2 * HALF_WIDTH, lowest, 2 * HALF_WIDTH, RING_TOP, middle=0)
     label("vss", "metal1", -2 * HALF_WIDTH + TAP_HEIGHT // 2, lowest + 2000)
     reach = HALF_WIDTH + abs(X_INPUT) + 500
