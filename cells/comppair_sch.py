@@ -20,7 +20,8 @@ SIZE = {
 }
 BIAS_LENGTH = 1350     # res_high_po, 0.35 um wide
 DIODE_UNITS = 8
-SWITCH_FINGERS = {3: 16, 4: 16, 5: 32}
+SWITCH_FINGERS = {0: 2, 1: 2, 2: 3, 3: 12, 4: 16}   # 2 to 6 um in 4 to 8 fingers stops the kit at ss
+SIGN_SWITCH = (8.8, 0.15, 16)
 
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
              "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
@@ -113,29 +114,50 @@ def comparator(side, x0):
     device("nfet_01v8", x0 + 1300, 250, f"M{upper}decap", "vss", bias, "vss", "vss", "decap",
            note="holds bias against the kick of the falling drains" if first else None)
 
-    # trim bank
+    # code inverters
+    code = [f"trim{side}[{bit}]" for bit in range(6)]
+    code_bar = [f"trim_bar_{side}_{bit}" for bit in range(6)]
     for bit in range(6):
-        code, code_bar = f"trim{side}[{bit}]", f"trim_bar_{side}_{bit}"
-        source_p, source_n = f"trim_src_p_{side}_{bit}", f"trim_src_n_{side}_{bit}"
-        fingers = SWITCH_FINGERS.get(bit, 2 ** bit)
-        switch = (round(SIZE["switch"][0] * fingers, 2), 0.15, fingers)
         y = 600 + 250 * bit
-        device("pfet_01v8", x0 + 100, y, f"M{upper}bp{bit}", code_bar, code, "vdd", "vdd", (0.55, 0.15, 1))
-        device("nfet_01v8", x0 + 100, y + 130, f"M{upper}bn{bit}", code_bar, code, "vss", "vss", (0.55, 0.15, 1))
-        for rail, xs, drain, source, gate, park in (("p", 400, drain_p, source_p, code_bar, code),
-                                                    ("n", 900, drain_n, source_n, code, code_bar)):
-            notes = {(0, "p"): "units stay on both sides at every code, so the node load does not move with the code",
-                     (1, "p"): "a weight is 2^bit units through the kit's mult, whose mismatch sigma falls as 1/sqrt(mult)",
-                     (2, "p"): "L = 4 um for 4.5 mV threshold sigma, so the carry steps stay monotonic"}
-            device("nfet_01v8", x0 + xs, y, f"M{upper}u{rail}{bit}", drain, bias, source, "vss", "unit", mult=2 ** bit,
-                   note=notes.get((bit, rail)) if first else None)
-            device("nfet_01v8", x0 + xs, y + 130, f"M{upper}s{rail}{bit}", source, gate, "vss", "vss", switch,
-                   note=("switch scales with the bit, so every bit loses the same small fraction" if bit == 0 else
-                         "units sink to vss: on the tail their charge swamped the trim current and reversed it at ff"
-                         if bit == 1 else None) if first and rail == "p" else None)
-            device("nfet_01v8", x0 + xs + 180, y + 130, f"M{upper}k{rail}{bit}", source, park, bias, "vss", "switch",
-                   note="an idle unit parks its source on bias, so it is off without a floating node"
-                   if first and bit == 0 and rail == "p" else None)
+        device("pfet_01v8", x0 + 100, y, f"M{upper}bp{bit}", code_bar[bit], code[bit], "vdd", "vdd", (0.55, 0.15, 1))
+        device("nfet_01v8", x0 + 100, y + 130, f"M{upper}bn{bit}", code_bar[bit], code[bit], "vss", "vss",
+               (0.55, 0.15, 1))
+
+    # trim bank, sign and magnitude
+    # Rail n sinks two units for each code above 32 and rail p two for each
+    # code below, so the bank draws no trim current at code 32. Bit 5 picks the
+    # rail through its sign switch, and the units return to vss, because on
+    # the tail their charge swamped the trim current at ff.
+    for rail, xs, drain, sign, sign_bar, pick in (("p", 400, drain_p, code_bar[5], code[5], code_bar),
+                                                    ("n", 1000, drain_n, code[5], code_bar[5], code)):
+        middle = f"trim_mid_{rail}_{side}"
+        first_rail = first and rail == "p"
+        device("nfet_01v8", x0 + xs, 2100, f"M{upper}g{rail}", middle, sign, "vss", "vss", SIGN_SWITCH,
+               note="sign switch, shared by the rail's bits" if first_rail else None)
+        for bit in range(5):
+            source = f"trim_src_{rail}_{side}_{bit}"
+            y = 600 + 250 * bit
+            notes = {0: "units stay on both sides at every code, so the node load does not move with the code",
+                     1: "two units a step through the kit's mult, whose mismatch sigma falls as 1/sqrt(mult)",
+                     2: "L = 4 um for 4.5 mV threshold sigma, so the carry steps stay monotonic"}
+            device("nfet_01v8", x0 + xs, y, f"M{upper}u{rail}{bit}", drain, bias, source, "vss", "unit",
+                   mult=2 ** (bit + 1), note=notes.get(bit) if first_rail else None)
+            device("nfet_01v8", x0 + xs, y + 130, f"M{upper}s{rail}{bit}", source, pick[bit], middle, "vss",
+                   (round(0.55 * SWITCH_FINGERS[bit], 2), 0.15, SWITCH_FINGERS[bit]))
+            for index, gate in enumerate((code_bar[bit] if rail == "n" else code[bit], sign_bar)):
+                device("nfet_01v8", x0 + xs + 180 + 150 * index, y + 130, f"M{upper}k{rail}{bit}{index}", source,
+                       gate, bias, "vss", "switch",
+                       note="an idle unit parks its source on bias, so it is off without a floating node"
+                       if first_rail and bit == 0 and index == 0 else None)
+
+        # two more units on each rail: switched on rail p for code 31 and below,
+        # always parked on rail n so both drains carry the same load
+        source = f"trim_src_{rail}_{side}_x" if rail == "p" else bias
+        device("nfet_01v8", x0 + xs, 1850, f"M{upper}u{rail}x", drain, bias, source, "vss", "unit", mult=2)
+        if rail == "p":
+            device("nfet_01v8", x0 + xs, 1980, f"M{upper}s{rail}x", source, sign, "vss", "vss",
+                   (1.1, 0.15, 2))
+            device("nfet_01v8", x0 + xs + 180, 1980, f"M{upper}k{rail}x", source, sign_bar, bias, "vss", "switch")
 
 
 # ==============================================================================

@@ -60,6 +60,7 @@ frame = {"offset": 0, "sign": 1, "swap": False, "side": "b"}
 
 SWAP = {"drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "inp": "inn"}
 SWAP |= {v: k for k, v in SWAP.items()}
+SWAP |= {"mid_p": "mid_n", "mid_n": "mid_p", "src_px": "bias"}
 for _bit in range(6):
     SWAP |= {f"src_p{_bit}": f"src_n{_bit}", f"src_n{_bit}": f"src_p{_bit}",
              f"trim{_bit}": f"bar{_bit}", f"bar{_bit}": f"trim{_bit}"}
@@ -80,6 +81,8 @@ def net(name):
         return f"trim_bar_{side}_{name[3:]}"
     if name.startswith("src_"):
         return f"trim_src_{name[4]}_{side}_{name[5:]}"
+    if name.startswith("mid_"):
+        return f"trim_mid_{name[4]}_{side}"
     return name
 
 
@@ -483,11 +486,13 @@ def draw_comparator(side, offset):
 # axis and at both ends, between dummy stripes whose gate, drain and source
 # are all bias, which LVS drops.
 
-FINGERS = {0: 1, 1: 2, 2: 4, 3: 16, 4: 16, 5: 32}
+FINGERS = {0: 2, 1: 2, 2: 3, 3: 12, 4: 16}    # as the schematic
+SIGN_FINGERS = 16
 
-# stripe k + 1 of a rail belongs to the bit of its lowest set bit, so every
-# bit is centred on its rail and bit 0 is the middle stripe
-ORDER = [5 - ((k & -k).bit_length() - 1) for k in range(1, 64)]
+# stripe k of a rail (1 to 64) takes its weight from the lowest set bit of k:
+# bit 4 the odd places, bit 3 every fourth and so on, and the two extra units
+# places 32 and 64, so every weight is spread along its rail
+ORDER = [{0: 4, 1: 3, 2: 2, 3: 1, 4: 0}.get((k & -k).bit_length() - 1, 5) for k in range(1, 65)]
 
 SOURCE_X   = {b: -HALF_WIDTH + 2400 + 700 * b for b in range(6)}
 INVERTER_X = {f"{kind}{b}": -3900 + 1300 * b + (650 if kind == "bar" else 0) for b in range(6)
@@ -497,14 +502,20 @@ SUPPLY_X   = -HALF_WIDTH + 1400
 
 
 def switch_items(bit):
-    items = ["vss"]
+    """Rail p's switch and park strips of a bit; bit 5 is the extra units."""
+    if bit == 5:
+        return ["vss", ("bar5", 150), "src_px", ("bar5", 150), "vss"], ["src_px", ("trim5", 150), "bias"]
+    items = ["mid_p"]
     for index in range(FINGERS[bit]):
-        items += [(f"bar{bit}", 150), f"src_p{bit}" if index % 2 == 0 else "vss"]
+        items += [(f"bar{bit}", 150), f"src_p{bit}" if index % 2 == 0 else "mid_p"]
+    return items, ["bias", (f"trim{bit}", 150), f"src_p{bit}", ("trim5", 150), "bias"]
+
+
+def sign_items():
+    items = ["vss"]
+    for index in range(SIGN_FINGERS):
+        items += [("bar5", 150), "mid_p" if index % 2 == 0 else "vss"]
     return items
-
-
-def park_items(bit):
-    return [f"src_p{bit}", (f"trim{bit}", 150), "bias"]
 
 
 def bank(y, drain_top):
@@ -530,8 +541,8 @@ def bank(y, drain_top):
 
     # stripes of the left half from the axis out: dummies, rail, diode, dummies
     first = -BAR_GAP // 2 - STRIPE_WIDTH
-    xs = [first - STRIPE_PITCH * k for k in range(2 + 63 + 4 + 2)]
-    inner, rail, diode, outer = xs[:2], xs[2:65], xs[65:69], xs[69:]
+    xs = [first - STRIPE_PITCH * k for k in range(2 + 64 + 4 + 2)]
+    inner, rail, diode, outer = xs[:2], xs[2:66], xs[66:70], xs[70:]
     end = outer[-1] - BAR_GAP // 2
     rect("poly", end - 300, bar_bottom, -end + 300, bar_top)
     contact("polycont", 0, bar_y, False)
@@ -589,31 +600,41 @@ def bank(y, drain_top):
     names = [f"bar{b}" for b in range(6)] + [f"trim{b}" for b in range(6)]
     g = {name: u[-1] - 2 * MARGIN - TRACK * k for k, name in enumerate(names)}
     switch_top = g[names[-1]] - MARGIN - PAD_TOP
-    s = [switch_top - 550 - MARGIN - TRACK * k for k in range(7)]
+    s = [switch_top - 550 - MARGIN - TRACK * k for k in range(8)]
+    s_mid, s_bias = s[6], s[7]
     tap_top = s[-1] - MARGIN
     gate_pins = {}
 
     def switches():
         x = -6000
+        strips = [sign_items()] + [items for bit in range(6) for items in switch_items(bit)]
+        if frame["swap"]:
+            strips = strips[:-2]      # rail n's extra units sit on bias, unswitched
+        columns = []
+        for items in strips:
+            x -= length(items)
+            cols, pads = strip("n", x, switch_top, 550, items)
+            x -= SEGMENT_GAP
+            columns += cols
+            for name, xc, top in pads:
+                gate_pins.setdefault(SWAP[name] if frame["swap"] else name, []).append((frame["sign"] * xc, top))
+        for name, xc, bottom in columns:
+            if name == "vss":
+                rect("metal1", xc - 115, tap_top - 100, xc + 115, bottom)
+            elif name == "bias":
+                stub(xc, bottom, s_bias)
+            elif name == "mid_p":
+                stub(xc, bottom, s_mid)
+            else:
+                stub(xc, bottom, s[5 if name == "src_px" else int(name[5:])])
+        track(min(x for n, x, _ in columns if n == "mid_p"), max(x for n, x, _ in columns if n == "mid_p"), s_mid)
         for bit in range(6):
-            src = []
-            for items in (park_items(bit), switch_items(bit)):
-                x -= length(items)
-                cols, pads = strip("n", x, switch_top, 550, items)
-                x -= SEGMENT_GAP
-                for name, xc, bottom in cols:
-                    if name == "vss":
-                        rect("metal1", xc - 115, tap_top - 100, xc + 115, bottom)
-                    else:
-                        stub(xc, bottom, s[6] if name == "bias" else s[bit])
-                        src += [xc] if name != "bias" else []
-                for name, xc, top in pads:
-                    gate_pins.setdefault(name if not frame["swap"] else SWAP[name], []).append(
-                        (frame["sign"] * xc, top))
-            track(SOURCE_X[bit], max(src), s[bit])
-            trunk(SOURCE_X[bit], u[bit], s[bit])
+            src = [xc for name, xc, _ in columns if name == (f"src_p{bit}" if bit < 5 else "src_px")]
+            if src:
+                track(SOURCE_X[bit], max(src), s[bit])
+            trunk(SOURCE_X[bit], u[bit], s_bias if bit == 5 and frame["swap"] else s[bit])
     mirrored(switches)
-    track(-HALF_WIDTH + 2000, HALF_WIDTH - 2000, s[6])
+    track(-HALF_WIDTH + 2000, HALF_WIDTH - 2000, s_bias)
 
     # inverters of the code bits on the axis, in the switch row
     inverter_n = [[f"bar{b}", (f"trim{b}", 150), "vss", (f"trim{b + 1}", 150), f"bar{b + 1}"] for b in (0, 2, 4)]
@@ -640,15 +661,15 @@ def bank(y, drain_top):
 
     # bias reaches the track under the switches at both ends of the bar
     def bias_drop():
-        rect("metal1", end - 115, bar_y, end + 115, s[6])
-        via1(end, s[6])
+        rect("metal1", end - 115, bar_y, end + 115, s_bias)
+        via1(end, s_bias)
     mirrored(bias_drop)
 
     tap_strip("p", -HALF_WIDTH, HALF_WIDTH, tap_top, inset=600)
-    return inverters_p(tap_top - TAP_HEIGHT, g, s)
+    return inverters_p(tap_top - TAP_HEIGHT, g, s, s_bias)
 
 
-def inverters_p(y, g, s):
+def inverters_p(y, g, s, s_bias):
     """PMOS halves of the code inverters in an n-well ring, then bias parts."""
     well_top = y - MARGIN
     t = {f"trim{b}": well_top - TAP_HEIGHT - MARGIN - TRACK * b for b in range(6)}
@@ -708,7 +729,7 @@ def inverters_p(y, g, s):
     bias_y = res_bottom + RES_WIDTH // 2
     track(head_x, BIAS_X, bias_y)
     via1(head_x, bias_y)
-    trunk(BIAS_X, bias_y, s[6])
+    trunk(BIAS_X, bias_y, s_bias)
 
     # vdd from the top strap down the outer edge to the inverters and resistor
     rect("metal3", SUPPLY_X - TRUNK_WIDTH // 2, res_top - RES_WIDTH // 2 - TRUNK_WIDTH // 2,
