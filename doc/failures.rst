@@ -119,47 +119,101 @@ converter. The run that showed it is named where one did.
    cannot be used, so the static return of 5.7 stays. The reset current in
    those runs was 1.4 uA at ss and 4.0 uA at ff, above 0.5 uA even then.
 
-2.12 The trim span of the redrawn pair at ss_1v62_m40C is 28.75 mV against
-   the 31 mV that covers 4 sigma of the pre-trim offset each way. It cannot
-   be raised with the unit current alone, because the step at sf_1v98_125C
-   is about twice the step at ss, so a 31 mV span at ss would need about
-   1 mV a step there.
-   ``cmp`` on the extracted pair (nominal, 2026-12-25) gave the figures in
-   the table below for the bias resistor of 1350 um and for one of 1215 um.
+2.12 With a unit of every weight switched on at every code, on one rail or
+   the other, the pair drew 16.7 uA at rest at tt (5.7). The bank is now sign
+   and magnitude. Rail n sinks two units for each code above 32 and rail p
+   two for each code below, bit 5 picks the rail through a sign switch that
+   its bits share, and every idle unit is parked on bias through its bit or
+   the sign. Rail p has two extra units for the codes up to 31, and rail n
+   two that stay parked, so both drains carry the same load. The code and
+   the unit gates stay static, so nothing is switched at the clock edge.
+   The table below gives the pair's current with both clocks low
+   (extracted pair, nominal, 2026-12-25). Code 32 is the ``cmp`` bench, and
+   codes 0 and 63 come from a separate transient of both comparators at
+   each end of the range.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Span, 1350 um
-        - Step, 1350 um
-        - Span, 1215 um
-        - Step, 1215 um
+        - Code 32
+        - Code 0
+        - Code 63
+        - Old bank, code 32
+      * - tt_1v80_27C
+        - 2.22 uA
+        - 16.64 uA
+        - 16.16 uA
+        - 16.71 uA
       * - ss_1v62_m40C
-        - 28.75 mV
-        - 0.46 mV
-        - 30.25 mV
-        - 0.48 mV
-      * - fs_1v62_m40C
-        - 25.5 mV
-        - 0.41 mV
-        - 27.25 mV
-        - 0.43 mV
+        - 1.67 uA
+        - 12.57 uA
+        - 12.22 uA
+        - 12.63 uA
       * - ff_1v98_125C
-        - 50.5 mV
-        - 0.80 mV
+        - 3.26 uA
+        - 21.22 uA
+        - 21.10 uA
+        - 21.63 uA
+
+   Each code away from 32 adds 0.23 uA at tt to its comparator. Over the 40
+   seeds of ``cmp`` at ss_1v62_m40C the trims lay 7.8 codes from 32 on
+   average, which puts a typical pair near 5.7 uA at tt. The rest at code 32
+   is the two bias branches (1350 um of res_high_po into eight units each),
+   which alone exceed the 0.5 uA of the reset-current row. Near code 32 no
+   trim current helps the drains down, so the decision time at ss rose from
+   2.25 ns to 2.375 ns nominal, and from 2.315 ns to 2.44 ns in the slowest
+   of the 40 seeds. The half step that the old code 32 left on rail n is
+   gone, and the trip at code 32 is 0.28 mV at tt, ss and ff.
+
+2.13 The trim span at ss_1v62_m40C is 27.25 mV (28.75 mV with the old bank)
+   against the 31 mV that covers 4 sigma of the pre-trim offset each way.
+   It cannot be raised with the unit current alone, because the step at
+   sf_1v98_125C is about twice the step at ss, so a 31 mV span at ss would
+   need about 1 mV a step there. ``cmp`` on the extracted pair (nominal,
+   2026-12-25) gave the figures in the table below. The skewed corners ran
+   from a configuration outside ``signoff/`` and are not held by a row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Span
+        - Largest step
+        - Decision time
+      * - ss_1v62_m40C
+        - 27.25 mV
+        - 0.47 mV
+        - 2.375 ns
+      * - fs_1v62_m40C
+        - 24.5 mV
+        - 0.44 mV
+        - 2.245 ns
+      * - sf_1v62_m40C
+        - 32.75 mV
+        - 0.56 mV
+        - 1.90 ns
+      * - tt_1v80_27C
+        - 36.5 mV
+        - 0.61 mV
+        - 1.68 ns
+      * - fs_1v98_125C
+        - 44.0 mV
+        - 0.72 mV
+        - 1.735 ns
+      * - ff_1v98_125C
+        - 48.0 mV
+        - 0.78 mV
+        - 1.32 ns
+      * - sf_1v98_125C
         - 53.5 mV
         - 0.85 mV
-      * - sf_1v98_125C
-        - 57.0 mV
-        - 0.90 mV
-        - 60.5 mV
-        - 0.96 mV
+        - 1.415 ns
 
-   The shorter resistor gave 1.5 mV more span for 10% more static current
-   and left 4% of margin on the step at sf_1v98_125C, so the resistor stays
-   at 1350 um. The skewed corners were run from a configuration outside
-   ``signoff/`` and are not held by a row.
+   With the old bank, a bias resistor of 1215 um in place of 1350 um raised
+   the span at ss from 28.75 mV to 30.25 mV and the step at sf_1v98_125C from
+   0.90 mV to 0.96 mV, for 10% more unit current, so the resistor stays at
+   1350 um.
 
 3 Sampling switch and short
 ===========================
@@ -409,8 +463,8 @@ converter. The run that showed it is named where one did.
    each input net now carries about 12 fF more than before. That adds to
    the top-plate parasitic, so the full scale falls by about 0.4%.
 
-5.13 The extracted figures of the redrawn pair (``make layout``,
-   2026-12-25) are given in the table below.
+5.13 The extracted figures of the redrawn pair with the sign and magnitude
+   bank of 2.12 (``make layout``, 2026-12-25) are given in the table below.
 
    .. list-table::
       :header-rows: 1
@@ -419,8 +473,8 @@ converter. The run that showed it is named where one did.
         - p net
         - n net
       * - drain_p, drain_n
-        - 14.630 fF
-        - 14.627 fF
+        - 14.741 fF
+        - 14.738 fF
       * - latch_p, latch_n
         - 8.535 fF
         - 8.549 fF
@@ -434,12 +488,16 @@ converter. The run that showed it is named where one did.
         - 1.549 fF
         - 1.505 fF
 
-   The pair has 176 devices after the merge, against 174 before, and an
-   area of 21,450 um2 against 32,403 um2. ``cmp`` on the extracted pair
-   (nominal, 2026-12-25) gives a decision time of 2.25 ns at ss_1v62_m40C,
-   and trips at code 32 of 0.66 mV at tt_1v80_27C, 0.47 mV at ss_1v62_m40C
-   and 0.66 mV at ff_1v98_125C, of which about half a trim step comes from
-   the one unit more that code 32 selects on rail n.
+   The pair has 196 devices after the merge, against 174 before, and an
+   area of 21,574 um2 against 32,403 um2. ``signoff run
+   signoff/comppair.toml`` (2026-12-25) ends SIGNOFF PASS, with a decision
+   time of 2.375 ns at ss_1v62_m40C and a trip at code 32 of 0.28 mV at all
+   three corners. Its clock-track fault gives 1.03 to 1.78 mV, and a wider
+   clock track in the fault gives 1.22 mV at ss_1v62_m40C and 1.59 mV at
+   tt_1v80_27C, so the committed fault uses the wider track. ``ramp5`` at
+   tt_1v80_27C on the pair as drawn before the bank of 2.12 (176 devices)
+   took 126,098 transient iterations and 571.6 s on a shared machine, with
+   0.77 LSB of code error and a full scale of 1.174 V.
 
 6 Simulation cost
 =================
