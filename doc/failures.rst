@@ -492,12 +492,37 @@ converter. The run that showed it is named where one did.
    area of 21,574 um2 against 32,403 um2. ``signoff run
    signoff/comppair.toml`` (2026-12-25) ends SIGNOFF PASS, with a decision
    time of 2.375 ns at ss_1v62_m40C and a trip at code 32 of 0.28 mV at all
-   three corners. Its clock-track fault gives 1.03 to 1.78 mV, and a wider
-   clock track in the fault gives 1.22 mV at ss_1v62_m40C and 1.59 mV at
-   tt_1v80_27C, so the committed fault uses the wider track. ``ramp5`` at
-   tt_1v80_27C on the pair as drawn before the bank of 2.12 (176 devices)
-   took 126,098 transient iterations and 571.6 s on a shared machine, with
-   0.77 LSB of code error and a full scale of 1.174 V.
+   three corners. Its clock-track fault gives 1.22 mV at ss_1v62_m40C,
+   1.59 mV at tt_1v80_27C and 2.16 mV at ff_1v98_125C. A clock track of the
+   normal width gave only 1.03 mV at ss, so the fault draws it wider.
+
+   ``ramp5`` at tt_1v80_27C (2026-12-25, trims at code 32, other blocks as
+   schematics) gave the figures in the table below on the redrawn pair,
+   with the old bank (176 devices) and with the sign and magnitude bank
+   (196 devices). The machine was shared, so the iterations measure the
+   work better than the times.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Iterations
+        - Time
+        - Code error
+        - Full scale
+        - Supply
+      * - old
+        - 126,098
+        - 571.6 s
+        - 0.77 LSB
+        - 1.174 V
+        - 77.7 uA
+      * - sign and magnitude
+        - 126,111
+        - 560.3 s
+        - 0.82 LSB
+        - 1.174 V
+        - 65.0 uA
 
 6 Simulation cost
 =================
