@@ -99,6 +99,122 @@ converter. The run that showed it is named where one did.
    read 4.7 ns after the clock, which gives the same trip as 7.7 ns and costs
    22 s against 18 s a nominal run at ss.
 
+2.11 A minimum foot under every trim unit, switched by the comparator's clock
+   and the unit's code bit, reversed the trim. Each rail had 63 feet of
+   0.55/0.15 um, driven from a gated supply by one enable a bit and rail, so
+   the pair drew no trim current in reset. On the schematic at ss_1v62_m40C
+   (``cmp``, nominal, 2026-12-25) both searches ran to code 63 and the span
+   was -98.75 mV. The enable reached 0.97 V only 0.3 ns after ``clka``,
+   when the drains had already fallen to 1.06 V, and its edge lifted the
+   selected unit sources from 0.32 V to 0.40 V before the feet pulled them
+   down. The decision then followed the channel charge that the 0.5/4 um
+   units took from their drains as their sources fell, about four times the
+   effect of their current over the 0.25 ns of integration. Units of 2/1 um
+   still gave -14.25 mV at ss and -44.25 mV at ff_1v98_125C. An enable
+   driven 1 ns and 3 ns ahead of the clock by a bench source turned the trim
+   the right way, but the span was only 11.25 mV and 14.25 mV at ss
+   (32.25 mV with static units), because the units' gate charge pulls the
+   bias node down and it recovers through the 1350 um resistor over
+   microseconds. A unit that is switched at the comparator's own clock edge
+   cannot be used, so the static return of 5.7 stays. The reset current in
+   those runs was 1.4 uA at ss and 4.0 uA at ff, above 0.5 uA even then.
+
+2.12 With a unit of every weight switched on at every code, on one rail or
+   the other, the pair drew 16.7 uA at rest at tt (5.7). The bank is now sign
+   and magnitude. Rail n sinks two units for each code above 32 and rail p
+   two for each code below, bit 5 picks the rail through a sign switch that
+   its bits share, and every idle unit is parked on bias through its bit or
+   the sign. Rail p has two extra units for the codes up to 31, and rail n
+   two that stay parked, so both drains carry the same load. The code and
+   the unit gates stay static, so nothing is switched at the clock edge.
+   The table below gives the pair's current with both clocks low
+   (extracted pair, nominal, 2026-12-25). Code 32 is the ``cmp`` bench, and
+   codes 0 and 63 come from a separate transient of both comparators at
+   each end of the range.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code 32
+        - Code 0
+        - Code 63
+        - Old bank, code 32
+      * - tt_1v80_27C
+        - 2.22 uA
+        - 16.64 uA
+        - 16.16 uA
+        - 16.71 uA
+      * - ss_1v62_m40C
+        - 1.67 uA
+        - 12.57 uA
+        - 12.22 uA
+        - 12.63 uA
+      * - ff_1v98_125C
+        - 3.26 uA
+        - 21.22 uA
+        - 21.10 uA
+        - 21.63 uA
+
+   Each code away from 32 adds 0.23 uA at tt to its comparator. Over the 40
+   seeds of ``cmp`` at ss_1v62_m40C the trims lay 7.8 codes from 32 on
+   average, which puts a typical pair near 5.7 uA at tt. The rest at code 32
+   is the two bias branches (1350 um of res_high_po into eight units each),
+   which alone exceed the 0.5 uA of the reset-current row. Near code 32 no
+   trim current helps the drains down, so the decision time at ss rose from
+   2.25 ns to 2.375 ns nominal, and from 2.315 ns to 2.44 ns in the slowest
+   of the 40 seeds. The half step that the old code 32 left on rail n is
+   gone, and the trip at code 32 is 0.28 mV at tt, ss and ff.
+
+2.13 The trim span at ss_1v62_m40C is 27.25 mV (28.75 mV with the old bank)
+   against the 31 mV that covers 4 sigma of the pre-trim offset each way.
+   It cannot be raised with the unit current alone, because the step at
+   sf_1v98_125C is about twice the step at ss, so a 31 mV span at ss would
+   need about 1 mV a step there. ``cmp`` on the extracted pair (nominal,
+   2026-12-25) gave the figures in the table below. The skewed corners ran
+   from a configuration outside ``signoff/`` and are not held by a row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Span
+        - Largest step
+        - Decision time
+      * - ss_1v62_m40C
+        - 27.25 mV
+        - 0.47 mV
+        - 2.375 ns
+      * - fs_1v62_m40C
+        - 24.5 mV
+        - 0.44 mV
+        - 2.245 ns
+      * - sf_1v62_m40C
+        - 32.75 mV
+        - 0.56 mV
+        - 1.90 ns
+      * - tt_1v80_27C
+        - 36.5 mV
+        - 0.61 mV
+        - 1.68 ns
+      * - fs_1v98_125C
+        - 44.0 mV
+        - 0.72 mV
+        - 1.735 ns
+      * - ff_1v98_125C
+        - 48.0 mV
+        - 0.78 mV
+        - 1.32 ns
+      * - sf_1v98_125C
+        - 53.5 mV
+        - 0.85 mV
+        - 1.415 ns
+
+   With the old bank, a bias resistor of 1215 um in place of 1350 um raised
+   the span at ss from 28.75 mV to 30.25 mV and the step at sf_1v98_125C from
+   0.90 mV to 0.96 mV, for 10% more unit current, so the resistor stays at
+   1350 um.
+
 3 Sampling switch and short
 ===========================
 
@@ -319,6 +435,94 @@ converter. The run that showed it is named where one did.
    to 27.9 ns after ``clks`` fell. With the chain still in normal
    conversions, ``ramp5`` at ss_1v62_m40C (2026-12-24) gives 0.62 LSB of
    code error and 48.4 ns of slack.
+
+5.10 The drawn pair put more wiring on the p net of every matched pair than
+   on the n net (drain 17.06 against 15.92 fF, latch 12.24 against
+   11.26 fF, input 13.43 against 12.15 fF), and the clock coupled 0.325 fF
+   to drain_n against 0.090 fF to drain_p, because the generator spread its
+   tracks in name order and searched for free trunk positions. The pair is
+   now drawn by a short script: each comparator's left half carries the p
+   nets and its right half is the same drawing mirrored, the clock trunk
+   takes the axis, and the tail joins on two mirrored trunks.
+   ``layout/symmetry.py`` reads the extracted netlist and holds every
+   matched pair within 3% and the clock's coupling to the two sides within
+   10%. Every matched row now ends in two real dummies on the supply or the
+   tail, the diode is four unit stripes at each end of the bias bar, and
+   every tap is strapped in metal 1 with contacts along its length. The
+   extracted figures are given in 5.13.
+
+5.11 The first mirrored draw left latch_p carrying 1.6% more wiring than
+   latch_n (8.154 against 8.022 fF). The two latch nets cross the axis on
+   two tracks, and only the upper one had the vdd shield beside it. A
+   second vdd shield under the lower track gives 8.535 against 8.549 fF.
+
+5.12 Without shields the input buses differed by 6% (23.6 against 25.0 fF),
+   because only inn, the lower bus, had the vdd strap as a neighbour. A vss
+   line over inp at the same distance gives 25.25 against 25.35 fF. Both
+   buses run the full width of the pair so that they have one length, and
+   each input net now carries about 12 fF more than before. That adds to
+   the top-plate parasitic, so the full scale falls by about 0.4%.
+
+5.13 The extracted figures of the redrawn pair with the sign and magnitude
+   bank of 2.12 (``make layout``, 2026-12-25) are given in the table below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net pair
+        - p net
+        - n net
+      * - drain_p, drain_n
+        - 14.741 fF
+        - 14.738 fF
+      * - latch_p, latch_n
+        - 8.535 fF
+        - 8.549 fF
+      * - inp, inn
+        - 25.25 fF
+        - 25.35 fF
+      * - clock to drain
+        - 0.169 fF
+        - 0.169 fF
+      * - clock to latch
+        - 1.549 fF
+        - 1.505 fF
+
+   The pair has 196 devices after the merge, against 174 before, and an
+   area of 21,574 um2 against 32,403 um2. ``signoff run
+   signoff/comppair.toml`` (2026-12-25) ends SIGNOFF PASS, with a decision
+   time of 2.375 ns at ss_1v62_m40C and a trip at code 32 of 0.28 mV at all
+   three corners. Its clock-track fault gives 1.22 mV at ss_1v62_m40C,
+   1.59 mV at tt_1v80_27C and 2.16 mV at ff_1v98_125C. A clock track of the
+   normal width gave only 1.03 mV at ss, so the fault draws it wider.
+
+   ``ramp5`` at tt_1v80_27C (2026-12-25, trims at code 32, other blocks as
+   schematics) gave the figures in the table below on the redrawn pair,
+   with the old bank (176 devices) and with the sign and magnitude bank
+   (196 devices). The machine was shared, so the iterations measure the
+   work better than the times.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Iterations
+        - Time
+        - Code error
+        - Full scale
+        - Supply
+      * - old
+        - 126,098
+        - 571.6 s
+        - 0.77 LSB
+        - 1.174 V
+        - 77.7 uA
+      * - sign and magnitude
+        - 126,111
+        - 560.3 s
+        - 0.82 LSB
+        - 1.174 V
+        - 65.0 uA
 
 6 Simulation cost
 =================
