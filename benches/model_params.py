@@ -31,6 +31,13 @@ NOISE_LOW_HZ = 1e3
 SAMPLE_LEVELS       = (2, 3, 4, 5)
 SAMPLE_LINEARITY_MV = 2.34
 
+# The blocks that beisar_core builds first, in its order. A deck that builds
+# any of them starts with the same run of instances, so that ngspice, which
+# draws mismatch in building order, gives each block the core's draw.
+PREFIX = ("comppair", "cdac", "cdac", "bootsw", "bootsw", "calshort")
+
+CENTRE_CODE = 32
+
 TIMING_NAMES = ("t_clka_ns", "t_clka_cal_ns", "t_write_ns", "t_set_mode0_ns",
                 "t_set_mode1_ns", "t_eoc_ns")
 
@@ -201,6 +208,16 @@ def fit_sampling(raw):
     return {"sample_gain": gain, "sample_offset_mv": offset * 1e3}
 
 
+def plate_common(raw):
+    """Mean common mode of the held plates in V, the level of the comparator
+    run. It is not a model parameter."""
+    levels = [need(raw, ("sample_common", n), "sampling") for n in SAMPLE_LEVELS]
+    mean = sum(levels) / len(levels)
+    if not 0.8 < mean < 1.0 or max(levels) - min(levels) > 0.01:
+        raise ParamError(f"sampling: held common modes {levels} are implausible")
+    return mean
+
+
 def noise_rms(spectrum, window):
     """Input-referred rms voltage of a density spectrum (V/rtHz against Hz)
     seen through an integration of length window: the integral of
@@ -328,7 +345,9 @@ def probe_subckt(netlist):
 
 def write_deck(path, block, lines):
     with open(os.path.join(DECKS, block)) as handle:
-        text = handle.read().split("\n", 1)
+        text = handle.read()
+    check_prefix(instances(text), block)
+    text = text.split("\n", 1)
     with open(path, "w") as handle:
         handle.write(text[0] + "\n")
         for line in lines:
@@ -353,6 +372,164 @@ def run_deck(directory, name, block, lines):
         raise ParamError(f"{name}: ngspice exited with {status} (see {log})")
     check_log(name, text)
     return text, cpu
+
+
+# ==============================================================================
+# Building order
+# ==============================================================================
+
+def joined_lines(text):
+    """Lines of a netlist with their + continuations joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def instances(text):
+    """Cell of every subcircuit call of the top level, in order."""
+    cells, depth, control = [], 0, False
+    for line in joined_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif not control and depth == 0 and word.startswith("x"):
+            nodes = [field for field in line.split()[1:] if "=" not in field]
+            if not nodes:
+                raise ParamError(f"instance without a cell: {line}")
+            cells.append(nodes[-1].lower())
+    return cells
+
+
+def core_instances(path=CORE):
+    """Cell of every instance inside .subckt beisar_core, in order."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+beisar_core\b.*?\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise ParamError(f"{path}: no .subckt beisar_core")
+    return instances(match.group(1))
+
+
+def check_prefix(cells, where):
+    """Every block of the prefix that a deck builds must come after the same
+    instances as in the core: the deck opens with the core's prefix up to its
+    last such block, or with the whole prefix."""
+    cells = ["comppair" if cell == "comppair_probe" else cell for cell in cells]
+    built = [index for index, cell in enumerate(cells) if cell in PREFIX]
+    if not built:
+        return
+    length = min(built[-1] + 1, len(PREFIX))
+    if tuple(cells[:length]) != PREFIX[:length]:
+        raise ParamError(f"{where}: instances open with {cells[:length]}, not {list(PREFIX[:length])} "
+                         "as in beisar_core")
+
+
+# ==============================================================================
+# Drawn device parameters
+# ==============================================================================
+# One device of the pair and one MIM unit of the array are read back with @
+# in a parameter deck and in a converter deck of the same seed. Equal values
+# show that both decks drew the block's mismatch alike.
+
+FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MIM  = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def subckt_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?\n(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not match:
+        raise ParamError(f"netlist: no .subckt {name}")
+    return joined_lines(match.group(1))
+
+
+def drawn_probes(netlist):
+    """{block: device path inside the block, with its @ parameter}."""
+    probes = {}
+    for line in subckt_body(netlist, "comppair"):
+        fields = line.split()
+        cell = [field for field in fields[1:] if "=" not in field][-1].lower()
+        if fields[0].lower().startswith("x") and cell in FETS:
+            probes["comppair"] = f"m.{{path}}.{fields[0].lower()}.m{cell}[delvto]"
+            break
+    for line in subckt_body(netlist, "cdac"):
+        fields = line.split()
+        cell = [field for field in fields[1:] if "=" not in field][-1].lower()
+        if fields[0].lower().startswith("x") and cell == MIM and "[" not in fields[0]:
+            probes["cdac"] = f"c.{{path}}.{fields[0].lower()}.c1[capacitance]"
+            break
+    for block in ("comppair", "cdac"):
+        if block not in probes:
+            raise ParamError(f"netlist: no device of {block} to read back")
+    return probes
+
+
+def probe_lines(probes, paths):
+    """A .control block that prints the probed parameters, paths being the
+    instance path of each block in the deck."""
+    lines = [".control", "set numdgt=12"]
+    for block, path in paths.items():
+        lines.append(f"print @{probes[block].format(path=path)}")
+    return lines + [".endc"]
+
+
+def read_drawn(log, probes, paths, where):
+    values = {}
+    for block, path in paths.items():
+        name = re.escape("@" + probes[block].format(path=path))
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M | re.I)
+        if len(found) != 1:
+            raise ParamError(f"{where}: the drawn parameter of {block} was not printed once")
+        values[block] = number(found[0], f"{where} drawn {block}")
+    return values
+
+
+def compare_drawn(converter, blocks, tolerance=1e-9):
+    """Lines comparing drawn values; raises when a block differs."""
+    lines = []
+    for block in sorted(blocks):
+        if block not in converter:
+            raise ParamError(f"drawn parameter of {block} missing from the converter deck")
+        left, right = converter[block], blocks[block]
+        lines.append(f"drawn {block}: converter {left:.10g}, parameter deck {right:.10g}")
+        if abs(left - right) > tolerance * max(abs(left), abs(right), 1e-30):
+            raise ParamError(f"{block} drew {right:.10g} in its parameter deck but {left:.10g} "
+                             "in the converter, so the decks build in different orders")
+    return lines
+
+
+def drawn_path(params):
+    """The drawn values are kept beside their parameter file."""
+    return os.path.splitext(params)[0] + "_drawn.txt"
+
+
+def write_drawn(path, values):
+    with open(path, "w") as handle:
+        for block in sorted(values):
+            handle.write(f"{block} {values[block]:.12g}\n")
+
+
+def read_drawn_file(path):
+    values = {}
+    with open(path) as handle:
+        for number_, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 2 or fields[0] in values:
+                raise ParamError(f"{path}:{number_}: unreadable line")
+            values[fields[0]] = number(fields[1], f"{path}:{number_}")
+    return values
 
 
 # ==============================================================================
@@ -437,6 +614,57 @@ def compare_cmp(figures, values, trip_tolerance_mv=0.25, span_tolerance=0.03):
 
 
 # ==============================================================================
+# Check against the converter's trim search
+# ==============================================================================
+# ramp5mm searches each trim from the top bit down on cal-mode conversions,
+# where the plates are shorted, and keeps a trial code while the comparator
+# still reads high, that is while its trip lies below zero. The search thus
+# ends at the code c below the zero crossing of the trip, and the file's own
+# crossing must lie between c and c + 1, widened by a tenth of a step.
+
+def trip_at(values, comparator, code):
+    """Trip in mV of a comparator at a trim code, from the file."""
+    trip = values[f"trip_{comparator}_mv"]
+    for n in TRIM_BITS:
+        difference = ((code >> n) & 1) - ((CENTRE_CODE >> n) & 1)
+        trip += difference * values[f"trim_{comparator}_bit{n}_mv"]
+    return trip
+
+
+def crossing(values, comparator):
+    """Fractional trim code where the file's trip crosses zero, or the end
+    code when it never does."""
+    trips = [trip_at(values, comparator, code) for code in range(64)]
+    if trips[0] >= 0:
+        return 0.0
+    for code in range(63):
+        if trips[code] < 0 <= trips[code + 1]:
+            return code + -trips[code] / (trips[code + 1] - trips[code])
+    return 63.0
+
+
+def compare_search(figures, values, margin=0.1):
+    """Lines comparing the converter's trim codes with the file; raises when
+    a crossing lies outside its code's step."""
+    lines = []
+    for c in COMPARATORS:
+        key = f"code_{c}"
+        if key not in figures or len(figures[key]) != 1:
+            raise ParamError(f"ramp: {key} missing or printed twice")
+        code = figures[key][0]
+        if code != int(code) or not 0 <= code <= 63:
+            raise ParamError(f"ramp: {key} = {code} is no trim code")
+        code = int(code)
+        predicted = crossing(values, c)
+        low, high = code - margin, code + 1 + margin
+        lines.append(f"trim {c}: converter {code}, file crosses zero at {predicted:.3f}")
+        if not low <= predicted <= high:
+            raise ParamError(f"trim {c}: the file's trip crosses zero at code {predicted:.3f}, "
+                             f"outside {low:.1f} to {high:.1f} where the converter's search ended")
+    return lines
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -453,6 +681,8 @@ def main(argv=None):
     parser.add_argument("--out", help="parameter file to write")
     parser.add_argument("--check-cmp", nargs=2, metavar=("CMP_LOG", "PARAMS"),
                         help="compare a parameter file with a cmp run at the same corner")
+    parser.add_argument("--check-search", nargs=2, metavar=("RAMP_LOG", "PARAMS"),
+                        help="compare a parameter file with ramp5mm's trim codes of the same sample")
     parser.add_argument("--only", default=",".join(GROUPS),
                         help="comma-separated groups: " + ", ".join(GROUPS))
     parser.add_argument("--print", action="store_true", dest="report",
@@ -470,6 +700,17 @@ def main(argv=None):
             return 1
         print("trip and trim steps agree with cmp")
         return 0
+    if args.check_search:
+        try:
+            with open(args.check_search[0]) as handle:
+                figures = read_cmp(handle.read())
+            for line in compare_search(figures, read_file(args.check_search[1])):
+                print(line)
+        except (ParamError, OSError) as error:
+            print(f"model_params: {error}", file=sys.stderr)
+            return 1
+        print("trim codes agree with the converter's search")
+        return 0
     if not args.out:
         parser.error("--out is needed")
 
@@ -478,6 +719,8 @@ def main(argv=None):
         for group in groups:
             if group not in GROUPS:
                 raise ParamError(f"unknown group {group}")
+        if "comparators" in groups and "sampling" not in groups:
+            raise ParamError("the comparator run needs the common mode of the sampling run")
         env = environment()
         directory = env["SIGNOFF_DIR"]
         header = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
@@ -488,22 +731,33 @@ def main(argv=None):
                   "vdd_v": number(env["SIGNOFF_VDD"], "SIGNOFF_VDD")}
         times = []
 
+        check_prefix(core_instances(), "beisar_core")
+        probes = drawn_probes(netlist)
+        drawn = {}
+
         if "array" in groups:
             wiring = core_wiring()
             lines = header + [f".param cwire_topp={wiring['cwtopp']} cwire_topn={wiring['cwtopn']}"]
-            log, cpu = run_deck(directory, "array", "array.sp", lines)
+            paths = {"cdac": "xarrp"}
+            log, cpu = run_deck(directory, "array", "array.sp", lines + probe_lines(probes, paths))
             times.append(("array", cpu))
             values.update(fit_array(read_raw("array", log)))
+            drawn.update(read_drawn(log, probes, paths, "array"))
 
         if "sampling" in groups:
             wiring = core_wiring()
             lines = header + [f".param cwire_topp={wiring['cwtopp']} cwire_topn={wiring['cwtopn']}"]
             log, cpu = run_deck(directory, "sampling", "sampling.sp", lines)
             times.append(("sampling", cpu))
-            values.update(fit_sampling(read_raw("sampling", log)))
+            raw = read_raw("sampling", log)
+            values.update(fit_sampling(raw))
+            common = plate_common(raw)
 
         if "comparators" in groups:
-            log, cpu = run_deck(directory, "comparators", "comparators.sp", header)
+            paths = {"comppair": "xdut"}
+            lines = header + [f".param plate_common={common:.6f}"] + probe_lines(probes, paths)
+            log, cpu = run_deck(directory, "comparators", "comparators.sp", lines)
+            drawn.update(read_drawn(log, probes, paths, "comparators"))
             times.append(("comparators", cpu))
             probe = os.path.join(directory, "comppair_probe.spice")
             with open(probe, "w") as handle:
@@ -535,6 +789,7 @@ def main(argv=None):
         with open(args.out, "w") as handle:
             handle.write(format_file(values, os.environ.get("SIGNOFF_CORNER", "?"),
                                      os.environ.get("SIGNOFF_SEED", "")))
+        write_drawn(drawn_path(args.out), drawn)
     except (ParamError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

@@ -8,19 +8,19 @@
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 eoc
 
 * ==============================================================================
-* Sampling
+* Measured blocks
 * ==============================================================================
+* These six instances must stay first and in this order. ngspice draws
+* mismatch in the order it builds devices, and the model's parameter decks
+* build the same six first, so each block gets the draw it has here.
 
-xswp   vip topp trk trkb vdd vss  bootsw
-xswn   vin topn trk trkb vdd vss  bootsw
-xshort topp topn shrt shrtb vdd vss  calshort
+xcmp topp topn clka clkb outpa outna outpb outnb
++ trima5 trima4 trima3 trima2 trima1 trima0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++ vdd vss  comppair
 
-* ==============================================================================
-* Capacitor arrays
-* ==============================================================================
 * The N array is the same cell with its rails swapped, so a P decision lowers
 * topp and raises topn by the same weight.
-
 xdacp topp
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
@@ -30,14 +30,13 @@ xdacn topn
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 + vref vdd vss  cdac
 
-* ==============================================================================
-* Comparators and timing
-* ==============================================================================
+xswp   vip topp trk trkb vdd vss  bootsw
+xswn   vin topn trk trkb vdd vss  bootsw
+xshort topp topn shrt shrtb vdd vss  calshort
 
-xcmp topp topn clka clkb outpa outna outpb outnb
-+ trima5 trima4 trima3 trima2 trima1 trima0
-+ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
-+ vdd vss  comppair
+* ==============================================================================
+* Timing
+* ==============================================================================
 
 xclk clks mode cal outpa outna outpb outnb written done
 + trk trkb shrt shrtb clka clkb rst vdd vss  clkgen

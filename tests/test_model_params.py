@@ -162,6 +162,28 @@ def test_sampling_missing_level_fails():
         mp.fit_sampling(raw)
 
 
+def common_raw(levels=(0.8895, 0.8903, 0.8899, 0.8911)):
+    return {("sample_common", n): level for n, level in zip(mp.SAMPLE_LEVELS, levels)}
+
+
+def test_plate_common_is_the_mean():
+    assert mp.plate_common(common_raw()) == pytest.approx(0.8902, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [(0.45, 0.45, 0.45, 0.45), (1.78, 1.78, 1.78, 1.78),
+                                    (0.88, 0.90, 0.89, 0.905)])
+def test_plate_common_implausible_fails(levels):
+    with pytest.raises(mp.ParamError):
+        mp.plate_common(common_raw(levels))
+
+
+def test_plate_common_missing_level_fails():
+    raw = common_raw()
+    del raw[("sample_common", 2)]
+    with pytest.raises(mp.ParamError):
+        mp.plate_common(raw)
+
+
 def test_sampling_clka_before_the_edge_fails():
     raw = sampling_raw()
     raw[("sample_wait", 3)] = -0.1e-9

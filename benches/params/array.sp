@@ -41,8 +41,21 @@ rmetern chargen  0 1e12
 ileakn  chargen  0 0
 
 * ==============================================================================
-* Arrays
+* Blocks on the plates, in the core's order
 * ==============================================================================
+* The pair, the arrays, the switches and the short are built in the order of
+* beisar_core, so that each gets the core's mismatch draw. Switches held
+* open, the short off, both comparators in reset, trims at 32.
+
+vclka   clka     0 0
+vclkb   clkb     0 0
+vhi     hi       0 {vdd}
+xcmp topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
+cpa     outpa    0 15f
+cna     outna    0 15f
+cpb     outpb    0 15f
+cnb     outnb    0 15f
+
 * Each side's drivers have their own inputs, rising in turn tweight apart:
 * half a of bit 9, half b of bit 9, and so on down to the bit-1 unit. Half a
 * rests on vref and falls, half b rests on vss and rises. In the core the N
@@ -71,11 +84,7 @@ xarrp topp pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 0
 xarrn topn pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 0
 +       vref vdd 0 cdac
 
-* ==============================================================================
-* Other blocks on the plates, as joined in the core
-* ==============================================================================
-* Switches held open, the short off, both comparators in reset, trims at 32.
-
+* switches and short
 vinp    inp_src  0 {vcm}
 rinp    inp_src  vinp 50
 vinn    inn_src  0 {vcm}
@@ -85,15 +94,6 @@ vholdb  holdb    0 {vdd}
 xswp    vinp topp hold holdb vdd 0 bootsw
 xswn    vinn topn hold holdb vdd 0 bootsw
 xshort  topp topn hold holdb vdd 0 calshort
-
-vclka   clka     0 0
-vclkb   clkb     0 0
-vhi     hi       0 {vdd}
-xcmp topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
-cpa     outpa    0 15f
-cna     outna    0 15f
-cpb     outpb    0 15f
-cnb     outnb    0 15f
 
 cwtopp  topp     0 {cwire_topp}
 cwtopn  topn     0 {cwire_topn}

@@ -21,6 +21,8 @@ vclks   clks    0       pwl(0 {vdd} 20n {vdd} 20.1n 0)
 * t_set in mode 1 (65 ns in some samples at ss_1v62_m40C) ends inside the
 * run. Each clock carries the core's 8 fF wiring estimate and about 12 fF
 * for the comparator's tail and reset gates, an estimate from their sizes.
+* Neither generator is built after the core's measured blocks, so neither has
+* the mismatch draw of the core's clkgen. timing.sp gives that one's delays.
 
 vlo     lo      0       0
 xclkc clks lo hi lo lo lo lo lo lo

@@ -10,9 +10,12 @@ BEISAR comparator parameters: trip, trim steps and decision time
 vdd     vdd     0       {vdd}
 
 * The 10 kohm feed gives 27 ns with the plate, so the plate is held during a
-* decision and the kickback stays on it as it would on the array.
-vsp     srcp    0       0.9
-vsn     srcn    0       0.9
+* decision and the kickback stays on it as it would on the array. The plates
+* sit at plate_common, the common mode that the sampling run holds, which
+* the script that runs this deck passes. It is about 10 mV below 0.9 V at
+* ss, and the trips move by up to 0.13 mV with it.
+vsp     srcp    0       {plate_common}
+vsn     srcn    0       {plate_common}
 rsp     srcp    inp     10k
 rsn     srcn    inn     10k
 cplp    inp     0       2.7p
@@ -22,8 +25,12 @@ cpln    inn     0       2.7p
 * Clocks and trim codes
 * ==============================================================================
 
-vclka   clka    0       pulse(0 {vdd} 0.3n 100p 100p 20n 40n)
-vclkb   clkb    0       pulse(0 0 0.3n 100p 100p 20n 40n)
+* Each clock reaches the pair through the last inverter of clkgen's clock
+* chain with the core's wiring estimate, so its edge is the converter's
+* (about 0.3 ns from 10% to 90% at ss). The trip follows the edge: ideal
+* 0.3 ns ramps moved it by about 0.15 mV at ss from ideal 0.1 ns ones.
+vclka   clkain  0       pulse({vdd} 0 0.3n 100p 100p 20n 40n)
+vclkb   clkbin  0       pulse({vdd} {vdd} 0.3n 100p 100p 20n 40n)
 
 vta5    ta5     0       {vdd}
 vta4    ta4     0       0
@@ -45,6 +52,11 @@ vtb0    tb0     0       0
 xdut inp inn clka clkb outpa outna outpb outnb ta5 ta4 ta3 ta2 ta1 ta0
 +    tb5 tb4 tb3 tb2 tb1 tb0 vdd 0 comppair
 
+xdrva   clkain  clka    vdd 0   gate_inv4
+xdrvb   clkbin  clkb    vdd 0   gate_inv4
+cwclka  clka    0       8f
+cwclkb  clkb    0       8f
+
 cpa     outpa   0       15f
 cna     outna   0       15f
 cpb     outpb   0       15f
@@ -62,6 +74,7 @@ set num_threads=1
 define trimbit(tcode, tweight) floor(tcode/tweight) - 2*floor(tcode/(2*tweight))
 
 let vsup      = 0
+let vcm       = 0
 let vhalf     = 0
 let side      = 0
 let code      = 32
@@ -118,6 +131,7 @@ compose levels values 0.001 0.01 0.1
 op
 let vsup  = v(vdd)
 let vhalf = vsup/2
+let vcm   = v(srcp)
 destroy all
 
 * ==============================================================================
@@ -138,12 +152,12 @@ let side = 0
 while side < 2
   if side = 0
     set sidename = a
-    alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
-    alter @vclkb[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
+    alter @vclka[pulse] = [ $&vsup 0 0.3n 100p 100p 20n 40n ]
+    alter @vclkb[pulse] = [ $&vsup $&vsup 0.3n 100p 100p 20n 40n ]
   else
     set sidename = b
-    alter @vclka[pulse] = [ 0 0 0.3n 100p 100p 20n 40n ]
-    alter @vclkb[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
+    alter @vclka[pulse] = [ $&vsup $&vsup 0.3n 100p 100p 20n 40n ]
+    alter @vclkb[pulse] = [ $&vsup 0 0.3n 100p 100p 20n 40n ]
   end
 
   let job = -1
@@ -197,8 +211,8 @@ while side < 2
       let step = 0
       while step < steps
         let mid  = (lo + hi)/2
-        let vpos = 0.9 + mid/2
-        let vneg = 0.9 - mid/2
+        let vpos = vcm + mid/2
+        let vneg = vcm - mid/2
         alter vsp dc = vpos
         alter vsn dc = vneg
         tran 100p 2.3n
@@ -297,8 +311,8 @@ while side < 2
     let polarity = 1
     while polarity > -2
       let mid = trip32 + polarity*levels[level]
-      let vpos = 0.9 + mid/2
-      let vneg = 0.9 - mid/2
+      let vpos = vcm + mid/2
+      let vneg = vcm - mid/2
       alter vsp dc = vpos
       alter vsn dc = vneg
       tran 50p 3.3n

@@ -57,12 +57,12 @@ vcal    cal     0       0
 vlo     lo      0       0
 vhi     hi      0       {vdd}
 
+xcmp    topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
+xdacp   topp lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
+xdacn   topn lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
 xswp    vip topp trk trkb vdd 0 bootsw
 xswn    vin topn trk trkb vdd 0 bootsw
 xshort  topp topn shrt shrtb vdd 0 calshort
-xdacp   topp lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
-xdacn   topn lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vdd 0 cdac
-xcmp    topp topn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
 xclk    clks mode cal outpa outna outpb outnb lo lo
 +       trk trkb shrt shrtb clka clkb rst vdd 0 clkgen
 
@@ -133,9 +133,11 @@ let vstart = v(clks)[0]/10
 * ==============================================================================
 * The input is read where clks falls through vdd/2, as the ramps read it,
 * and the plates where clka starts to rise (10% of vdd), before the
-* comparator's tail pulls on them.
+* comparator's tail pulls on them. Their common mode there sets the level of
+* the comparator run.
 
 let held = v(topp) - v(topn)
+let common = (v(topp) + v(topn))/2
 let input = v(vip) - v(vin)
 foreach n 2 3 4 5
   meas tran clks_fall_$n when v(clks)=vhalf fall=$n
@@ -144,10 +146,13 @@ foreach n 2 3 4 5
   meas tran input_$n find input at=$&ev
   let ev = clka_start_$n
   meas tran held_$n find held at=$&ev
+  meas tran common_$n find common at=$&ev
   let ev = input_$n
   echo "PARAM_RAW sample_input $n $&ev"
   let ev = held_$n
   echo "PARAM_RAW sample_held $n $&ev"
+  let ev = common_$n
+  echo "PARAM_RAW sample_common $n $&ev"
   let ev = clka_start_$n - clks_fall_$n
   echo "PARAM_RAW sample_wait $n $&ev"
 end

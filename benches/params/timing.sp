@@ -34,13 +34,21 @@ vcal    cal     0       0
 * ==============================================================================
 * Blocks as joined in the core
 * ==============================================================================
-* The arrays load the register's outputs as in the core, with their top
-* plates held at the common mode.
+* The pair comes first and the arrays, switches and short follow it on held
+* nodes of their own, as in beisar_core, so that every block gets the core's
+* mismatch draw. The register's outputs carry the array drivers' gates as
+* capacitors below.
 
 vhi     hi      0       {vdd}
-vtop    top     0       0.9
+vidle   idle    0       0.9
+vidlef  idleref 0       {vref}
 
 xcmp inp inn clka clkb outpa outna outpb outnb hi 0 0 0 0 0 hi 0 0 0 0 0 vdd 0 comppair
+xdacp   idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 idleref vdd 0 cdac
+xdacn   idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 idleref vdd 0 cdac
+xswp    idle idle 0 vdd vdd 0 bootsw
+xswn    idle idle 0 vdd vdd 0 bootsw
+xshort  idle idle 0 vdd vdd 0 calshort
 
 xclk clks mode cal outpa outna outpb outnb written done
 +    trk trkb shrt shrtb clka clkb rst vdd 0 clkgen
