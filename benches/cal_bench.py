@@ -24,13 +24,16 @@ import model_params  # noqa: E402
 # drawn pair (3.4 and 3.9 mV at ss_1v62_m40C), and the edge seeds put both
 # comparators 15 mV apart, about four sigma. Seeds 104 and 105 need about 31
 # steps of the tt trim, so the search ends at code 62 or 63 and 0 or 1, where
-# the rounding step must not wrap. Seed 0 keeps the trip points of
-# the parameter run itself.
+# the rounding step must not wrap. Seeds 106 and 107 lie beyond the trim
+# range of every corner and variant, so the search must end at an end code
+# and raise range_limit. Seed 0 keeps the trip points of the parameter run
+# itself. The parameter runs of the slow and fast corners get the plain
+# variant alone, which keeps their own steps and noise.
 
 OFFSET_SIGMA_MV = 4.5
 DRAWN_SEEDS     = range(1, 21)
 EDGE_SEEDS      = {101: (15.0, -15.0), 102: (-15.0, 15.0), 103: (0.0, 0.0),
-                   104: (-18.5, 18.5), 105: (18.5, -18.5)}
+                   104: (-18.5, 18.5), 105: (18.5, -18.5), 106: (40.0, -40.0), 107: (-40.0, 40.0)}
 RATES           = (5, 1)
 STEP_BOUND_MV   = 1.0      # largest trim step that the specification allows
 NOISE_BOUND_UV  = 500.0    # comparator noise bound at the hot corner
@@ -59,9 +62,23 @@ def offsets(seed):
     return (draw.gauss(0.0, OFFSET_SIGMA_MV), draw.gauss(0.0, OFFSET_SIGMA_MV))
 
 
-def case_list():
+FULL_CORNER = "tt_1v80_27C"
+
+
+def case_list(corner=FULL_CORNER):
     seeds = [0, *DRAWN_SEEDS, *EDGE_SEEDS]
-    return [(variant, seed, rate) for variant in VARIANTS for seed in seeds for rate in RATES]
+    variants = VARIANTS if corner == FULL_CORNER else ["run"]
+    return [(variant, seed, rate) for variant in variants for seed in seeds for rate in RATES]
+
+
+def beyond_range(text):
+    """True when a case's offsets put either trip's zero crossing outside
+    codes 0 to 63."""
+    try:
+        values = model_params.parse_file(text, "case")
+        return any(model_params.crossing(values, c) in (0.0, 63.0) for c in model_params.COMPARATORS)
+    except (model_params.ParamError, KeyError) as error:
+        raise Garbled(f"case file: {error}") from None
 
 
 # ==============================================================================
@@ -198,15 +215,24 @@ def main(argv=None):
         return 1
 
     # self-checking runs on the model
+    corner = os.environ.get("SIGNOFF_CORNER", FULL_CORNER)
+    cases = case_list(corner)
     results = []
-    for variant, seed, rate in case_list():
+    for variant, seed, rate in cases:
         name = f"{variant}_s{seed}_r{rate}"
         case_file = work / "cal_tb" / f"{variant}_s{seed}.txt"
-        case_file.write_text(case_params(pairs, variant, seed))
+        text = case_params(pairs, variant, seed)
+        case_file.write_text(text)
         log = work / "cal_tb" / f"{name}.log"
         model_seed = seed + (500 if rate == 1 else 0) + 1
         command = ["vvp", "-n", str(bench_image), f"+params={case_file}", f"+seed={model_seed}",
                    f"+rate={rate}", f"+case={name}"]
+        try:
+            if beyond_range(text):
+                command.append("+beyond")
+        except Garbled as error:
+            print(f"error: {case_file}: {error}")
+            return 1
         ran = run(command, log)
         try:
             found = figures(log.read_text(), ["failures", "worst_resid_mv"])
@@ -223,7 +249,7 @@ def main(argv=None):
                     print(f"  {line}")
     failures, worst, missed = combine(results)
 
-    print(f"cal_tb: {len(case_list())} runs, offsets of sigma {OFFSET_SIGMA_MV} mV, edge seeds "
+    print(f"cal_tb: {len(cases)} runs at {corner}, offsets of sigma {OFFSET_SIGMA_MV} mV, edge seeds "
           + ", ".join(f"{seed} ({a:+.1f}, {b:+.1f} mV)" for seed, (a, b) in EDGE_SEEDS.items()))
     print("cases with failed checks: " + (" ".join(missed) if missed else "none"))
     print(f"failures = {failures}")

@@ -25,7 +25,7 @@ module cal_reset_tb;
   logic       rst_n = 1'b0;
   logic       eoc = 1'bx;
   logic [9:0] q = 'x;
-  logic       cal, busy, done, fail;
+  logic       cal, busy, done, fail, range_limit;
   logic [5:0] trima, trimb;
 
   beisar_cal dut (.*);
@@ -78,10 +78,10 @@ module cal_reset_tb;
 
   task automatic check(string where);
     checks++;
-    if ((^{cal, busy, done, fail, trima, trimb}) === 1'bx) begin
+    if ((^{cal, busy, done, fail, range_limit, trima, trimb}) === 1'bx) begin
       unknown_outputs++;
-      $display("unknown output at %0.1f ns (%s): cal %b busy %b done %b fail %b trima %b trimb %b",
-               $realtime, where, cal, busy, done, fail, trima, trimb);
+      $display("unknown output at %0.1f ns (%s): cal %b busy %b done %b fail %b range_limit %b trima %b trimb %b",
+               $realtime, where, cal, busy, done, fail, range_limit, trima, trimb);
     end
   endtask
 

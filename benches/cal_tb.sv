@@ -36,9 +36,10 @@ module cal_tb;
   logic       clks = 1'b0, mode = 1'b0, rst_n = 1'b0;
   logic       eoc_model, eoc;
   logic [9:0] q;
-  logic       cal, busy, done, fail;
+  logic       cal, busy, done, fail, range_limit;
   logic [5:0] trima, trimb;
   bit         dropping = 0;
+  bit         beyond = 0;
 
   beisar_model model (.vip, .vin, .vref, .clks, .mode, .cal, .trima, .trimb, .q, .eoc(eoc_model));
   beisar_cal #(
@@ -46,7 +47,7 @@ module cal_tb;
     .SKIPPED     (SKIPPED),
     .MISS_LIMIT  (MISS_LIMIT),
     .ROUNDING    (ROUNDING)
-  ) dut (.clks, .rst_n, .eoc, .q, .cal, .trima, .trimb, .busy, .done, .fail);
+  ) dut (.clks, .rst_n, .eoc, .q, .cal, .trima, .trimb, .busy, .done, .fail, .range_limit);
 
   assign eoc = eoc_model & !dropping;
 
@@ -134,18 +135,33 @@ module cal_tb;
     $display("FAIL %s (noise seed %0d) %s: %s", case_name, seed, scenario, what);
   endtask
 
+  function automatic logic at_end(logic [5:0] code);
+    return code == 6'd0 || code == 6'd63;
+  endfunction
+
+  // An offset beyond the trim range must end at an end code with the flag
+  // raised, and is not held to the residual limits.
   task automatic check_codes(string scenario);
     real residual_a, residual_b;
-    if ((^{done, fail, cal, busy, trima, trimb}) === 1'bx) begin
+    logic ended;
+    if ((^{done, fail, cal, busy, range_limit, trima, trimb}) === 1'bx) begin
       miss(scenario, "unknown output");
       return;
     end
     residual_a = trip_at_mv(0, trima);
     residual_b = trip_at_mv(1, trimb);
-    $display("result %s (noise seed %0d) %s: codes %0d %0d residuals %.4f %.4f mV difference %.4f mV",
-             case_name, seed, scenario, trima, trimb, residual_a, residual_b, residual_a - residual_b);
+    ended = at_end(trima) || at_end(trimb);
+    $display("result %s (noise seed %0d) %s: codes %0d %0d residuals %.4f %.4f mV difference %.4f mV limit %b",
+             case_name, seed, scenario, trima, trimb, residual_a, residual_b, residual_a - residual_b, range_limit);
     if (!done || fail || cal || busy)
       miss(scenario, $sformatf("ended with done %b fail %b cal %b busy %b", done, fail, cal, busy));
+    if (range_limit !== ended)
+      miss(scenario, $sformatf("range_limit %b with codes %0d %0d", range_limit, trima, trimb));
+    if (beyond) begin
+      if (!ended)
+        miss(scenario, $sformatf("an offset beyond the trim range ended at codes %0d %0d", trima, trimb));
+      return;
+    end
     if (magnitude(residual_a) > worst_mv) worst_mv = magnitude(residual_a);
     if (magnitude(residual_b) > worst_mv) worst_mv = magnitude(residual_b);
     if (magnitude(residual_a) > RESIDUAL_MV)
@@ -158,11 +174,11 @@ module cal_tb;
 
   // Codes and flags must stay as they are once the search has ended
   task automatic check_held(string scenario, int count);
-    logic [15:0] ended;
-    ended = {trima, trimb, cal, busy, done, fail};
+    logic [16:0] ended;
+    ended = {trima, trimb, cal, busy, done, fail, range_limit};
     repeat (count) @(posedge clks);
     #1;
-    if ({trima, trimb, cal, busy, done, fail} !== ended)
+    if ({trima, trimb, cal, busy, done, fail, range_limit} !== ended)
       miss(scenario, "outputs moved after the search ended");
   endtask
 
@@ -218,9 +234,10 @@ module cal_tb;
     repeat (after) @(posedge clks);
     #(period * 0.25 + 37.0) rst_n = 1'b0;
     #0.5;
-    if (!(cal === 1'b1 && busy === 1'b1 && done === 1'b0 && fail === 1'b0 && trima === 6'd32 && trimb === 6'd32))
-      miss("reset", $sformatf("reset gave cal %b busy %b done %b fail %b trims %0d %0d",
-                              cal, busy, done, fail, trima, trimb));
+    if (!(cal === 1'b1 && busy === 1'b1 && done === 1'b0 && fail === 1'b0 && range_limit === 1'b0
+          && trima === 6'd32 && trimb === 6'd32))
+      miss("reset", $sformatf("reset gave cal %b busy %b done %b fail %b range_limit %b trims %0d %0d",
+                              cal, busy, done, fail, range_limit, trima, trimb));
     #(period * 1.5);
     release_reset();
     run_to_end(count);
@@ -268,8 +285,9 @@ module cal_tb;
       return;
     end
     #1;
-    if (!(fail === 1'b1 && done === 1'b0 && cal === 1'b0 && busy === 1'b0))
-      miss("stuck", $sformatf("ended with done %b fail %b cal %b busy %b", done, fail, cal, busy));
+    if (!(fail === 1'b1 && done === 1'b0 && cal === 1'b0 && busy === 1'b0 && range_limit === 1'b0))
+      miss("stuck", $sformatf("ended with done %b fail %b cal %b busy %b range_limit %b",
+                              done, fail, cal, busy, range_limit));
     if (count != MISS_LIMIT + 1)
       miss("stuck", $sformatf("fail after %0d conversions without eoc, %0d expected", count, MISS_LIMIT + 1));
     check_held("stuck", 3);
@@ -292,6 +310,7 @@ module cal_tb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("rate=%d", rate)) rate = 5;
     if (!$value$plusargs("case=%s", case_name)) case_name = "case";
+    beyond = $test$plusargs("beyond");
     if (rate != 5 && rate != 1) $fatal(1, "cal_tb: +rate must be 5 or 1");
     read_trips(path);
     start_period = rate == 5 ? PERIOD_5 : PERIOD_1;

@@ -57,7 +57,7 @@ set_output_delay -clock clks -max [expr {$period - 10.0}] $core_inputs
 set_output_delay -clock clks -min 0.0 $core_inputs
 set_load 0.05 $core_inputs
 
-set status_outputs [get_ports {busy done fail}]
+set status_outputs [get_ports {busy done fail range_limit}]
 set_output_delay -clock clks -max [expr {$period / 2.0}] $status_outputs
 set_output_delay -clock clks -min 0.0 $status_outputs
 set_load 0.02 $status_outputs

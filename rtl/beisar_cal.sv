@@ -19,7 +19,8 @@ module beisar_cal #(
   output logic [5:0] trimb,
   output logic       busy,
   output logic       done,
-  output logic       fail
+  output logic       fail,
+  output logic       range_limit
 );
 
   // ===========================================================================
@@ -55,6 +56,7 @@ module beisar_cal #(
   logic                  can_round_a, can_round_b;
   logic                  last_search, last_round, odd_next;
   logic [COUNT_BITS-1:0] count_next;
+  logic [5:0]            final_a, final_b, plain_a, plain_b;
 
   assign ones_a = 3'(q[9]) + 3'(q[7]) + 3'(q[5]) + 3'(q[3]) + 3'(q[1]);
   assign ones_b = 3'(q[8]) + 3'(q[6]) + 3'(q[4]) + 3'(q[2]) + 3'(q[0]);
@@ -76,10 +78,22 @@ module beisar_cal #(
   assign can_round_a = code_a != 6'd63;
   assign can_round_b = code_b != 6'd63;
 
+  // Codes at the end of the search, with and without the rounding step
+  assign plain_a = {trima[5:1], keep_a};
+  assign plain_b = {trimb[5:1], keep_b};
+  assign final_a = code_a + 6'(above_a && can_round_a);
+  assign final_b = code_b + 6'(above_b && can_round_b);
+
   assign count_next  = count + 1'b1;
   assign odd_next    = count_next[0];
   assign last_search = int'(count) == CONVERSIONS - 1;
   assign last_round  = int'(count) == 2 * ROUNDING - 1;
+
+  // A search that ends at either end code found an offset that the trim may
+  // not reach, so range_limit is raised with done.
+  function automatic logic at_end(logic [5:0] code);
+    return code == 6'd0 || code == 6'd63;
+  endfunction
 
   // ===========================================================================
   // Search
@@ -91,20 +105,21 @@ module beisar_cal #(
 
   always_ff @(posedge clks or negedge rst_n) begin
     if (!rst_n) begin
-      cal       <= 1'b1;
-      done      <= 1'b0;
-      fail      <= 1'b0;
-      skipped   <= '0;
-      count     <= '0;
-      misses    <= '0;
-      bit_index <= 3'd5;
-      rounding  <= 1'b0;
-      code_a    <= '0;
-      code_b    <= '0;
-      tally_a   <= '0;
-      tally_b   <= '0;
-      trima     <= 6'd32;
-      trimb     <= 6'd32;
+      cal         <= 1'b1;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      range_limit <= 1'b0;
+      skipped     <= '0;
+      count       <= '0;
+      misses      <= '0;
+      bit_index   <= 3'd5;
+      rounding    <= 1'b0;
+      code_a      <= '0;
+      code_b      <= '0;
+      tally_a     <= '0;
+      tally_b     <= '0;
+      trima       <= 6'd32;
+      trimb       <= 6'd32;
     end else if (cal) begin
 
       // power-up conversions
@@ -139,11 +154,12 @@ module beisar_cal #(
           bit_index               <= bit_index - 3'd1;
         end else if (ROUNDING > 0) begin
           rounding <= 1'b1;
-          code_a   <= {trima[5:1], keep_a};
-          code_b   <= {trimb[5:1], keep_b};
+          code_a   <= plain_a;
+          code_b   <= plain_b;
         end else begin
-          cal  <= 1'b0;
-          done <= 1'b1;
+          cal         <= 1'b0;
+          done        <= 1'b1;
+          range_limit <= at_end(plain_a) || at_end(plain_b);
         end
 
       // votes of c and c + 1 in turn
@@ -156,10 +172,11 @@ module beisar_cal #(
 
       // codes held
       end else begin
-        trima <= code_a + 6'(above_a && can_round_a);
-        trimb <= code_b + 6'(above_b && can_round_b);
-        cal   <= 1'b0;
-        done  <= 1'b1;
+        trima       <= final_a;
+        trimb       <= final_b;
+        cal         <= 1'b0;
+        done        <= 1'b1;
+        range_limit <= at_end(final_a) || at_end(final_b);
       end
     end
   end

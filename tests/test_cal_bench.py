@@ -61,7 +61,7 @@ def test_drawn_offsets_fixed_and_distinct():
     assert first == cal_bench.offsets(7)
     assert first != cal_bench.offsets(8)
     assert first[0] != first[1]
-    spread = [value for seed in range(1, 401) for value in cal_bench.offsets(seed)]
+    spread = [value for seed in range(1, 401) if seed not in cal_bench.EDGE_SEEDS for value in cal_bench.offsets(seed)]
     sigma = math.sqrt(sum(value * value for value in spread) / len(spread))
     assert 0.8 * cal_bench.OFFSET_SIGMA_MV < sigma < 1.2 * cal_bench.OFFSET_SIGMA_MV
 
@@ -71,6 +71,33 @@ def test_case_list_covers_both_rates():
     assert {rate for _, _, rate in cases} == {5, 1}
     assert len(cases) == len(set(cases))
     assert ("step1mv_noise500", 103, 1) in cases
+
+
+def test_slow_and_fast_corners_take_the_plain_cases():
+    full = cal_bench.case_list()
+    for corner in ("ss_1v62_m40C", "ff_1v98_125C"):
+        cases = cal_bench.case_list(corner)
+        assert {variant for variant, _, _ in cases} == {"run"}
+        assert set(cases) < set(full)
+        assert {seed for _, seed, _ in cases} == {seed for _, seed, _ in full}
+
+
+def trims_file(trip_a, trip_b, step):
+    lines = [f"trip_a_mv {trip_a}", f"trip_b_mv {trip_b}"]
+    lines += [f"trim_{side}_bit{bit}_mv {step * 2 ** bit}" for side in "ab" for bit in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("trip_a, trip_b, beyond", [(0.0, 0.0, False), (-30.5, 30.5, False), (30.5, -30.5, False),
+                                                    (-32.5, 0.0, True), (0.0, -32.5, True), (32.5, 0.0, True),
+                                                    (0.0, 32.5, True)])
+def test_beyond_range(trip_a, trip_b, beyond):
+    assert cal_bench.beyond_range(trims_file(trip_a, trip_b, 1.0)) is beyond
+
+
+def test_beyond_range_garbled_fails():
+    with pytest.raises(cal_bench.Garbled):
+        cal_bench.beyond_range("trip_a_mv 1\n")
 
 
 def test_missing_name_fails():
