@@ -75,13 +75,20 @@ layout-png: build/layout/comppair.gds
 # Main job and tests
 # ==============================================================================
 
-RUN := build/signoff/beisar.sim.ramp5/spec/ramp5/$(CORNER)
+# A four-conversion ramp at CORNER. Each code is printed when its conversion
+# ends, from the run's log, and then the figures, the plots and the paths.
+MAIN_OUT := build/main
+MAIN_RUN := $(MAIN_OUT)/spec/ramp4/$(CORNER)
 
-main: netlists
-	signoff sim $(CONFIG) ramp5 --corner $(CORNER)
-	cat $(RUN)/codes.csv
-	$(PYTHON) measure/plot_codes.py $(RUN) build/ramp5_codes_$(CORNER).png
-	$(PYTHON) measure/plot_conversion.py $(RUN) build/ramp5_conversion_$(CORNER).png
+MAIN_TITLE = ramp4, $(CORNER), extracted comppair with schematic blocks, $(shell date -u +%F)
+
+main: netlists layout
+	$(PYTHON) measure/follow.py --log $(MAIN_RUN)/run.log --match '^conversion ' --least 4 -- \
+	  signoff sim benches/main.toml ramp4 --corner $(CORNER) --out $(MAIN_OUT) -j 1
+	$(PYTHON) measure/plot_codes.py $(MAIN_RUN) $(MAIN_OUT)/ramp4_codes_$(CORNER).png "$(MAIN_TITLE)"
+	$(PYTHON) measure/plot_conversion.py $(MAIN_RUN) $(MAIN_OUT)/ramp4_conversion_$(CORNER).png 2 "$(MAIN_TITLE)"
+	@echo "written: $(MAIN_RUN)/run.sp, run.log, codes.csv and ramp.txt"
+	@echo "written: $(MAIN_OUT)/ramp4_codes_$(CORNER).png, $(MAIN_OUT)/ramp4_conversion_$(CORNER).png"
 
 # What CI runs: the measurement tests, then the whole sign-off of every configuration
 test: unit signoff

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, title=None):
     rows = list(csv.DictReader(open(pathlib.Path(folder) / "codes.csv")))
     if not rows:
         raise SystemExit(f"{folder}/codes.csv holds no conversion")
@@ -33,12 +33,12 @@ def main(folder, output):
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("differential input (V)")
     lower.grid(alpha=0.3)
-    figure.suptitle(pathlib.Path(folder).name, fontsize=9)
+    figure.suptitle(title or pathlib.Path(folder).name, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_codes.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_codes.py RUN_FOLDER OUTPUT.png [TITLE]")
+    main(*sys.argv[1:])

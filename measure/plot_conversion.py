@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ramp  # noqa: E402
 
 
-def main(folder, output, index):
+def main(folder, output, index, title=None):
     record = ramp.read_record(pathlib.Path(folder) / "ramp.txt")
     time = record["time"]
     clock = ramp.signal(record, "clks")
@@ -42,12 +42,13 @@ def main(folder, output, index):
         axis.grid(alpha=0.3)
         if axis.get_legend_handles_labels()[0]:
             axis.legend(loc="upper right", fontsize=7, ncol=3)
-    figure.suptitle(f"{pathlib.Path(folder).name}, conversion {index}", fontsize=9)
+    figure.suptitle(f"{title or pathlib.Path(folder).name}, conversion {index}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: plot_conversion.py RUN_FOLDER OUTPUT.png [INDEX]")
-    main(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else 20)
+    if len(sys.argv) not in (3, 4, 5):
+        raise SystemExit("usage: plot_conversion.py RUN_FOLDER OUTPUT.png [INDEX [TITLE]]")
+    main(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) >= 4 else 20,
+         sys.argv[4] if len(sys.argv) == 5 else None)
