@@ -224,12 +224,12 @@ PARAMS_RUNS   := build/params
 params-sign: netlists layout
 	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
 	signoff sim $(PLOTS_CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
-	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
+	$(PYTHON) model/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
 	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
 
 # Decision time against overdrive at ss and tt, and the trim transfer at the
 # three corners, both on the extracted pair, for the datasheet
-PLOTS_CONFIG := benches/params/plots.toml
+PLOTS_CONFIG := model/params/plots.toml
 
 params-plots: netlists layout
 	signoff sim $(PLOTS_CONFIG) decision_sweep --corner ss_1v62_m40C,tt_1v80_27C --samples 0 --out $(PARAMS_RUNS)/plots -j 2
@@ -273,7 +273,7 @@ model-plots: netlists
 
 # Verilator reads the model as well as Icarus
 model-lint:
-	verilator --lint-only --timing --no-sched-zero-delay rtl/beisar_model.sv
+	verilator --lint-only --timing --no-sched-zero-delay model/beisar_model.sv
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import model_params  # noqa: E402
 
 # ==============================================================================
@@ -165,7 +165,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"), help="folder of the runs")
     parser.add_argument("--params", help="parameter file to use in place of a parameter run")
-    parser.add_argument("--model", default="rtl/beisar_model.sv", help="converter model")
+    parser.add_argument("--model", default="model/beisar_model.sv", help="converter model")
     args = parser.parse_args(argv)
     if not args.work:
         print("error: no --work folder and no SIGNOFF_DIR")
@@ -179,7 +179,7 @@ def main(argv=None):
     params = work / "params.txt"
     if args.params:
         params = pathlib.Path(args.params).resolve()
-    elif not run([sys.executable, "benches/model_params.py", "--out", str(params)], work / "model_params.log"):
+    elif not run([sys.executable, "model/model_params.py", "--out", str(params)], work / "model_params.log"):
         print(f"error: the parameter run failed, log in {work / 'model_params.log'}")
         return 1
     try:

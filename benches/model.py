@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import linearity  # noqa: E402
 import spectrum   # noqa: E402
 
-SOURCES = ["rtl/beisar_model.sv", "rtl/beisar_cal.sv", "benches/model_tb.sv"]
+SOURCES = ["model/beisar_model.sv", "rtl/beisar_cal.sv", "benches/model_tb.sv"]
 
 # Ramp of the full-scale fit: past both ends, so the fit takes the codes inside
 RAMP_COUNT = 1024
@@ -61,8 +61,8 @@ def run(command, folder, name, cwd=None):
 
 
 def block_parameters(folder):
-    """The parameter file of this corner and sample, from the block runs of benches/model_params.py."""
-    script = ROOT / "benches" / "model_params.py"
+    """The parameter file of this corner and sample, from the block runs of model/model_params.py."""
+    script = ROOT / "model" / "model_params.py"
     if not script.is_file():
         raise Failed(f"{script} does not exist, so there are no block runs")
     path = folder / "params.txt"

@@ -503,7 +503,7 @@ converter. The run that showed it is named where one did.
 
 8.6 The model's gain was about 1% above the transistors'
    The ``agree`` runs with the corner parameters of
-   ``benches/model_params.py`` (2026-12-25, drawn pair, trims at 32) differed
+   ``model/model_params.py`` (2026-12-25, drawn pair, trims at 32) differed
    by 5 LSB at tt_1v80_27C, 4 LSB at ss_1v62_m40C and 7 LSB at ff_1v98_125C.
    The difference grows linearly from the centre to both ends of the ramp, so
    it is a gain error, and the model's full scale (1.170 V at tt) is below the
@@ -725,5 +725,5 @@ converter. The run that showed it is named where one did.
    the ramps, and to 0.2 ns until ``clka``. The ramps' 0.2 ns through the
    start of each track phase moved no held value by more than 0.01 mV and
    was dropped. The deck takes 5.4 s of CPU at ss_1v62_m40C, and the whole
-   parameter run 29.5 s (bench ``params`` of ``benches/params/plots.toml``,
+   parameter run 29.5 s (bench ``params`` of ``model/params/plots.toml``,
    nominal, 2026-12-25).

@@ -19,7 +19,7 @@ KELVIN = 300.15
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     target = tmp_path_factory.mktemp("model") / "unit.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl" / "beisar_model.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "model" / "beisar_model.sv"),
                     str(ROOT / "tests" / "cases" / "model_unit_tb.sv")], check=True)
     return target
 

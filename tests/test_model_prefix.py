@@ -10,7 +10,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_params as mp  # noqa: E402
 
 FULL = list(mp.PREFIX)
@@ -24,7 +24,7 @@ def test_core_opens_with_the_prefix():
     assert tuple(mp.core_instances()[:len(mp.PREFIX)]) == mp.PREFIX
 
 
-@pytest.mark.parametrize("deck", sorted(glob.glob(os.path.join(ROOT, "benches", "params", "*.sp"))))
+@pytest.mark.parametrize("deck", sorted(glob.glob(os.path.join(ROOT, "model", "params", "*.sp"))))
 def test_parameter_decks_follow_the_core(deck):
     with open(deck) as handle:
         mp.check_prefix(mp.instances(handle.read()), deck)

@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS   = os.path.join(ROOT, "benches", "params")
+DECKS   = os.path.join(ROOT, "model", "params")
 CORE    = os.path.join(ROOT, "cells", "beisar_core.spice")
 GROUPS  = ("array", "sampling", "comparators", "timing")
 
@@ -538,7 +538,7 @@ def read_drawn_file(path):
 
 def format_file(values, corner, seed):
     lines = ["# ------------------------------------------------------------------------------",
-             "# BEISAR model parameters from block runs (benches/model_params.py)",
+             "# BEISAR model parameters from block runs (model/model_params.py)",
              "# ------------------------------------------------------------------------------",
              f"# corner {corner}, sample {seed or 'nominal'}; noise_c_uv is an estimate from",
              "# .noise in the integration phase, since ngspice has no periodic noise analysis",
