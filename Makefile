@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots params-sampling model-plots model-lint cal-tb cal-flow clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-search params-plots params-sampling model-plots model-lint cal-tb cal-flow clean
 
 all: netlists layout
 
@@ -227,6 +227,21 @@ params-sign: netlists layout
 	$(PYTHON) model/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
 	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
 
+# ramp5mm's trim search against the parameter runs of the same samples: the
+# trip of each file must cross zero within a tenth of a step of the interval
+# from the code found to the next one.
+
+SEARCH_CORNER ?= ss_1v62_m40C
+
+params-search: netlists layout
+	signoff sim $(CONFIG) ramp5mm --corner $(SEARCH_CORNER) --samples 2 --out $(PARAMS_RUNS)/ramp5mm -j 2
+	signoff sim $(PLOTS_CONFIG) params --corner $(SEARCH_CORNER) --samples 2 --out $(PARAMS_RUNS)/search -j 2
+	@status=0; for sample in 1 2; do \
+	  $(PYTHON) model/model_params.py --check-search \
+	    $(PARAMS_RUNS)/ramp5mm/spec/ramp5mm/$(SEARCH_CORNER)_sample_$$sample/run.log \
+	    $(PARAMS_RUNS)/search/spec/params/$(SEARCH_CORNER)_sample_$$sample/params.txt || status=1; \
+	done; exit $$status
+
 # Decision time against overdrive at ss and tt, and the trim transfer at the
 # three corners, both on the extracted pair, for the datasheet
 PLOTS_CONFIG := model/params/plots.toml
@@ -244,11 +259,11 @@ params-sampling: netlists layout
 # ==============================================================================
 # Calibration logic
 # ==============================================================================
-# The self-checking bench on the model after the parameter runs at tt, and the
-# ORFS flow with its slack at the slow and fast corners
+# The self-checking bench on the model after the parameter runs of each
+# corner, and the ORFS flow with its slack at the slow and fast corners
 
 cal-tb: netlists layout
-	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C -j 2
+	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C -j 2
 
 cal-flow:
 	signoff sim $(CONFIG) cal_flow --corner tt_1v80_27C -j 2

@@ -589,6 +589,21 @@ converter. The run that showed it is named where one did.
    ``ramp5mm`` keeps its bench loop, and ``make cal-cosim`` runs the logic on
    the transistors outside CI.
 
+9.6 A search beyond the trim range ended like a good one
+   A search whose offset lies beyond the trim range ends at code 0 or 63 and
+   raises ``done`` as any other, with a residual of several mV. At
+   ss_1v62_m40C the parameter file of sample 1 gives steps of about 0.45 mV
+   and a span of about 28 mV, so the +-15 mV edge seeds of ``cal_tb`` lie
+   beyond it there. ``beisar_cal`` now raises ``range_limit`` with ``done``
+   when either code ends at 0 or 63. ``cal_tb`` checks the flag against the
+   codes in every case, and a case whose offsets lie beyond the range of its
+   parameter file must end at an end code with the flag raised. A copy of the
+   logic with the flag tied low failed 4 checks of an edge seed 40 mV out,
+   and one with the flag tied high 4 checks of a drawn seed (``cal_tb`` on
+   the file of sample 1 at ss_1v62_m40C, 2026-12-25). With the flag the
+   flow's setup slack is 3.28 ns and its hold slack 0.093 ns (``cal_flow``,
+   2026-12-25), against 4.63 ns and 0.099 ns before.
+
 10 Model parameters
 ===================
 
@@ -727,3 +742,72 @@ converter. The run that showed it is named where one did.
    was dropped. The deck takes 5.4 s of CPU at ss_1v62_m40C, and the whole
    parameter run 29.5 s (bench ``params`` of ``model/params/plots.toml``,
    nominal, 2026-12-25).
+
+10.11 Parameter decks drew other mismatch than the converter
+   ngspice draws mismatch in the order it builds devices, so a block gets
+   the same draw in two decks of the same seed only when the same instances
+   come before it. The array deck built both arrays before the switches, the
+   short and the pair, the sampling deck the switches first, and
+   ``beisar_core`` the switches, the short and the arrays before the pair.
+   At ss_1v62_m40C the model's trims for samples 1 to 4 were 37/28, 30/40,
+   20/57 and 27/25 against 27/38, 16/26, 45/49 and 23/46 from the search of
+   ``ramp5mm`` on the transistors. ``beisar_core`` now builds comppair, cdac
+   P, cdac N, bootsw P, bootsw N and calshort first, and every parameter deck
+   builds the same instances first, up to the last of them that it needs.
+   ``timing.sp`` builds all six on held nodes of their own, because clkgen,
+   sarreg and outreg follow them in the core, and that doubles its CPU time
+   (8.0 s to 14 to 17 s at ss_1v62_m40C). ``model_params.py`` refuses a deck
+   whose instances open otherwise, and ``agree`` reads back ``delvto`` of
+   the first FET of comppair and the capacitance of one unit of cdac P in
+   its converter deck and fails when they differ from the parameter decks'.
+   Both were equal to all printed digits at samples 1 and 2 (``agree``,
+   ss_1v62_m40C, drawn pair, 2026-12-25). With the search of ``ramp5mm``
+   moved into ``ramp_search.inc``, ``agree`` at a mismatch sample takes the
+   codes that the transistors found (37/27 and 29/39) and gives 1 LSB at
+   both samples, with 1 and 2 of 16 codes different.
+
+10.12 Trip points from ideal clocks at 0.9 V
+   With the order of 10.11 the file of sample 1 at ss_1v62_m40C put the
+   zero crossing of comparator B's trip at code 28.13, while the search of
+   ``ramp5mm`` ended at 27 and read B low at 28 in all five votes. The
+   comparator deck clocked the pair from ideal 0.1 ns ramps and held the
+   plates at 0.9 V. In the converter the clocks come from the last inverter
+   of clkgen (``gate_inv4``), and the plates sit at 889 to 891 mV when a
+   comparator fires (ramp of ``agree``, sample 1). Ideal 0.3 ns ramps moved
+   both trips of sample 1 by 0.13 and 0.16 mV, so the edge matters. The deck
+   now clocks the pair through the same inverter with the core's 8 fF wiring
+   estimate, and holds the plates at ``plate_common``, the common mode that
+   the sampling run reads where ``clka`` starts. A search ends at the code
+   below the crossing, so each file's crossing must lie within a tenth of a
+   step of the interval from the code found to the next one (``make
+   params-search``). The table gives the crossings against the codes of
+   ``ramp5mm`` (ss_1v62_m40C, samples 1 and 2, drawn pair, 2026-12-25).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample, comparator
+        - ramp5mm code
+        - Crossing, ideal clock at 0.9 V
+        - Crossing now
+      * - 1, A
+        - 37
+        - 37.257
+        - 37.121
+      * - 1, B
+        - 27
+        - 28.134
+        - 27.926
+      * - 2, A
+        - 29
+        - 29.897
+        - 29.777
+      * - 2, B
+        - 39
+        - 40.090
+        - 39.887
+
+   The check of the nominal files against ``cmp`` (``make params-sign``,
+   2026-12-25) still holds, with the trips 0.075, 0.066 and 0.129 mV apart
+   at tt_1v80_27C, ss_1v62_m40C and ff_1v98_125C. The decision sweep and
+   trim sweep of the datasheet's plots keep ideal clocks at 0.9 V.

@@ -32,8 +32,9 @@ SAMPLE_LEVELS       = (2, 3, 4, 5)
 SAMPLE_LINEARITY_MV = 2.34
 
 # The blocks that beisar_core builds first, in its order. A deck that builds
-# any of them starts with the same run of instances, so that ngspice, which
-# draws mismatch in building order, gives each block the core's draw.
+# any of them opens with the same instances up to the last one it builds, so
+# that ngspice, which draws mismatch in building order, gives each the core's
+# draw.
 PREFIX = ("comppair", "cdac", "cdac", "bootsw", "bootsw", "calshort")
 
 CENTRE_CODE = 32
