@@ -764,9 +764,12 @@ converter. The run that showed it is named where one did.
    ss_1v62_m40C, drawn pair, 2026-12-25). The comparator deck had always
    built the pair first, so the model's trims stay 37/28, 30/40, 20/57 and
    27/25 (``model``, same corner and date), and the converter's draw moved
-   to them: the search of ``ramp5mm`` now ends at 37/27 and 29/39 at samples
-   1 and 2, where ``beisar_cal``'s rounding step on the model may take the
-   code above. With the search of ``ramp5mm``
+   to them: the search of ``ramp5mm`` now ends at 37/27, 29/39, 19/56, 26/24
+   and 28/37 at samples 1 to 5, and ``beisar_cal`` on the model takes the
+   code above wherever its rounding step finds the crossing nearer to it.
+   ``ramp5mm`` still meets its rows at all five samples (0.48 to 0.75 LSB
+   after trim, 47.2 ns of slack at least, no cal conversion without
+   ``done``). With the search of ``ramp5mm``
    moved into ``ramp_search.inc``, ``agree`` at a mismatch sample takes the
    codes that the transistors found (37/27 and 29/39) and gives 1 LSB at
    both samples, with 1 and 2 of 16 codes different.
