@@ -12,7 +12,7 @@ CORNER    ?= tt_1v80_27C
 LEAVES    := bootsw calshort cdac comppair clkgen sarreg outreg
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-plots params-sampling model-plots model-lint cal-tb cal-flow clean
+.PHONY: all generated netlists layout layout-png main test unit signoff cpu-table sweep-corners sweep-mismatch sweep-cmp compare-step calibration-sweep supply-table crossings params-sign params-search params-plots params-sampling model-plots model-lint cal-tb cal-flow clean
 
 all: netlists layout
 
@@ -75,13 +75,20 @@ layout-png: build/layout/comppair.gds
 # Main job and tests
 # ==============================================================================
 
-RUN := build/signoff/beisar.sim.ramp5/spec/ramp5/$(CORNER)
+# A four-conversion ramp at CORNER. Each code is printed when its conversion
+# ends, from the run's log, and then the figures, the plots and the paths.
+MAIN_OUT := build/main
+MAIN_RUN := $(MAIN_OUT)/spec/ramp4/$(CORNER)
 
-main: netlists
-	signoff sim $(CONFIG) ramp5 --corner $(CORNER)
-	cat $(RUN)/codes.csv
-	$(PYTHON) measure/plot_codes.py $(RUN) build/ramp5_codes_$(CORNER).png
-	$(PYTHON) measure/plot_conversion.py $(RUN) build/ramp5_conversion_$(CORNER).png
+MAIN_TITLE = ramp4, $(CORNER), extracted comppair with schematic blocks, $(shell date -u +%F)
+
+main: netlists layout
+	$(PYTHON) measure/follow.py --log $(MAIN_RUN)/run.log --match '^conversion ' --least 4 -- \
+	  signoff sim benches/main.toml ramp4 --corner $(CORNER) --out $(MAIN_OUT) -j 1
+	$(PYTHON) measure/plot_codes.py $(MAIN_RUN) $(MAIN_OUT)/ramp4_codes_$(CORNER).png "$(MAIN_TITLE)"
+	$(PYTHON) measure/plot_conversion.py $(MAIN_RUN) $(MAIN_OUT)/ramp4_conversion_$(CORNER).png 2 "$(MAIN_TITLE)"
+	@echo "written: $(MAIN_RUN)/run.sp, run.log, codes.csv and ramp.txt"
+	@echo "written: $(MAIN_OUT)/ramp4_codes_$(CORNER).png, $(MAIN_OUT)/ramp4_conversion_$(CORNER).png"
 
 # What CI runs: the measurement tests, then the whole sign-off of every configuration
 test: unit signoff
@@ -223,12 +230,27 @@ PARAMS_RUNS   := build/params
 params-sign: netlists layout
 	signoff sim $(CONFIG) cmp --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/cmp -j 1
 	signoff sim $(PLOTS_CONFIG) params --corner $(PARAMS_CORNER) --samples 0 --out $(PARAMS_RUNS)/params -j 1
-	$(PYTHON) benches/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
+	$(PYTHON) model/model_params.py --check-cmp $(PARAMS_RUNS)/cmp/spec/cmp/$(PARAMS_CORNER)/run.log \
 	  $(PARAMS_RUNS)/params/spec/params/$(PARAMS_CORNER)/params.txt
+
+# ramp5mm's trim search against the parameter runs of the same samples: the
+# trip of each file must cross zero within a tenth of a step of the interval
+# from the code found to the next one.
+
+SEARCH_CORNER ?= ss_1v62_m40C
+
+params-search: netlists layout
+	signoff sim $(CONFIG) ramp5mm --corner $(SEARCH_CORNER) --samples 2 --out $(PARAMS_RUNS)/ramp5mm -j 2
+	signoff sim $(PLOTS_CONFIG) params --corner $(SEARCH_CORNER) --samples 2 --out $(PARAMS_RUNS)/search -j 2
+	@status=0; for sample in 1 2; do \
+	  $(PYTHON) model/model_params.py --check-search \
+	    $(PARAMS_RUNS)/ramp5mm/spec/ramp5mm/$(SEARCH_CORNER)_sample_$$sample/run.log \
+	    $(PARAMS_RUNS)/search/spec/params/$(SEARCH_CORNER)_sample_$$sample/params.txt || status=1; \
+	done; exit $$status
 
 # Decision time against overdrive at ss and tt, and the trim transfer at the
 # three corners, both on the extracted pair, for the datasheet
-PLOTS_CONFIG := benches/params/plots.toml
+PLOTS_CONFIG := model/params/plots.toml
 
 params-plots: netlists layout
 	signoff sim $(PLOTS_CONFIG) decision_sweep --corner ss_1v62_m40C,tt_1v80_27C --samples 0 --out $(PARAMS_RUNS)/plots -j 2
@@ -243,11 +265,11 @@ params-sampling: netlists layout
 # ==============================================================================
 # Calibration logic
 # ==============================================================================
-# The self-checking bench on the model after the parameter runs at tt, and the
-# ORFS flow with its slack at the slow and fast corners
+# The self-checking bench on the model after the parameter runs of each
+# corner, and the ORFS flow with its slack at the slow and fast corners
 
 cal-tb: netlists layout
-	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C -j 2
+	signoff sim $(CONFIG) cal_tb --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_125C -j 2
 
 cal-flow:
 	signoff sim $(CONFIG) cal_flow --corner tt_1v80_27C -j 2
@@ -272,7 +294,7 @@ model-plots: netlists
 
 # Verilator reads the model as well as Icarus
 model-lint:
-	verilator --lint-only --timing --no-sched-zero-delay rtl/beisar_model.sv
+	verilator --lint-only --timing --no-sched-zero-delay model/beisar_model.sv
 
 clean:
 	rm -rf build
