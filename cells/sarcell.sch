@@ -41,6 +41,19 @@ C {lab_pin.sym} 620 -30 0 1 {name=lp4s lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=lp4g lab=n}
 C {lab_pin.sym} 620 30 0 1 {name=lp4d lab=xn}
 C {lab_pin.sym} 620 0 0 1 {name=lp4b lab=vdd}
+T {low-rail keepers: a written rail floats once its comparator resets, and at
+ff and 125 C pfet leakage lifted it to 0.83 V within a 1 MS/s hold. 0.42/2, so
+the precharge still overpowers them at ss} 800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN7 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=lk7d lab=xp}
+C {lab_pin.sym} 780 0 0 0 {name=lk7g lab=d}
+C {lab_pin.sym} 820 30 0 1 {name=lk7s lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=lk7b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN8 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=lk8d lab=xn}
+C {lab_pin.sym} 980 0 0 0 {name=lk8g lab=n}
+C {lab_pin.sym} 1020 30 0 1 {name=lk8s lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=lk8b lab=vss}
 T {p rail: comparator output, enable, lock from xn} 0 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=ln1d lab=xp}
