@@ -125,6 +125,16 @@ def test_full_scale_halved(tmp_path, capsys):
     assert values["full_scale_v"] == pytest.approx(0.593, rel=0.02)
 
 
+@pytest.mark.parametrize("full_scale", [1.176, 1.212])
+def test_full_scale_either_side_of_its_row(tmp_path, capsys, full_scale):
+    inputs = [value * full_scale / 1.186 for value in levels(32)]
+    codes = [code + 4 for code in ideal_codes(inputs, full_scale=full_scale)]
+    status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, codes), 32, capsys)
+    assert status == 0
+    assert values["full_scale_v"] == pytest.approx(full_scale, rel=0.002)
+    assert values["offset_lsb"] == pytest.approx(3.5, abs=0.6)
+
+
 def test_reversed_sign_is_no_converter(tmp_path, capsys):
     inputs = levels()
     status, values, _ = measure(write_record(tmp_path / "r.txt", inputs, ideal_codes([-value for value in inputs])), 8, capsys)
