@@ -63,7 +63,10 @@ on 2026-12-24, schematic netlists. The runs are ``crossings.sim.ron``,
 The calshort row comes from the run after the calibration wait was cut to
 seven stages, whose bench reads the plates at the first ``clka``
 (doc/failures.rst, 5.9). The cdac row was read 4.5 ns after the driver edge,
-before the bench moved its read to 3.5 ns, and has not been run again.
+before the bench moved its read to 3.5 ns, and has not been run again. The
+four bootstrap rows and ``switch_ron_flatness`` come from ``ron`` on
+2026-12-25, after every device of ``bootsw`` but the switch, its body tie and
+the two bottom-plate ties moved to thick oxide (doc/failures.rst, 3.11).
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +78,29 @@ before the bench moved its read to 3.5 ns, and has not been run again.
      - Status
    * - switch_ron_flatness
      - 15%
-     - 3.91%
-     - ff_1v62_125C_typ
+     - 4.09%
+     - ss_1v62_m40C_low
      - met
    * - bootstrap_device_voltage
      - 1.98 V
-     - 2.064 V
+     - 1.901 V
      - ff_1v98_m40C_high
-     - missed, pending
+     - met
+   * - bootstrap_thick_voltage
+     - 5 V
+     - 2.339 V
+     - ff_1v98_m40C_high
+     - met
+   * - bootstrap_open_time
+     - 2 ns
+     - 1.27 ns
+     - ss_1v62_125C_typ
+     - met
+   * - bootstrap_boost_time
+     - 31.25 ns
+     - 11.85 ns
+     - ss_1v62_m40C_low
+     - met
    * - cdac_weight_ratios
      - 0.01%
      - 5.8e-5%
@@ -124,15 +142,21 @@ before the bench moved its read to 3.5 ns, and has not been run again.
      - ss_1v62_m40C_typ, ff_1v98_m40C_high
      - met
 
-The bootstrap stress at ff_1v98_m40C_high has the same cause as at the fast
-locked corner, and stands under the same pending row. At ss and -40 C the
-``trip`` bench records one of its three decisions within 1 uV of the trip
-point as unwritten after 12 ns (``missed_writes = 1``), which no row judges,
+The thin-oxide devices of ``bootsw`` keep 79 mV below 1.98 V at
+ff_1v98_m40C_high, their worst case. The switch opens at most 1.27 ns after
+trk falls, at ss and 125 C, within the 2 ns that the first comparator clock
+leaves it. The trip row comes from ``trip`` on 2026-12-25, after the register
+cells got their low-rail keepers (doc/failures.rst, 1.7). At ss and -40 C that
+bench records two of its three decisions within 1 uV of the trip point as
+unwritten after 12 ns (``missed_writes = 2``, the same without the keepers at
+ss_1v62_m40C), which no row judges,
 because the converter ends such a decision when ``clks`` rises. The trim step
 of 0.98 mV at ff, 1.62 V and 125 C leaves 2% of margin against its row.
 
 The two ``ramp5`` runs at the passive crossings gave the figures in the
 following table, drawn pair extracted and other blocks schematic, 2026-12-24.
+They predate the thick-oxide ``bootsw`` and the register keepers, and were
+not run again.
 The ff_1v98_m40C_high column comes from ``signoff sim crossings/crossings.toml
 ramp5 --corner ff_1v98_m40C_high,ss_1v62_m40C_low -j 2``, read with the
 earlier settling measure, which can only print the same or a larger figure

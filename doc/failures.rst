@@ -52,6 +52,23 @@ converter. The run that showed it is named where one did.
    figure there. The three reads now split whatever window there is, down to
    1.2 ns.
 
+1.7 Written register rails drifted up in the 1 MS/s hold
+   At ff_1v98_125C the converter drew more from vdd at 1 MS/s than at
+   5 MS/s. The supply table at that corner (``supply5`` and ``supply1`` of
+   ``benches/supply.toml``, schematic, 2026-12-25) gave 113.0 uA against
+   98.9 uA, and put 58.0 uA of the 1 MS/s current in ``sarreg`` against
+   13.8 uA at 5 MS/s. A cell's rail is written low through its comparator's
+   output, and it floated once the comparator reset. In a copy of the
+   ``supply1`` deck that saved the rails, PMOS leakage at 125 C lifted the
+   written rails to 0.73 to 0.83 V by the end of the 750 ns hold,
+   close to the 0.99 V threshold of the rail's inverter (a DC sweep at the
+   same corner), so the inverter and
+   the DAC and written gates behind it drew crowbar current (260 uA in the
+   register, averaged over 100 ns late in a hold). A longer hold could flip
+   the bit. Each rail now has a 0.42/2 um NMOS keeper gated by its
+   own inverter. The same deck then keeps the written rails below 30 mV
+   over holds of up to 742 ns, and ``sarreg`` draws 8.9 uA at 1 MS/s.
+
 2 Comparator pair
 =================
 
@@ -157,6 +174,20 @@ converter. The run that showed it is named where one did.
    4/0.15 um) on a trkb delayed through res_high_po gives 2.06 to 2.08 V,
    because the gate then falls ahead of the bottom plate at the start of
    hold. None was kept.
+
+3.11 Thin devices still past 1.98 V with the gate devices thick
+   With M7, M8, M10, M12 and M13 moved to g5v0d10v5 devices, ``ron`` at
+   ff_1v98_125C (schematic, 2026-12-25) still gave 2.030 V on M9, 2.016 V
+   on M14, 2.009 V on M1 and M2, 1.992 V on M3, 1.9806 V on M11 and
+   1.9802 V on M5. As tracking starts, trk kicks pmos_gate 51 mV above vdd
+   while the bottom plate still sits at vss. The 1.2 V input fall in hold
+   pulls cascode 37 mV, pwell 12 mV and the bottom plate 0.2 mV below vss,
+   and M3 pulled pwell down at the start of hold while the gate was still
+   at vin + vdd. Every device but M1, M2, M4 and M6 is now a g5v0d10v5
+   device, and the pull-down M13 is 1/0.5 um, so the gate falls ahead of
+   pwell and the bottom plate. The thin devices then stay at or below
+   1.88 V at the three corners and 1.90 V at the crossings, and the thick
+   ones at or below 2.35 V.
 
 4 Capacitor array and output register
 =====================================
