@@ -69,6 +69,19 @@ converter. The run that showed it is named where one did.
    own inverter. The same deck then keeps the written rails below 30 mV
    over holds of up to 742 ns, and ``sarreg`` draws 8.9 uA at 1 MS/s.
 
+1.8 A cal conversion of the redrawn sample 5 ended too late
+   Every device change in ``bootsw``, the first instance of ``beisar_core``,
+   redraws the mismatch of every block after it, and the thick-oxide devices
+   of 3.11 did so. ``ramp5mm`` at ss_1v62_m40C (extracted pair, 2026-12-25)
+   then gave ``cal_missed`` = 1 in sample 5. Hand runs of that sample's deck
+   with the start-up file of ``signoff``, so that they drew the same
+   mismatch, show its first five cal conversions ending 0.3 to 4.9 ns before
+   the read 5 ns ahead of ``clks`` rising, where the longest one of 5.9
+   ended 13.5 ns before it, and the sixth (trim bit 0) raised no ``done``. The
+   same runs without the register keepers of 1.7 end within 0.8 ns of those
+   times and miss the same conversion. The other four samples raised
+   ``done`` in every cal conversion. No fix has been made.
+
 2 Comparator pair
 =================
 
