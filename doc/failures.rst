@@ -83,10 +83,9 @@ converter. The run that showed it is named where one did.
    sample the first ``clka`` came 31.4 ns after ``clks`` fell, against 26.6
    to 27.9 ns in 5.9, each write was followed by the next clock 8.6 to
    8.9 ns later, against 6.84 to 6.91 ns in 4.6, and each decision took
-   3.1 ns. The starved stages of
-   ``clkgen`` are therefore about a quarter slower in this draw, and they
-   set the length. The other four samples raised ``done`` in every cal
-   conversion. No fix has been made.
+   3.1 ns. The starved stages of ``clkgen`` are therefore about a quarter
+   slower in this draw, and they set the length. The other four samples
+   raised ``done`` in every cal conversion. No fix has been made.
 
 2 Comparator pair
 =================
