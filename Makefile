@@ -27,7 +27,7 @@ generated: cells/sarreg.sch cells/cdac.sch cells/comppair.sch
 	cd cells/gates && $(PYTHON) gates.py
 
 # Runs started together need the memory undo buffer and an existing ~/.xschem.
-build/netlists/%.spice: cells/%.sch $(wildcard cells/gates/*.sch cells/gates/*.sym cells/*.sym)
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sch cells/gates/*.sch cells/gates/*.sym cells/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(dir $@) -N $(notdir $@) $<
