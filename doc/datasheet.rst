@@ -27,7 +27,9 @@ comparators alternate in this way for all ten bits, so the converter needs no
 fast clock. The last write raises ``done``, the output register loads the
 code and ``eoc`` rises. Each comparator carries a 6-bit current trim, which
 the start-up calibration ``beisar_cal`` sets with the inputs shorted inside
-the converter.
+the converter. The trim bank is sign and magnitude: bit 5 selects the side
+whose integrating node gets the trim current, and the magnitude selects two
+unit sinks a code, so a comparator at code 32 carries no trim current.
 
 The IP is delivered as the following views.
 
@@ -44,8 +46,8 @@ The IP is delivered as the following views.
        placed and routed on sky130_fd_sc_hd
    * - ``beisar_model``
      - Real-number SystemVerilog model of ``beisar_core`` for chip simulation
-       (rtl/beisar_model.sv), with parameters from block simulations of each
-       corner. It runs in Icarus Verilog, and Verilator reads it without a
+       (model/beisar_model.sv), with parameters from block simulations of each
+       corner and mismatch sample. It runs in Icarus Verilog, and Verilator reads it without a
        warning (``make model-lint``); no Verilator simulation has been run
 
 The block diagram below shows one conversion path.
@@ -62,9 +64,13 @@ The block diagram below shows one conversion path.
     clks, mode, cal ──────►[ clkgen: ready detect, starved delay, track ]◄── outputs A, B
     trima, trimb ◄── beisar_cal ◄── q, eoc
 
-The comparator pair is drawn in Magic with common-centroid input pairs and
-dummies (metal 1 and 2, diffusion and poly shown), comparator A on the left
-of its axis and B on the right. It is 32,403 um2.
+The comparator pair is drawn in Magic by an explicit script (metal 1 and 2,
+diffusion and poly shown), comparator A on the left and B on the right. Each
+comparator is drawn about its own axis, with its p-side devices and nets on
+the left and their mirror image on the right, so the input pair is mirrored
+rather than common-centroid and a thermal gradient across the axis is not
+cancelled. Every matched row ends in two dummies, every tap is strapped in
+metal 1, and a p+ ring encloses each comparator. The pair is 21,574 um2.
 
 .. image:: img/comppair_layout.png
 
@@ -138,6 +144,10 @@ The ports of ``beisar_cal`` are listed in the following table. It runs on
    * - busy, done, fail
      - out
      - Search running, codes found, search stopped by missing conversions
+   * - range_limit
+     - out
+     - Raised with done when either trim ended at code 0 or 63, so that the
+       offset may lie beyond the trim range
 
 3 Operating conditions
 ======================
@@ -417,7 +427,7 @@ ended when ``clks`` rises is cut off, and ``q`` keeps the previous code with
 ``eoc`` low.
 
 The delays of the blocks are given in the following table. They come from the
-block runs of the model's parameters (``benches/model_params.py``, drawn pair,
+block runs of the model's parameters (``model/model_params.py``, drawn pair,
 nominal, 2026-12-25).
 
 .. list-table::
@@ -691,7 +701,7 @@ rising edge and that ``cal`` and the trims may change up to 10 ns after it.
 ``beisar_model`` has the ports of ``beisar_core`` and reads its parameters
 from a file named by the plusarg ``+params=FILE`` (``+seed=N`` seeds its
 noise, and ``+noiseless`` turns kT/C and comparator noise off). It stops on a
-missing, unknown or unreadable parameter. ``benches/model_params.py`` writes
+missing, unknown or unreadable parameter. ``model/model_params.py`` writes
 the file from block runs of the corner and mismatch sample that a chip
 simulation stands for. The model samples the plate difference as
 ``sample_gain`` times the input plus ``sample_offset_mv``, adds kT/C of each

@@ -475,3 +475,224 @@ reading and hand calculation.
        miss counter bounds every phase. Calibration at 8 MS/s is not
        supported, which the datasheet states.
      - ``cal_tb`` missing-``eoc`` cases.
+
+7 Review of the fit-for-silicon build
+=====================================
+
+The build of the specification was read again as a design review: the leaf
+netlists, the layout script, its extracted netlist and picture, the model, the
+calibration logic with its benches and flow, the documents and the pending
+list, beside a CI run of commit 4358754 on a clean clone. The loop, the
+register cells, the trim search, the model's equations, the spectrum measure,
+the calibration logic and the flow's parsing held up. The findings below were
+fixed in the fourth phase. Figures are from the CI run named in section 3 of
+the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - LR1
+     - In the extracted pair the p net of each matched pair carried more
+       wiring than the n net (drain 17.06 against 15.92 fF, latch 12.24
+       against 11.26 fF, input 13.43 against 12.15 fF), and the clock coupled
+       0.325 fF to drain_n against 0.090 fF to drain_p, because tracks were
+       spread in name order.
+     - high
+     - Each comparator is drawn about its own axis, the right half the left
+       one mirrored with p and n swapped, the clock trunk on the axis between
+       supply shields (Design failures, 5.10 to 5.12).
+     - ``tests/test_symmetry.py`` on the extracted netlist (matched nets
+       within 3%, clock coupling within 10%); ``systematic_trip`` at every
+       corner; the planted ``comppair_clock_track`` fault.
+   * - LR2
+     - The input fingers sat at positions 2, 3, 8 and 9 of a row with one
+       dummy at each end, about 2.7 mV of threshold between the two input
+       devices by the kit's stress parameters, which neither netlist carries.
+     - high
+     - Every matched row ends in two real dummies on the supply or the tail,
+       so both devices of a pair see the same diffusion ends.
+     - Layout script and picture; ``systematic_trip``; LVS of the
+       ``comppair`` configuration, which the ``comppair_layout`` fault
+       breaks.
+   * - LR3
+     - The mirror diode was one horizontal 8-finger strip beside vertical
+       unit stripes, about 4.5 mV of threshold and 10% of unit current apart.
+     - high
+     - The diode is four unit stripes at each end of the bias bar, in the
+       units' orientation.
+     - Layout script; ``trim_step`` and ``trim_span`` on the extracted pair.
+   * - LR4
+     - Taps were 0.17 um local-interconnect strips with one contact (up to
+       8.2 kohm along the trim bank), with no guard rings.
+     - high
+     - Every tap is strapped in metal 1 with contacts along it, a p+ ring
+       encloses the pair and each core, and the PMOS sit in n-well rings.
+     - DRC and LVS of the ``comppair`` configuration.
+   * - LR5
+     - The 649-line generator placed nets by track spreading and a trunk
+       search, so where a net landed was known only after running it.
+     - high
+     - ``layout/comppair_layout.py`` places and wires every shape explicitly,
+       with no router, classes or search. It is 800 lines, longer than the
+       generator, because every row, strap and shield is written out.
+     - ``tests/test_symmetry.py`` reads where the nets landed from the
+       extracted netlist.
+   * - MR1
+     - Parameter file N was not converter sample N: at ss_1v62_m40C the
+       model's trims for samples 1 to 4 were 37/28, 30/40, 20/57, 27/25
+       against 27/38, 16/26, 45/49, 23/46 in ``ramp5mm``.
+     - high
+     - ``comppair``, both ``cdac``, both ``bootsw`` and ``calshort`` are
+       the first instances of ``beisar_core``, and every parameter deck
+       builds the same prefix (Design failures, 10.11 and 10.12).
+     - ``agree`` prints a drawn threshold and MIM value of the converter
+       deck and the parameter decks and fails when they differ;
+       ``model_agreement_mismatch`` (two samples at ss); ``make
+       params-search``; ``tests/test_model_prefix.py``.
+   * - CK1
+     - Thin-oxide pairs of ``bootsw`` reached 2.045 V at ff_1v98_125C and
+       2.06 V at ff_1v98_m40C_high.
+     - high
+     - Every ``bootsw`` device except M1, M2, M4 and M6 is g5v0d10v5 at
+       0.5 um (Design failures, 3.11).
+     - ``bootstrap_device_voltage`` and ``bootstrap_thick_voltage`` at every
+       corner and at the crossings, ``bootstrap_open_time``,
+       ``bootstrap_boost_time``, ``switch_ron_flatness``.
+   * - MR1, CK1 together
+     - Any device change in a block built early redraws the mismatch of
+       every later block, so a row with samples can move without a change
+       in its own block (Design failures, 1.8).
+     - medium
+     - None needed in the design. The rows with samples are run again in
+       every CI run, and the review of section 9 (CR2) deals with the
+       margin that the draw exposed.
+     - ``calibration_every_eoc``, ``ramp5_mismatch`` and
+       ``ramp5_mismatch_slack`` in every run.
+   * - CK2
+     - The pair drew 16.7 uA in reset through trim units returning to vss.
+     - high
+     - Partly fixed. A clocked foot under every unit reversed the trim, as
+       the tail return and the shared foot had (Design failures, 2.11 and
+       5.7). The bank is now sign and magnitude with static gates, so it
+       draws only the bias branches at code 32 and about 0.23 uA more a
+       code away from 32 (Design failures, 2.12).
+     - ``pair_reset_current`` and ``trim_span`` (open, in
+       ``signoff/pending``), ``trim_step``, ``trim_direction``,
+       ``supply_5msps_budget``, ``supply_1msps_budget``.
+   * - CK3
+     - Only ss, tt and ff were run, while the register cell, the comparator
+       output inverters and the starved stage are ratioed.
+     - medium
+     - The crossings gain sf and fs at 1.62 V and -40 C and at 1.98 V and
+       125 C, for trip, cmp and ramp5.
+     - ``make crossings`` (Crossing corners, section 3).
+   * - CK4
+     - At ff_1v98_125C the converter drew 122.0 uA at 1 MS/s against
+       98.8 uA at 5 MS/s.
+     - high
+     - Traced to ``sarreg``: a written rail floated once its comparator
+       reset and leaked up to 0.83 V over the 1 MS/s hold, so the gates
+       behind it drew crowbar current (58 uA). A 0.42/2 um keeper now holds
+       each rail (Design failures, 1.7). The trip bench shows the same
+       0.52 ns from decision to write as before the keeper.
+     - ``ramp1`` and ``ramp5`` at every corner (vdd current at 1 MS/s below
+       that at 5 MS/s), ``trip_single_rail``.
+   * - DC1
+     - ``make main`` failed on a fresh clone (no extracted pair, no
+       matplotlib) and took about 8 minutes.
+     - high
+     - ``make main`` builds the layout and runs a four-conversion ramp at
+       tt that prints each code as it ends, then two plots, in about
+       90 s; ``.ci/run`` and the README's set-up install matplotlib.
+     - ``make main`` on a fresh clone (README, section 5);
+       ``tests/test_follow.py``.
+   * - DC2
+     - The README's schematic column came from an earlier circuit, its (s)
+       rows from unnamed runs, and its plots predated the present circuit.
+     - high
+     - Every figure of the README and the datasheet names its run, the
+       schematic column is removed, and every plot is made again from a
+       named run by its committed script.
+     - README section 3; datasheet section 4.
+   * - DC3
+     - The specification's full scale of plus and minus 1.2 V is not met
+       and was not listed.
+     - high
+     - No design reaches it with top-plate sampling (PR1). The row
+       ``full_scale`` is printed at every corner and stands open.
+     - ``full_scale`` in ``signoff/pending``.
+   * - DC4
+     - The trip bench found decisions at ss that wrote no rail within its
+       10 ns window, and nothing said what a conversion gives when a
+       decision outlasts it.
+     - medium
+     - The trip bench now times the decision and the write at 13 offsets
+       from 100 uV below to 100 uV above the trip over the whole 20 ns
+       clock phase, and prints the regeneration time constant. The
+       slowest decisions are the comparator's own regeneration within
+       1 uV of the trip; the write follows each decision by about 0.52 ns.
+       A conversion cut off by the next sample is the subject of the next
+       phase.
+     - ``trip`` at every corner (``tau_regen_ns``, ``t_write_max_ns``).
+
+8 Review of the phase 4 and 5 plan
+==================================
+
+Sections 8 and 9 of the plan were reviewed before any work on them, by
+reading and hand calculation. The table gives each finding with the test or
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - PR1
+     - An attenuation capacitor whose bottom plate tracks its own input
+       holds no input charge and does not raise the full scale.
+     - high
+     - None with top-plate sampling and a 1.2 V reference. The row stands
+       open with this analysis. The thick-oxide switch holds more of the
+       input (sampling gain 0.997 at ff against 0.992), and the longer input
+       buses of the redrawn pair add about 12 fF of parasitic a side.
+     - ``full_scale`` at every corner, in ``signoff/pending``.
+   * - PR2
+     - Clocking the trim units' gates would cost about 1 pF a clock and turn
+       each unit fully on.
+     - high
+     - The gates stayed static. The clocked foot under each unit that the
+       plan gave instead reversed the trim (Design failures, 2.11), so the
+       bank is sign and magnitude with static gates.
+     - ``trim_step``, ``trim_direction``, ``trim_span`` and
+       ``pair_reset_current`` at every corner, ``cmp`` at the skewed
+       corners.
+   * - PR3
+     - The supply and figure-of-merit budgets could not all be met.
+     - medium
+     - Budgets of 68 uA at 5 MS/s and 22 uA at 1 MS/s at tt.
+     - ``supply_5msps_budget``, ``supply_1msps_budget``; the README's supply
+       table by block.
+   * - PR4
+     - The thick-oxide list left M7 and M10 at 2.006 V.
+     - high
+     - Every device with a terminal on the gate node or cap_top is thick,
+       and so are M3, M5, M9, M11 and M14, which were still over the limit
+       as simulated (Design failures, 3.11).
+     - ``bootstrap_device_voltage`` at every corner and at the crossings.
+   * - PR5
+     - Building the whole core in every parameter deck would add 80 to 150
+       CPU-minutes.
+     - high
+     - Each parameter deck builds only the prefix of measured blocks, and
+       ``timing.sp`` builds them on idle nodes.
+     - The drawn-parameter check in ``agree``; the README's CPU table.
