@@ -128,8 +128,8 @@ def comparator(side, x0):
     # code below, so the bank draws no trim current at code 32. Bit 5 picks the
     # rail through its sign switch, and the units return to vss, because on
     # the tail their charge swamped the trim current at ff.
-    for rail, xs, drain, sign, sign_bar, pick in (("p", 400, drain_p, code_bar[5], code[5], code_bar),
-                                                    ("n", 1000, drain_n, code[5], code_bar[5], code)):
+    for rail, xs, drain, sign, pick in (("p", 400, drain_p, code_bar[5], code_bar),
+                                         ("n", 1000, drain_n, code[5], code)):
         middle = f"trim_mid_{rail}_{side}"
         first_rail = first and rail == "p"
         device("nfet_01v8", x0 + xs, 2100, f"M{upper}g{rail}", middle, sign, "vss", "vss", SIGN_SWITCH,
@@ -143,21 +143,19 @@ def comparator(side, x0):
             device("nfet_01v8", x0 + xs, y, f"M{upper}u{rail}{bit}", drain, bias, source, "vss", "unit",
                    mult=2 ** (bit + 1), note=notes.get(bit) if first_rail else None)
             device("nfet_01v8", x0 + xs, y + 130, f"M{upper}s{rail}{bit}", source, pick[bit], middle, "vss",
-                   (round(0.55 * SWITCH_FINGERS[bit], 2), 0.15, SWITCH_FINGERS[bit]))
-            for index, gate in enumerate((code_bar[bit] if rail == "n" else code[bit], sign_bar)):
-                device("nfet_01v8", x0 + xs + 180 + 150 * index, y + 130, f"M{upper}k{rail}{bit}{index}", source,
-                       gate, bias, "vss", "switch",
-                       note="an idle unit parks its source on bias, so it is off without a floating node"
-                       if first_rail and bit == 0 and index == 0 else None)
+                   (round(0.55 * SWITCH_FINGERS[bit], 2), 0.15, SWITCH_FINGERS[bit]),
+                   note="an idle unit's source floats near bias less a threshold and has no path back to bias, "
+                        "because a parked source let a falling drain pull a unit current out of it"
+                   if first_rail and bit == 0
+                   else None)
 
         # two more units on each rail: switched on rail p for code 31 and below,
-        # always parked on rail n so both drains carry the same load
-        source = f"trim_src_{rail}_{side}_x" if rail == "p" else bias
+        # always idle on rail n so both drains carry the same load
+        source = f"trim_src_{rail}_{side}_x"
         device("nfet_01v8", x0 + xs, 1850, f"M{upper}u{rail}x", drain, bias, source, "vss", "unit", mult=2)
         if rail == "p":
             device("nfet_01v8", x0 + xs, 1980, f"M{upper}s{rail}x", source, sign, "vss", "vss",
                    (1.1, 0.15, 2))
-            device("nfet_01v8", x0 + xs + 180, 1980, f"M{upper}k{rail}x", source, sign_bar, bias, "vss", "switch")
 
 
 # ==============================================================================

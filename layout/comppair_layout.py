@@ -60,7 +60,7 @@ frame = {"offset": 0, "sign": 1, "swap": False, "side": "b"}
 
 SWAP = {"drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "inp": "inn"}
 SWAP |= {v: k for k, v in SWAP.items()}
-SWAP |= {"mid_p": "mid_n", "mid_n": "mid_p", "src_px": "bias"}
+SWAP |= {"mid_p": "mid_n", "mid_n": "mid_p", "src_px": "src_nx"}
 for _bit in range(6):
     SWAP |= {f"src_p{_bit}": f"src_n{_bit}", f"src_n{_bit}": f"src_p{_bit}",
              f"trim{_bit}": f"bar{_bit}", f"bar{_bit}": f"trim{_bit}"}
@@ -502,13 +502,13 @@ SUPPLY_X   = -HALF_WIDTH + 1400
 
 
 def switch_items(bit):
-    """Rail p's switch and park strips of a bit; bit 5 is the extra units."""
+    """Rail p's switch strip of a bit; bit 5 is the extra units."""
     if bit == 5:
-        return ["vss", ("bar5", 150), "src_px", ("bar5", 150), "vss"], ["src_px", ("trim5", 150), "bias"]
+        return ["vss", ("bar5", 150), "src_px", ("bar5", 150), "vss"]
     items = ["mid_p"]
     for index in range(FINGERS[bit]):
         items += [(f"bar{bit}", 150), f"src_p{bit}" if index % 2 == 0 else "mid_p"]
-    return items, ["bias", (f"trim{bit}", 150), f"src_p{bit}", ("trim5", 150), "bias"]
+    return items
 
 
 def sign_items():
@@ -607,9 +607,11 @@ def bank(y, drain_top):
 
     def switches():
         x = -6000
-        strips = [sign_items()] + [items for bit in range(6) for items in switch_items(bit)]
+        strips = [sign_items()] + [switch_items(bit) for bit in range(6)]
+
+        # rail n's extra units are never switched, and their sources float
         if frame["swap"]:
-            strips = strips[:-2]      # rail n's extra units sit on bias, unswitched
+            strips = strips[:-1]
         columns = []
         for items in strips:
             x -= length(items)
@@ -621,8 +623,6 @@ def bank(y, drain_top):
         for name, xc, bottom in columns:
             if name == "vss":
                 rect("metal1", xc - 115, tap_top - 100, xc + 115, bottom)
-            elif name == "bias":
-                stub(xc, bottom, s_bias)
             elif name == "mid_p":
                 stub(xc, bottom, s_mid)
             else:
@@ -632,7 +632,7 @@ def bank(y, drain_top):
             src = [xc for name, xc, _ in columns if name == (f"src_p{bit}" if bit < 5 else "src_px")]
             if src:
                 track(SOURCE_X[bit], max(src), s[bit])
-            trunk(SOURCE_X[bit], u[bit], s_bias if bit == 5 and frame["swap"] else s[bit])
+                trunk(SOURCE_X[bit], u[bit], s[bit])
     mirrored(switches)
     track(-HALF_WIDTH + 2000, HALF_WIDTH - 2000, s_bias)
 
