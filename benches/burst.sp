@@ -100,6 +100,14 @@ let platemove = vector(10)
 let tstart    = 0
 let burstbad  = vector(2)
 
+* codes held away from 32, so that each rail has idle and active units
+compose forced values 20 44
+let forcetrip = vector(2)
+let forcedip   = vector(4)
+let forceshift = vector(4)
+let forceclip  = vector(4)
+let slot      = 0
+
 op
 let vsup      = v(vdd)
 let vhalf     = vsup/2
@@ -254,6 +262,97 @@ while pass < 2
 end
 
 * ==============================================================================
+* Bursts at held codes
+* ==============================================================================
+* At each held code the single-decision trip is searched over +-16 mV. One
+* burst at that trip gives the bias dip, and then the trip of each position
+* is searched within +-2 mV of it. The figure is the largest distance of a
+* position's trip from the single decision, to be compared with one step.
+
+save outpa xdut.bias_a
+let slot = 0
+while slot < 2
+  let trimcode = forced[slot]
+  foreach bit 5 4 3 2 1 0
+    let bitweight = 2^$bit
+    alter vta{$bit} dc = trimbit(trimcode, bitweight)*vsup
+  end
+  alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p 20n 40n ]
+  let lo = -0.016
+  let hi = 0.016
+  let step = 0
+  while step < 13
+    let mid = (lo + hi)/2
+    let vpos = 0.9 + mid/2
+    let vneg = 0.9 - mid/2
+    alter vsp dc = vpos
+    alter vsn dc = vneg
+    tran 40p 3n
+    let above = v(outpa)[length(time)-1] gt vhalf
+    destroy all
+    if above = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let forcetrip[slot] = (lo + hi)/2
+
+  let pass = 0
+  while pass < 2
+    let spacing = spacings[pass]
+    let high = highs[pass]
+    let tstop = 0.3e-9 + 4*spacing + high - 0.1e-9
+    alter @vclka[pulse] = [ 0 $&vsup 0.3n 100p 100p $&high $&spacing ]
+    let vpos = 0.9 + forcetrip[slot]/2
+    let vneg = 0.9 - forcetrip[slot]/2
+    alter vsp dc = vpos
+    alter vsn dc = vneg
+    tran 40p $&tstop
+    let forcedip[2*slot + pass] = (bias_rest - vecmin(v(xdut.bias_a)))*1000
+    destroy all
+
+    let shift = 0
+    let clipped = 0
+    let place = 0
+    while place < 5
+      let tstop = 0.3e-9 + place*spacing + high - 0.1e-9
+      let tread = tstop - 0.1e-9
+      let lo = forcetrip[slot] - 0.002
+      let hi = forcetrip[slot] + 0.002
+      let step = 0
+      while step < 9
+        let mid = (lo + hi)/2
+        let vpos = 0.9 + mid/2
+        let vneg = 0.9 - mid/2
+        alter vsp dc = vpos
+        alter vsn dc = vneg
+        tran 40p $&tstop
+        let above = vecmax((v(outpa) gt vhalf) * (time gt tread - 0.1e-9) * (time le tread))
+        destroy all
+        if above = 1
+          let hi = mid
+        else
+          let lo = mid
+        end
+        let step = step + 1
+      end
+      let value = (lo + hi)/2 - forcetrip[slot]
+      if abs(value) gt shift
+        let shift = abs(value)
+      end
+      let clipped = clipped + (abs(value) gt 0.002 - 2*0.004/2^9)
+      let place = place + 1
+    end
+    let forceshift[2*slot + pass] = shift*1e6
+    let forceclip[2*slot + pass] = clipped
+    let pass = pass + 1
+  end
+  let slot = slot + 1
+end
+
+* ==============================================================================
 * Figures
 * ==============================================================================
 * Trip points in mV, shifts from the first decision of the same burst in uV.
@@ -313,6 +412,35 @@ while pass < 2
     echo "wrong_1ms = $&wrong"
   end
   let pass = pass + 1
+end
+* held codes, bias dip against rest and largest trip shift in a burst
+let slot = 0
+while slot < 2
+  let value = forcetrip[slot]*1000
+  let dip = forcedip[2*slot]
+  let shift = forceshift[2*slot]
+  let clipped = forceclip[2*slot]
+  let high = forcedip[2*slot + 1]
+  let spacing = forceshift[2*slot + 1]
+  let wrong = forceclip[2*slot + 1]
+  if slot = 0
+    echo "trip_code20_mv = $&value"
+    echo "bias_dip_5ms_code20_mv = $&dip"
+    echo "bias_dip_1ms_code20_mv = $&high"
+    if clipped + wrong = 0
+      echo "shift_5ms_code20_uv = $&shift"
+      echo "shift_1ms_code20_uv = $&spacing"
+    end
+  else
+    echo "trip_code44_mv = $&value"
+    echo "bias_dip_5ms_code44_mv = $&dip"
+    echo "bias_dip_1ms_code44_mv = $&high"
+    if clipped + wrong = 0
+      echo "shift_5ms_code44_uv = $&shift"
+      echo "shift_1ms_code44_uv = $&spacing"
+    end
+  end
+  let slot = slot + 1
 end
 rusage all
 .endc
