@@ -430,6 +430,8 @@ while slot < 2
     if clipped + wrong = 0
       echo "shift_5ms_code20_uv = $&shift"
       echo "shift_1ms_code20_uv = $&spacing"
+    else
+      echo "code 20: a position's trip is 2 mV or more from the single decision"
     end
   else
     echo "trip_code44_mv = $&value"
@@ -438,6 +440,8 @@ while slot < 2
     if clipped + wrong = 0
       echo "shift_5ms_code44_uv = $&shift"
       echo "shift_1ms_code44_uv = $&spacing"
+    else
+      echo "code 44: a position's trip is 2 mV or more from the single decision"
     end
   end
   let slot = slot + 1
