@@ -250,6 +250,73 @@ converter. The run that showed it is named where one did.
    0.90 mV to 0.96 mV, for 10% more unit current, so the resistor stays at
    1350 um.
 
+2.14 An idle trim unit of 2.12 had its gate and its source on bias and its
+   drain on an integrating node. When a decision pulled that node to vss
+   the unit conducted backwards at the diode's own operating point, so each
+   of the 64 to 128 idle units of a comparator took one unit current out of
+   bias. In a burst at code 20 (``burst`` with the held codes, extracted
+   pair, tt_1v80_27C, 40 ns spacing, nominal, 2026-12-25) bias at the five
+   clock edges stood 0, 21.0, 30.9, 36.1 and 39.0 mV below rest. The idle
+   sources now float. A floating source charges to about bias less a
+   threshold through its own channel in reset and has no path back to bias,
+   so the park switches are gone from both rails (42 devices). With the
+   same burst bias stood 7.7 mV above rest and 0.5, 13.8 and 10.9 mV below
+   it at the later edges.
+
+   The trip within a burst still moves by more than one step at 1 MS/s.
+   Every idle unit still forms its channel when its drain falls and draws
+   that charge from bias, which recovers through the diode and the 1350 um
+   resistor over about 100 ns. The bias dip of a burst at code 20 and
+   40 ns spacing at ss_1v62_m40C was 99.1 mV parked and 103.0 mV floating.
+   The table below gives the largest distance of a position's trip from
+   the single-decision trip, against a step of about 0.45 mV (extracted
+   pair, ss_1v62_m40C, nominal, 2026-12-25). Codes 20 and 44 are the
+   ``burst`` bench, and code 0 is a variant of it with one held code. A
+   distance of 2 mV or more leaves the search window and is given as
+   clipped.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Code
+        - 10 ns spacing
+        - 40 ns spacing
+      * - parked
+        - 0
+        - 0.34 mV
+        - clipped
+      * - floating
+        - 0
+        - 0.18 mV
+        - clipped
+      * - floating
+        - 20
+        - 0.44 mV
+        - 1.88 mV
+      * - floating
+        - 44
+        - clipped
+        - clipped
+
+   In an earlier form of the held-code bursts, fired at 0.4 mV from the
+   trip, 4 of the 10 decisions at 40 ns spacing went the wrong way with the
+   parked bank, at both corners and both held codes. With floating sources 2 of 10 did at ss_1v62_m40C and 3 of 10 at
+   tt_1v80_27C.
+
+   At tt_1v80_27C the floating bank clipped at both codes and both
+   spacings. A variant with every idle gate switched to vss and the units
+   returned to vss was run on the schematic at ss_1v62_m40C (nominal,
+   2026-12-25). Its bias dip was only 12.3 mV at 10 ns and 17.6 mV at
+   40 ns, but positions 2 to 5 at code 0 moved 1.6 mV or more at both
+   spacings, because the active gates sit behind two minimum switches and lag the
+   kick of the falling drains. Neither static parking holds the trip of a
+   1 MS/s burst within one step, and the bank is left with floating
+   sources because they remove the DC path and the devices. A fix can keep
+   the idle channels static instead, for example with a switch in series
+   with the drains of each bit, so that an idle unit sits at vss on both
+   ends and only the active units see the falling drain.
+
 3 Sampling switch and short
 ===========================
 
@@ -572,6 +639,110 @@ converter. The run that showed it is named where one did.
         - 0.82 LSB
         - 1.174 V
         - 65.0 uA
+
+5.14 With the idle sources floating (2.14), the layout script no longer
+   draws the park strips, and rail n's two extra units keep their sources
+   on their own track with no trunk to bias. The gate tracks of the code
+   bits then reach one rail each, bar on rail p and trim on rail n, which
+   are mirror images. The pair has 154 devices after the merge, against
+   196, and its area is unchanged at 21,574 um2. The matched nets carry the
+   same wiring as in 5.13. ``signoff run signoff/comppair.toml``
+   (2026-12-25) ends SIGNOFF PASS, with a decision time of 2.335 ns at
+   ss_1v62_m40C and a trip at code 32 of 0.09 mV at all three corners. Its
+   clock-track fault gives 1.03 mV at ss_1v62_m40C, 1.41 mV at tt_1v80_27C
+   and 1.78 mV at ff_1v98_125C.
+
+   The span is smaller at most corners, because the parked units of the idle rail fed
+   their backward current into the falling drain of that side and so added
+   to the trim. ``cmp`` on the extracted pair (nominal, 2026-12-25) gave
+   the figures in the table below. The skewed corners ran from
+   ``crossings/crossings.toml`` and are not held by a row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Span
+        - Span, parked
+        - Step figure
+        - Decision time
+        - Reset current
+      * - ss_1v62_m40C
+        - 25.75 mV
+        - 27.25 mV
+        - 0.41 mV
+        - 2.335 ns
+        - 1.67 uA
+      * - fs_1v62_m40C
+        - 25.0 mV
+        - 24.5 mV
+        - 0.40 mV
+        - 2.225 ns
+        - 1.79 uA
+      * - sf_1v62_m40C
+        - 32.75 mV
+        - 32.75 mV
+        - 0.52 mV
+        - 1.865 ns
+        - 1.94 uA
+      * - tt_1v80_27C
+        - 34.75 mV
+        - 36.5 mV
+        - 0.55 mV
+        - 1.645 ns
+        - 2.22 uA
+      * - fs_1v98_125C
+        - 37.75 mV
+        - 44.0 mV
+        - 0.70 mV
+        - 1.70 ns
+        - 2.00 uA
+      * - ff_1v98_125C
+        - 45.25 mV
+        - 48.0 mV
+        - 0.72 mV
+        - 1.295 ns
+        - 3.27 uA
+      * - sf_1v98_125C
+        - 46.25 mV
+        - 53.5 mV
+        - 0.73 mV
+        - 1.375 ns
+        - 2.58 uA
+
+   Over the 40 seeds of ``cmp`` at ss_1v62_m40C the largest residual is
+   0.52 mV, the slowest decision 2.405 ns (2.44 ns parked) and every pair
+   agrees. The trims lie from code 12 to code 62. The step figure is the
+   larger of the step at the trimmed code and the mean step, and the codes
+   were not swept one by one, so monotonicity at the skewed corners is not
+   shown.
+
+   ``ramp4`` at tt_1v80_27C (2026-12-25, extracted pair, other blocks as
+   schematics) gave the figures in the table below. Both runs shared the
+   machine with other work, so the iterations measure the work better than
+   the times.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Devices
+        - Iterations
+        - Analysis time
+        - Code error
+        - Full scale
+      * - parked
+        - 196
+        - 18,991
+        - 91.1 s
+        - 0.00 LSB
+        - 1.1708 V
+      * - floating
+        - 154
+        - 19,038
+        - 75.8 s
+        - 0.70 LSB
+        - 1.1704 V
 
 6 Simulation cost
 =================
