@@ -310,12 +310,15 @@ converter. The run that showed it is named where one did.
    2026-12-25). Its bias dip was only 12.3 mV at 10 ns and 17.6 mV at
    40 ns, but positions 2 to 5 at code 0 moved 1.6 mV or more at both
    spacings, because the active gates sit behind two minimum switches and lag the
-   kick of the falling drains. Neither static parking holds the trip of a
-   1 MS/s burst within one step, and the bank is left with floating
-   sources because they remove the DC path and the devices. A fix can keep
-   the idle channels static instead, for example with a switch in series
-   with the drains of each bit, so that an idle unit sits at vss on both
-   ends and only the active units see the falling drain.
+   kick of the falling drains. A third variant on the schematic put the
+   bit and sign switches between the integrating node and the unit drains,
+   with every unit source on vss, so that an idle channel stays static. Its
+   bias dip was 10.3 mV at ss_1v62_m40C and 12.2 mV at tt_1v80_27C, but the
+   trim turned over and both held codes put the trip at the 16 mV edge of
+   the search, because the switched drain nodes carry their charge onto
+   the integrating node at every decision, as in 2.2. No static scheme
+   tried holds the trip of a 1 MS/s burst within one step. The bank keeps
+   floating sources, because they remove the DC path and 42 devices.
 
 3 Sampling switch and short
 ===========================
