@@ -254,7 +254,7 @@ converter. The run that showed it is named where one did.
    drain on an integrating node. When a decision pulled that node to vss
    the unit conducted backwards at the diode's own operating point, so each
    of the 64 to 128 idle units of a comparator took one unit current out of
-   bias. In a burst at code 20 (``burst`` with the held codes, extracted
+   bias. In one transient of the ``burst`` circuit at code 20 (extracted
    pair, tt_1v80_27C, 40 ns spacing, nominal, 2026-12-25) bias at the five
    clock edges stood 0, 21.0, 30.9, 36.1 and 39.0 mV below rest. The idle
    sources now float. A floating source charges to about bias less a
@@ -265,8 +265,8 @@ converter. The run that showed it is named where one did.
 
    The trip within a burst still moves by more than one step at 1 MS/s.
    Every idle unit still forms its channel when its drain falls and draws
-   that charge from bias, which recovers through the diode and the 1350 um
-   resistor over about 100 ns. The bias dip of a burst at code 20 and
+   that charge from bias, which recovers only through the diode and the
+   1350 um resistor between decisions. The bias dip of a burst at code 20 and
    40 ns spacing at ss_1v62_m40C was 99.1 mV parked and 103.0 mV floating.
    The table below gives the largest distance of a position's trip from
    the single-decision trip, against a step of about 0.45 mV (extracted
