@@ -39,6 +39,8 @@ let value_b = 0
 let place = 0
 let cal_input = 0
 let cal_missed = 0
+let cal_margin_ns = 0
+let margins = 0
 let level = 0
 let alternate = 0
 let bit = 5
@@ -91,6 +93,20 @@ while bit ge -1
   let votes_a = (v(xdut.d9)[at] gt half) + (v(xdut.d7)[at] gt half) + (v(xdut.d5)[at] gt half) + (v(xdut.d3)[at] gt half) + (v(xdut.d1)[at] gt half)
   let votes_b = (v(xdut.d8)[at] gt half) + (v(xdut.d6)[at] gt half) + (v(xdut.d4)[at] gt half) + (v(xdut.d2)[at] gt half) + (v(xdut.d0)[at] gt half)
   let cal_missed = cal_missed + 1 - done_seen
+
+  * A done that never rose leaves the end at 1 s, so the margin goes far
+  * negative rather than keeping the last step's value.
+  let done_end = 1
+  meas tran done_end when v(xdut.done)=$&half rise=1 from=$&period
+  let margin = (cal_stop - done_end) * 1e9
+  echo cal end $&done_end margin $&margin ns
+  if margins eq 0
+    let cal_margin_ns = margin
+  end
+  if margin lt cal_margin_ns
+    let cal_margin_ns = margin
+  end
+  let margins = margins + 1
   destroy all
 
   * a comparator that still reads high at zero input wants a higher trip point
@@ -112,6 +128,6 @@ alterparam calin = 0
 reset
 tran 0.2n $&ramp_stop 0 $&idle_limit
 wrdata ramp.txt $record
-print code_a code_b cal_missed
+print code_a code_b cal_missed cal_margin_ns
 rusage all
 .endc
