@@ -203,8 +203,7 @@ C {lab_pin.sym} 960 800 0 0 {name=lsb1 lab=startb}
 C {lab_pin.sym} 1040 800 0 1 {name=lsb2 lab=start}
 C {lab_pin.sym} 1000 760 0 0 {name=lsb3 lab=vdd}
 C {lab_pin.sym} 1000 840 0 0 {name=lsb4 lab=vss}
-T {settling delay t_set: both edges of written, loaded by MIM so it follows the array's capacitor corner;
-in cal, XD3 and XD4 are turned into NANDs with calb (devices at the end), so dly and dlyb stay high} 0 930 0 0 0.2 0.2 {}
+T {settling delay t_set: both edges of written, loaded by MIM so it follows the array's capacitor corner} 0 930 0 0 0.2 0.2 {}
 C {starved.sym} 0 1000 0 0 {name=XD1}
 C {lab_pin.sym} -40 1000 0 0 {name=ld1a lab=written}
 C {lab_pin.sym} 40 1000 0 1 {name=ld1y lab=dd1}
@@ -229,12 +228,12 @@ C {gates/gate_inv.sym} 400 1000 0 0 {name=XD3}
 C {lab_pin.sym} 360 1000 0 0 {name=ld31 lab=dd2}
 C {lab_pin.sym} 440 1000 0 1 {name=ld32 lab=dlyb}
 C {lab_pin.sym} 400 960 0 0 {name=ld33 lab=vdd}
-C {lab_pin.sym} 400 1040 0 0 {name=ld34 lab=foot3}
+C {lab_pin.sym} 400 1040 0 0 {name=ld34 lab=vss}
 C {gates/gate_inv.sym} 600 1000 0 0 {name=XD4}
 C {lab_pin.sym} 560 1000 0 0 {name=ld41 lab=dlyb}
 C {lab_pin.sym} 640 1000 0 1 {name=ld42 lab=dly}
 C {lab_pin.sym} 600 960 0 0 {name=ld43 lab=vdd}
-C {lab_pin.sym} 600 1040 0 0 {name=ld44 lab=foot4}
+C {lab_pin.sym} 600 1040 0 0 {name=ld44 lab=vss}
 T {ready detection: a comparator is idle once both outputs are low} 0 1170 0 0 0.2 0.2 {}
 C {gates/gate_nor2.sym} 0 1240 0 0 {name=XRA}
 C {lab_pin.sym} -40 1240 0 0 {name=lra1 lab=outpa}
@@ -258,7 +257,7 @@ C {lab_pin.sym} 560 1240 0 0 {name=ldb1 lab=done}
 C {lab_pin.sym} 640 1240 0 1 {name=ldb2 lab=doneb}
 C {lab_pin.sym} 600 1200 0 0 {name=ldb3 lab=vdd}
 C {lab_pin.sym} 600 1280 0 0 {name=ldb4 lab=vss}
-T {comparator A: first bit, then t_set after each B write (in cal, once B is idle); never after done} 0 1370 0 0 0.2 0.2 {}
+T {comparator A: first bit, then t_set after each B write; never after done} 0 1370 0 0 0.2 0.2 {}
 C {gates/gate_nand3.sym} 0 1440 0 0 {name=XA1}
 C {lab_pin.sym} -40 1440 0 0 {name=la11 lab=start}
 C {lab_pin.sym} -40 1460 0 0 {name=la12 lab=dlyb}
@@ -288,7 +287,7 @@ C {lab_pin.sym} 760 1440 0 0 {name=la51 lab=a4}
 C {lab_pin.sym} 840 1440 0 1 {name=la52 lab=clka}
 C {lab_pin.sym} 800 1400 0 0 {name=la53 lab=vdd}
 C {lab_pin.sym} 800 1480 0 0 {name=la54 lab=vss}
-T {comparator B: t_set after each A write (in cal, none), once A is idle} 0 1570 0 0 0.2 0.2 {}
+T {comparator B: t_set after each A write, once A is idle} 0 1570 0 0 0.2 0.2 {}
 C {gates/gate_nand3.sym} 0 1640 0 0 {name=XB1}
 C {lab_pin.sym} -40 1640 0 0 {name=lb11 lab=written}
 C {lab_pin.sym} -40 1660 0 0 {name=lb12 lab=dly}
@@ -332,29 +331,3 @@ C {lab_pin.sym} 620 1830 0 1 {name=lb3s lab=vdd}
 C {lab_pin.sym} 580 1860 0 0 {name=lb3g lab=pbias}
 C {lab_pin.sym} 620 1890 0 1 {name=lb3d lab=pbias}
 C {lab_pin.sym} 620 1860 0 1 {name=lb3b lab=vdd}
-T {cal bypass of the settling delay} 0 2130 0 0 0.2 0.2 {}
-T {The DAC is held in cal, so t_set protects nothing there. The idle interlock still holds each
-comparator until the other has reset. These devices sit last in the file so that the mismatch
-draws of every device above, the bias included, stay as they were.} 0 2160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=MF3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2270 0 1 {name=lmf3d lab=foot3}
-C {lab_pin.sym} 180 2300 0 0 {name=lmf3g lab=calb}
-C {lab_pin.sym} 220 2330 0 1 {name=lmf3s lab=vss}
-C {lab_pin.sym} 220 2300 0 1 {name=lmf3b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MH3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2270 0 1 {name=lmh3s lab=vdd}
-C {lab_pin.sym} 380 2300 0 0 {name=lmh3g lab=calb}
-C {lab_pin.sym} 420 2330 0 1 {name=lmh3d lab=dlyb}
-C {lab_pin.sym} 420 2300 0 1 {name=lmh3b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2300 0 0 {name=MF4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2270 0 1 {name=lmf4d lab=foot4}
-C {lab_pin.sym} 580 2300 0 0 {name=lmf4g lab=calb}
-C {lab_pin.sym} 620 2330 0 1 {name=lmf4s lab=vss}
-C {lab_pin.sym} 620 2300 0 1 {name=lmf4b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2300 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2270 0 1 {name=lmh4s lab=vdd}
-C {lab_pin.sym} 780 2300 0 0 {name=lmh4g lab=calb}
-C {lab_pin.sym} 820 2330 0 1 {name=lmh4d lab=dly}
-C {lab_pin.sym} 820 2300 0 1 {name=lmh4b lab=vdd}
-T {feet: about ten times the inverter's 0.42 um NMOS, so t_set loses only a few ps} 160 2360 0 0 0.15 0.15 {}
-T {pull-ups: minimum width, they only hold a static level and add little drain load} 360 2390 0 0 0.15 0.15 {}
