@@ -87,6 +87,78 @@ converter. The run that showed it is named where one did.
    slower in this draw, and they set the length. The other four samples
    raised ``done`` in every cal conversion. No fix has been made.
 
+1.9 Cal conversions without t_set changed the trim votes
+   Every bit of a cal conversion still waits t_set after ``written``,
+   although the drivers stay in their tracking state. An attempt removed
+   that wait in cal: NMOS footers (4/0.15 um) gated by ``calb`` under XD3
+   and XD4 of ``clkgen``, and minimum PMOS pull-ups, held ``dlyb`` and
+   ``dly`` high, so each comparator fired as soon as the other was idle.
+   The devices were placed last in the schematic to keep the mismatch draw
+   of every device above them. ``calshort_residue`` was met at tt, ss and
+   ff (0.43 uV at most), and the wait before the first ``clka`` stayed at
+   14.9, 26.8 and 10.7 ns.
+
+   ``ramp5mm`` prints ``cal_margin_ns``, the least lead of the end of a cal
+   conversion (``done`` rising) over the read 5 ns before ``clks`` rises.
+   The table gives it at ss_1v62_m40C (schematic ``clkgen``, extracted
+   pair, 2026-12-25), with the trim codes found. Before the change, samples
+   1 and 2 come from a ``signoff sim`` run stopped in the ramp and samples
+   3 to 5 from runs of the same decks with the start-up file of
+   ``signoff``, stopped after the trim search. After the change, samples 1
+   to 3 come from ``signoff sim``, which was stopped before samples 4 and
+   5 once the votes had moved.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Margin before
+        - Codes before
+        - Margin after
+        - Codes after
+      * - 1
+        - 5.5 ns
+        - 33, 53
+        - 63.6 ns
+        - 33, 52
+      * - 2
+        - 15.0 ns
+        - 35, 34
+        - 65.5 ns
+        - 36, 34
+      * - 3
+        - 11.0 ns
+        - 36, 24
+        - 64.1 ns
+        - 37, 26
+      * - 4
+        - 23.4 ns
+        - 41, 36
+        - not run
+        - not run
+      * - 5
+        - 21.5 ns
+        - 25, 20
+        - not run
+        - not run
+
+   The margin grew by about 50 ns, but the votes of the near-trip steps
+   moved. In sample 2, comparator A gave 4 of 5 high votes at trim bit 2
+   instead of none. The same deck with the footers held on and the
+   pull-ups held off, which restores t_set in cal and keeps the new
+   mismatch draw, gave none again (codes 35 and 33), so the shift comes
+   from the shorter gap and not from the redrawn ``sarreg``. A decision
+   that follows the other comparator's reset within about a nanosecond is
+   disturbed by something that t_set lets decay, and its cause has not been
+   measured. The trim would then null an offset that normal conversions
+   never see, because they decide a full t_set after each write. The
+   attempt also lengthened the normal gaps by 12 ps (to ``clka``) and
+   32 ps (to ``clkb``) in a run of ``clkgen`` alone at ss_1v62_m40C, and
+   the ``ramp5`` slack at that corner fell from 48.95 to 48.57 ns (code
+   error 0.49 LSB in both). The change was reverted. A shorter cal gap
+   needs the shortest gap that leaves every sample's votes unchanged,
+   measured first.
+
 2 Comparator pair
 =================
 
