@@ -142,7 +142,7 @@ converter. The run that showed it is named where one did.
         - 66.3 ns
         - 25, 20
 
-   The margin grew by about 50 ns, but the votes of the near-trip steps
+   The margin grew by 45 to 58 ns, but the votes of the near-trip steps
    moved. In sample 2, comparator A gave 4 of 5 high votes at trim bit 2
    instead of none. The same deck with the footers held on and the
    pull-ups held off, which restores t_set in cal and keeps the new
