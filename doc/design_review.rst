@@ -696,3 +696,116 @@ run that now covers it.
      - Each parameter deck builds only the prefix of measured blocks, and
        ``timing.sp`` builds them on idle nodes.
      - The drawn-parameter check in ``agree``; the README's CPU table.
+
+9 Review of the changes of phase 4
+==================================
+
+The trim bank, the comparator layout, the bootstrap devices, the register
+keepers, the draw order, the calibration flag and the calibration timing
+departed from the plan. A fresh reviewer was given only the specification,
+the plan and a description of these changes, worked by reading and hand
+calculation, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - CR1
+     - An idle unit parked with its gate and its source on the bias node
+       conducts backwards when a decision pulls its drain to vss, so each
+       idle unit takes one unit current out of the bias node, and a running
+       converter trims with less current than the single-shot ``cmp``
+       bench measures.
+     - high
+     - Partly fixed. Idle sources now float, which removes the DC path and
+       42 devices (154 in the merged pair). Each idle unit still forms its
+       channel when its drain falls, so the bias dips by 100 to 120 mV at
+       every decision and a later decision of a burst at codes 20 and 44
+       moves by more than a step. Idle gates switched to vss and drain
+       switches were tried and failed (Design failures, 2.14).
+     - The held-code bursts of ``benches/burst.sp`` (Recorded runs,
+       section 1.2); ``trim_burst_shift`` in ``signoff/pending``.
+   * - CR2
+     - A cal conversion at ss with a slow clkgen draw takes 139 to 152 ns of
+       the 150 ns hold, so a miss is expected, not rare.
+     - high
+     - Open. Skipping t_set between the bits of a cal conversion gave 63 ns
+       of margin but moved the trim votes, and it was reverted (Design
+       failures, 1.9).
+     - ``calibration_every_eoc`` and the printed ``cal_margin_ns`` of
+       ``ramp5mm`` at five samples; ``calibration_margin`` in
+       ``signoff/pending``.
+   * - CR3
+     - A clkgen draw about 20% fast shortens t_set and so the MSB settling
+       at the crossing of fast devices and high capacitors.
+     - medium
+     - Not changed. ``ramp5_msb_settling`` holds at every corner and at the
+       crossings without mismatch, and ``ramp5mm`` prints the settling
+       error of each sample.
+     - ``ramp5mm.settle_err_lsb`` at five samples; a 40-seed clkgen bench
+       has not been built.
+   * - CR4
+     - The clkgen parameter deck builds no prefix, so the model's t_set of
+       sample N is not the converter's.
+     - medium
+     - Not changed. ``timing.sp``, which gives the t_set that the model
+       uses for conversions, builds the prefix and the core's clkgen; only
+       the cal-mode delays of ``clkgen.sp`` come from another draw.
+     - The drawn-parameter check of ``agree``; ``model_agreement_mismatch``.
+   * - CR5
+     - A span of 27.25 mV covers 3.46 sigma each way, not 4.
+     - medium
+     - Open, now 25.75 mV with floating idle sources. A larger unit current
+       would push the step at sf_1v98_125C to about 1 mV.
+     - ``trim_span`` in ``signoff/pending``; ``trim_step`` at every
+       corner, ``cmp`` at the skewed corners.
+   * - CR6
+     - The tt supply rows run at code 32, the best case of a sign and
+       magnitude bank; a typical die sits 7 to 9 codes away.
+     - medium
+     - Stated in the datasheet, with the current against the code. The
+       bias branches, 1.7 to 3.3 uA, stay.
+     - ``pair_reset_current`` in ``signoff/pending``; supply rows.
+   * - CR7
+     - A 0.42/2 um keeper sinks far more than the nanoamperes of leak, and
+       it may fight the write.
+     - medium
+     - None needed as measured: the trip bench at ss gives 0.52 to 0.56 ns
+       from decision to write with the keepers, as before them, and no
+       double write at any corner or crossing.
+     - ``trip_single_rail``; ``trip`` write times at every corner.
+   * - CR8
+     - A trim change moves unit sources and so charge on the bias node; the
+       conversion after a change may decide on a disturbed bias.
+     - low
+     - None yet. ``beisar_cal`` changes trims only while ``clks`` is high.
+     - Not covered.
+   * - CR9
+     - The input buses of the redrawn pair add about 12 fF a side, about
+       0.4% of full scale.
+     - low
+     - Kept, because equal bus lengths keep the two inputs matched within
+       0.4%. The full scale is printed at every corner.
+     - ``full_scale`` at every corner.
+   * - CR10
+     - The input pairs are mirrored about each comparator's axis, not
+       common-centroid, so a gradient that appears after calibration is
+       not cancelled (about 0.1 mV for 5 C/mm).
+     - low
+     - Stated in the datasheet.
+     - Not covered by a run.
+   * - CR11
+     - ``range_limit`` does not flag a search step that ran out of repeats.
+     - low
+     - None needed: ``fail`` is raised when a step runs out of repeats.
+     - ``cal_tb`` missing-``eoc`` cases.
+   * - CR12
+     - The 8 MS/s stretch row is missed at ss.
+     - low
+     - Stretch row, printed and unmet, for the next phase.
+     - ``stretch_8msps_slack``.

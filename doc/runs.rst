@@ -321,6 +321,49 @@ run here. The bursts were not run with mismatch, nor on the extracted pair at
 ss, where the first drawn pair did not decide 1 mV within the 3 ns window of
 ``cmp``.
 
+With the sign and magnitude bank the trim current flows only at codes away
+from 32, so the bench also holds comparator A at codes 20 and 44 and searches
+each burst position's trip within +-2 mV of the single-decision trip
+(extracted pair, 2026-12-25, a shortened copy of the bench with one search a
+code). The bias node dips by about 100 to 120 mV at every decision, because
+each idle unit forms its channel when its drain falls and takes that charge
+from the bias node, and the node recovers through its resistor over
+microseconds. The worst shift of a burst position from the single-decision
+trip at ss_1v62_m40C is given in the following table, against a step of about
+0.45 mV. A shift marked clipped left the +-2 mV window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Idle units
+     - Code
+     - 10 ns spacing
+     - 40 ns spacing
+   * - Sources parked on bias
+     - 0
+     - 0.34 mV
+     - clipped
+   * - Sources floating
+     - 0
+     - 0.18 mV
+     - clipped
+   * - Sources floating
+     - 20
+     - 0.44 mV
+     - 1.88 mV
+   * - Sources floating
+     - 44
+     - clipped
+     - clipped
+
+At tt the floating bank clipped at both codes and both spacings. A trim found
+at 5 MS/s therefore does not hold within one step at 1 MS/s, and a later bit
+of a 1 MS/s conversion can see a trim several steps off. Idle gates switched
+to vss cut the dip to 12 to 18 mV but still moved the later positions by
+1.6 mV, and switches in series with the unit drains reversed the trim (Design
+failures, 2.14). The fault stands open as ``trim_burst_shift`` in
+``signoff/pending``.
+
 1.3 Calibration at three held inputs
 ------------------------------------
 
