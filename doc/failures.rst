@@ -6,8 +6,9 @@
 BEISAR design failures
 ==========================
 
-Each entry is a failure met while building the first transistor-level
-converter. The run that showed it is named where one did.
+Each entry is a failure met while building the converter and while making
+its drawn and schematic blocks fit for silicon. The run that showed it is
+named where one did.
 
 1 Converter
 ===========
@@ -85,7 +86,11 @@ converter. The run that showed it is named where one did.
    8.9 ns later, against 6.84 to 6.91 ns in 4.6, and each decision took
    3.1 ns. The starved stages of ``clkgen`` are therefore about a quarter
    slower in this draw, and they set the length. The other four samples
-   raised ``done`` in every cal conversion. No fix has been made.
+   raised ``done`` in every cal conversion. With the measured blocks built
+   first (10.11) and the floating idle sources of 2.14, every sample draws
+   again, and ``ramp5mm`` of commit e9c2225 at ss_1v62_m40C raised ``done``
+   in every cal conversion of all five samples. The margin stays small
+   (1.9), and no fix has been kept.
 
 1.9 Cal conversions without t_set changed the trim votes
    Every bit of a cal conversion still waits t_set after ``written``,
