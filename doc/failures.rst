@@ -87,10 +87,10 @@ named where one did.
    3.1 ns. The starved stages of ``clkgen`` are therefore about a quarter
    slower in this draw, and they set the length. The other four samples
    raised ``done`` in every cal conversion. With the measured blocks built
-   first (10.11) and the floating idle sources of 2.14, every sample draws
-   again, and ``ramp5mm`` of commit e9c2225 at ss_1v62_m40C raised ``done``
-   in every cal conversion of all five samples. The margin stays small
-   (1.9), and no fix has been kept.
+   first (10.11), every sample draws again, and ``ramp5mm`` of commit
+   e9c2225 at ss_1v62_m40C raised ``done`` in every cal conversion of all
+   five samples. The floating idle sources of 2.14 change the draw once
+   more. The margin stays small (1.9), and no fix has been kept.
 
 1.9 Cal conversions without t_set changed the trim votes
    Every bit of a cal conversion still waits t_set after ``written``,
