@@ -483,6 +483,18 @@ conversion, and the slack of section 4 leaves 47 ns for it.
 
 .. image:: img/decision_time.png
 
+Closer to the trip the decision follows the comparator's regeneration. The
+``trip`` bench times decisions of comparator A and the writes of register
+cell 9 at 13 inputs from 100 uV below to 100 uV above the trip over the
+whole 20 ns of its clock phase. At ss_1v62_m40C the regeneration time
+constant is «TAU» (from the decade of 100 uV to 10 uV), the slowest decision
+took «TMAX» from the clock edge, «OFF» from the trip, and each write
+followed its decision by about 0.52 ns (CI run of section 4). A decision
+that has not ended when ``clks`` rises is cut off with the rest of its
+conversion, as described above. With a slack of about 40 ns at 5 MS/s, a
+decision outlasts its conversion only when the input lies within about
+exp(-40 ns / «TAU») of the trip point, far below the comparator's noise.
+
 6 Supply current
 ================
 
@@ -660,11 +672,13 @@ of tracking, up to 2.85 pF times the change of the input between samples.
 
 The top-plate parasitic scales every DAC step by C/(C+Cp), and the
 bootstrapped switches return a signal-dependent part of their channel
-charge when they open, so the held difference is about 0.995 times the input
-at tt. No arrangement of top-plate sampling with a 1.2 V reference reaches
-plus and minus 1.2 V. The fitted full scale is plus and minus 1.177 V to
-1.183 V over the corners, a shortfall of 1.4% to 1.9% against the 1.2 V of
-the specification. Inputs beyond it give codes 0 or 1023.
+charge when they open, so the held difference is «GAIN» times the input
+over the corners. No arrangement of top-plate sampling with a 1.2 V
+reference reaches plus and minus 1.2 V: a capacitor whose bottom plate
+tracks its own input holds no input charge and cancels out of the trip
+condition. The fitted full scale is plus and minus «FS» over the corners
+against the 1.2 V of the specification. Inputs beyond it give codes 0 or
+1023.
 
 8.4 Reset and calibration
 -------------------------
@@ -811,22 +825,32 @@ with its reason, and CI prints that list.
 
    * - Item
      - State
-   * - Bootstrap device voltage (project row)
-     - 2.05 V between two terminals of the bootstrap switch at
-       ff_1v98_125C and 2.06 V at the crossing ff_1v98_m40C_high, against
-       the 1.98 V rating, with three recorded attempts
+   * - Full scale (project row)
+     - Plus and minus «FS», below the 1.2 V of the specification for any
+       top-plate parasitic (section 8.3)
+   * - Trim span (project row)
+     - «SPAN» at ss_1v62_m40C against the 31 mV that covers 4 sigma of the
+       pre-trim offset each way
+   * - Reset current of the comparator pair (project row)
+     - The two bias branches draw 1.7 to 3.3 uA at code 32, and each code
+       away from 32 adds about 0.23 uA at tt, against 0.5 uA
+   * - Trim during bursts
+     - The trim bias dips by 100 to 120 mV at every decision, so at codes
+       away from 32 a later decision of a 1 MS/s conversion can see a trim
+       more than a step off (Recorded runs, section 1.2)
+   * - Calibration margin
+     - The slowest cal conversion at ss ends a few nanoseconds before the
+       next sample (section 8.4)
    * - Deep n-well diodes of the switch
      - The p-well diodes carry a negligible area, because the sign-off tool
        cannot use the kit's diode without series resistance
-   * - Static current
-     - About 17 uA of the comparator pair and 8 uA of the clock generator
-       flow while idle, and set most of the current at 1 MS/s
    * - Trims over temperature
      - The recalibration rule of section 8.4 is estimated from the drift
-       per code, not run
+       per code of the earlier trim bank, not run
    * - Step comparison
-     - One conversion at tt differs by one code from a run with 0.05 ns
-       steps, where comparator B decides within 0.24 mV of its trip
+     - One conversion at tt differed by one code from a run with 0.05 ns
+       steps on the first drawn pair, and the comparison has not been run on
+       the redrawn pair
    * - Calibration logic in the CI ramp
      - ``beisar_cal`` runs on the transistor converter only outside CI
        (Recorded runs, section 2), and ``ramp5mm`` applies its search as a

@@ -379,3 +379,41 @@ The five ``ramp5mm`` seeds took 447 to 502 s each, ``ramp8`` 446 s and the
 43 ``cmp`` runs 7.9 CPU-minutes. The whole run took 101.0 CPU-minutes,
 against 266.5 with Magic's netlist of the pair and the earlier deck (clean
 clone of 8d77a4a, 2026-12-24).
+
+7 Cost of the fourth phase
+==========================
+
+The thick-oxide devices of ``bootsw``, the redrawn pair and the register
+keepers changed the cost of a converter conversion. Each was measured by
+putting one cell back to its form at commit 4358754 in a copy of the tree of
+commit e9c2225 and running the four-conversion ramp of the main job at
+tt_1v80_27C (``signoff sim benches/main.toml ramp4 --corner tt_1v80_27C``,
+2026-12-25, four runs at once on a machine of 8 cores). The table gives
+ngspice's analysis time and transient iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Analysis time (s)
+     - Transient iterations
+   * - e9c2225 (thick-oxide ``bootsw``, sign and magnitude pair with parked
+       idle units, keepers)
+     - 119.4
+     - 18,991
+   * - The same with the thin-oxide ``bootsw`` of 4358754
+     - 103.6
+     - 18,660
+   * - The same with the pair of 4358754
+     - 96.4
+     - 18,819
+   * - The same with the register cell of 4358754
+     - 121.3
+     - 18,780
+
+The iterations hardly change, so the cost is in the devices. The thick-oxide
+switch adds about 15% to a conversion and the parked pair, with 196 merged
+devices against 174, about 24%, while the keepers cost nothing. Floating the
+idle sources (Design failures, 2.14) took the pair to 154 devices, and the
+same ramp then took 75.8 s against 91.1 s for the parked pair in two runs on
+a shared machine.
