@@ -229,7 +229,7 @@ tt_1v80_27C value. The source column says where each figure comes from:
 (capacitance only) and the other blocks as schematics, *schematic* is a
 block bench on the schematic, and *model* is ``beisar_model`` with the
 parameters that block runs give at the same corner. Every figure comes from
-the CI run of commit 22f08c9 (2026-12-25, ``signoff run
+the CI run of commit 4cd3488 (2026-12-25, ``signoff run
 signoff/beisar.toml``) unless the row names another run.
 
 .. list-table::
@@ -249,62 +249,62 @@ signoff/beisar.toml``) unless the row names another run.
      - bit
      -
    * - Full scale, fitted (plus and minus)
-     - 1.177
-     - 1.180
-     - 1.183
+     - 1.164
+     - 1.171
+     - 1.176
      - V
      - extracted, 32-conversion ramp at 5 MS/s
    * - Code error after best-fit gain and offset, 5 MS/s
      -
-     - 0.91
-     - 0.91
+     - 0.63
+     - 0.63
      - LSB
      - extracted, 32 conversions, limit 2
    * - Code error after best-fit gain and offset, 1 MS/s
      -
-     - 0.82
-     - 0.82
+     - 0.0004
+     - 0.39
      - LSB
      - extracted, 8 conversions, limit 2
    * - Code error with mismatch, after trim
-     - 0.51
+     - 0.44
      -
-     - 0.75
+     - 0.69
      - LSB
      - extracted, 5 seeds at ss_1v62_m40C, 16 conversions
    * - Offset of the fitted line
-     - -1.06
-     - -0.84
-     - -0.44
+     - -0.53
+     - -0.53
+     - -0.47
      - LSB
      - extracted, 5 MS/s ramp
    * - SNDR, 5 MS/s, near-Nyquist sine 1 dB below full scale
-     - 59.19
-     - 60.12
-     - 60.40
+     - 59.11
+     - 59.54
+     - 60.47
      - dB
      - model, 5 seeds at each corner, limit 56
    * - SNDR, 1 MS/s
-     - 59.14
-     - 60.11
-     - 60.37
+     - 59.05
+     - 59.57
+     - 60.40
      - dB
      - model, as above
    * - SFDR, 5 MS/s
-     - 79.3
-     - 85.8
-     - 85.8
+     - 77.2
+     - 84.7
+     - 86.7
      - dB
      - model, as above
    * - ENOB, 5 MS/s
-     - 9.54
-     - 9.69
-     - 9.74
+     - 9.53
+     - 9.60
+     - 9.75
      - bit
      - model, as above
    * - DNL, INL
      -
-     - -0.14, -0.10
+     - -0.37, 0.36
      -
      - LSB
      - model, tt, sine histogram of 131072 samples, no missing code
@@ -313,85 +313,103 @@ signoff/beisar.toml``) unless the row names another run.
      - 1
      - 1
      - LSB
-     - largest code difference, 16 conversions at each corner, limit 1
+     - largest code difference, 16 conversions at each corner and at two seeds at ss after the trim search, limit 1
    * - Sampling gain, held difference over input
-     - 0.9919
-     - 0.9949
-     - 0.9971
-     - 
+     - 0.9970
+     - 0.9978
+     - 0.9984
+     -
      - block run of the switches, arrays and clkgen
    * - Switch on-resistance
-     - 106.5
-     - 111.4
-     - 122.9
+     - 107.7
+     - 113.4
+     - 124.2
      - ohm
      - schematic, 0.3 V to 1.5 V (typ: 0.9 V)
    * - Switch on-resistance variation
-     - 1.55
-     - 1.76
-     - 2.64
+     - 2.46
+     - 2.46
+     - 3.03
      - %
      - schematic, limit 15 at ss_1v62_m40C
+   * - Largest voltage on a thin-oxide device of the switch
+     -
+     - 1.72
+     - 1.88
+     - V
+     - schematic, limit 1.98; thick-oxide devices at most 2.34 V
    * - Comparator decision time, 1 mV beyond the trip
-     - 1.32
-     - 1.68
-     - 2.36
+     - 1.295
+     - 1.645
+     - 2.335
      - ns
      - extracted, limit 2.5 at ss_1v62_m40C
+   * - Comparator regeneration time constant
+     -
+     -
+     - 0.61
+     - ns
+     - extracted, ss_1v62_m40C, trip bench
    * - Comparator input noise (estimate from .noise)
-     - 242
-     - 305
-     - 388
+     - 227
+     - 280
+     - 348
      - uV rms
      - extracted pair in its integration phase
    * - Comparator offset before trim, sigma (A, B)
      -
-     - 3.38, 3.87
+     - 4.42, 3.97
      -
      - mV
      - extracted, 40 seeds at ss_1v62_m40C
    * - Residual offset after trim
      -
      -
-     - 0.51
+     - 0.52
      - mV
      - extracted, trim search of the ``cmp`` bench, 40 seeds at ss, limit 1.2
    * - Trim step
-     - 0.46
-     - 0.61
-     - 0.81
+     - 0.41
+     - 0.55
+     - 0.72
      - mV
      - extracted, largest step of each corner, limit 1
    * - Trim span, code 0 to 63
-     - 28.8
-     - 38.5
-     - 50.8
+     - 25.75
+     - 34.75
+     - 45.25
      - mV
      - extracted
+   * - Comparator pair current in reset, code 32
+     - 1.67
+     - 2.22
+     - 3.27
+     - uA
+     - extracted, plus about 0.23 uA at tt for each code of either trim away from 32
    * - Conversion time, clks falling to eoc, 5 MS/s
-     - 43.2
-     - 60.4
-     - 101.4
+     - 42.8
+     - 59.4
+     - 101.1
      - ns
      - extracted, 150 ns available
    * - Conversion time, 1 MS/s
-     - 144.1
-     - 222.8
-     - 543.7
+     - 143.1
+     - 219.0
+     - 537.8
      - ns
      - extracted, 750 ns available
    * - Supply and reference current, 5 MS/s
-     - 69.1
-     - 78.1
-     - 111.5
+     - 60.0
+     - 64.8
+     - 94.3
      - uA
-     - extracted, limit 500 at tt
+     - extracted, limit 500 at tt, trims at code 32
    * - Supply and reference current, 1 MS/s
-     - 28.1
-     - 35.5
-     - 124.5
+     - 17.3
+     - 20.9
+     - 47.3
      - uA
-     - extracted, limit 150 at tt
+     - extracted, limit 150 at tt, trims at code 32
    * - kT/C noise of the sampled difference
      -
      -
@@ -401,9 +419,11 @@ signoff/beisar.toml``) unless the row names another run.
 
 The model's minimum and maximum come from its 15 seeded runs in CI, and its
 typical values (SNDR, SFDR, ENOB, DNL and INL) from the nominal run at tt of
-``make model-plots`` (commit 648ddc1, 2026-12-25), which the seeded runs do
-not include. At ff_1v98_125C the current at 1 MS/s (124.5 uA) exceeds that at
-5 MS/s (111.5 uA), and the block that causes it has not been traced.
+``make model-plots`` (commit fdf26da, 2026-12-25), which the seeded runs do
+not include. The current at 1 MS/s stays below that at 5 MS/s at every
+corner (at ff_1v98_125C 44.8 uA against 81.7 uA from vdd), because each
+written register rail is held by a keeper over the long wait of the 1 MS/s
+mode (Design failures, 1.7).
 
 The codes and linearity of the model's sine histogram at tt are shown below.
 
@@ -427,7 +447,8 @@ ended when ``clks`` rises is cut off, and ``q`` keeps the previous code with
 ``eoc`` low.
 
 The delays of the blocks are given in the following table. They come from the
-block runs of the model's parameters (``model/model_params.py``, drawn pair,
+block runs of the model's parameters at each corner of the CI run of commit
+4cd3488 (``model/model_params.py`` in the ``agree`` bench, drawn pair,
 nominal, 2026-12-25).
 
 .. list-table::
@@ -439,8 +460,8 @@ nominal, 2026-12-25).
      - ss_1v62_m40C
      - Unit
    * - clks falling to the first comparator clock
-     - 1.31
-     - 2.15
+     - 1.30
+     - 2.14
      - 3.97
      - ns
    * - The same in cal mode
@@ -450,16 +471,16 @@ nominal, 2026-12-25).
      - ns
    * - Decision at 1 mV beyond the trip
      - 1.32
-     - 1.67
-     - 2.36
+     - 1.69
+     - 2.41
      - ns
    * - Decision output to ``written``
-     - 0.33
-     - 0.48
-     - 0.85
+     - 0.23
+     - 0.50
+     - 0.91
      - ns
    * - t_set, mode 0
-     - 2.72
+     - 2.67
      - 3.96
      - 7.22
      - ns
@@ -469,17 +490,17 @@ nominal, 2026-12-25).
      - 59.8
      - ns
    * - Last decision to ``eoc``
-     - 1.29
+     - 1.28
      - 1.70
-     - 2.46
+     - 2.52
      - ns
 
 The decision time of comparator A against the input beyond its trip point is
-shown below (``make params-plots``, drawn pair, no mismatch, 2026-12-25),
-with the model's interpolation. Below 1 mV the model extends the slope between
-1 mV and 10 mV, so at 0.1 mV it gives 2.57 ns against 3.01 ns on the drawn
-pair at ss_1v62_m40C. A decision that close to the trip is rare in a
-conversion, and the slack of section 4 leaves 47 ns for it.
+shown below (``make params-plots``, commit fdf26da, drawn pair, no mismatch,
+2026-12-25), with the model's interpolation. Below 1 mV the model extends the
+slope between 1 mV and 10 mV, so at 0.1 mV it gives 2.60 ns against 2.83 ns
+on the drawn pair at ss_1v62_m40C. A decision that close to the trip is rare
+in a conversion, and the slack of section 4 leaves 41 ns for it.
 
 .. image:: img/decision_time.png
 
@@ -487,61 +508,55 @@ Closer to the trip the decision follows the comparator's regeneration. The
 ``trip`` bench times decisions of comparator A and the writes of register
 cell 9 at 13 inputs from 100 uV below to 100 uV above the trip over the
 whole 20 ns of its clock phase. At ss_1v62_m40C the regeneration time
-constant is «TAU» (from the decade of 100 uV to 10 uV), the slowest decision
-took «TMAX» from the clock edge, «OFF» from the trip, and each write
+constant is 0.61 ns (from the decade of 100 uV to 10 uV), the slowest decision
+took 12.9 ns from the clock edge, 0.3 uV below the trip, and each write
 followed its decision by about 0.52 ns (CI run of section 4). A decision
 that has not ended when ``clks`` rises is cut off with the rest of its
 conversion, as described above. With a slack of about 40 ns at 5 MS/s, a
 decision outlasts its conversion only when the input lies within about
-exp(-40 ns / «TAU») of the trip point, far below the comparator's noise.
+1 mV times exp(-40 ns / 0.61 ns) of the trip point, far below the
+comparator's noise.
 
 6 Supply current
 ================
 
-The current of each block is given in the following table, from ``make
-supply-table``, which runs four conversions at 5 MS/s and three at 1 MS/s with
-one supply source for each block (drawn pair, tt_1v80_27C, 2026-12-25, every
+The current of each block at 5 MS/s is given in the following table, from
+``make supply-table``, which runs four conversions with one supply source for
+each block (drawn pair, tt_1v80_27C, commit fdf26da, 2026-12-25, every
 conversion but the first counted). The reference current is counted in the
-total.
+total. The trims sit at code 32.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - 5 MS/s, uA
-     - 1 MS/s, uA
-   * - comppair
-     - 33.4
-     - 20.1
    * - clkgen
      - 20.9
-     - 10.6
+   * - comppair
+     - 19.5
    * - sarreg
-     - 4.8
-     - 0.95
+     - 5.8
    * - cdac drivers
      - 1.8
-     - 0.36
    * - outreg
-     - 1.4
-     - 0.21
+     - 1.0
    * - bootsw, both
-     - 0.86
-     - 0.17
+     - 0.76
    * - calshort
      - 0.0001
-     - 0.00004
    * - vref
-     - 15.6
-     - 3.1
+     - 15.5
    * - Total
-     - 78.7
-     - 35.5
+     - 65.3
 
-About 17 uA of the comparator pair's current flows while it is reset, through
-trim units whose switches return to vss, and about 8 uA of the clock
-generator's is its bias branch. Both are static, so they set most of the
-current at 1 MS/s.
+The 1 MS/s deck of the same target stopped in a p-well diode of ``bootsw``
+(Design failures, 6.12). At 1 MS/s the ramps give 20.9 uA in all at tt, of
+which 3.1 uA is reference current. About 8 uA of the clock generator's current
+is its bias branch, and 2.2 uA of the comparator pair's at tt is its two trim
+bias branches. Each trim code away from 32 adds about 0.23 uA at tt, so a die
+whose trims lie 8 codes from the centre draws about 3.7 uA more than the
+table.
 
 7 Calibration
 =============
@@ -591,8 +606,10 @@ A search takes 2 + 6 x 9 + 2 x 18 = 92 conversions, 18.4 us at 5 MS/s and
 92 us at 1 MS/s.
 
 The trip point of each comparator against its trim code is shown below
-(``make params-plots``, drawn pair, no mismatch, 2026-12-25). The trim is
-monotonic at every corner, and its step follows the gm of the input pair.
+(``make params-plots``, commit fdf26da, drawn pair, no mismatch, 2026-12-25).
+The trim is monotonic at every code and corner, and its step follows the gm
+of the input pair. The step between codes 31 and 32, where the bank changes
+sides, is about 0.2 mV.
 
 .. image:: img/trim_transfer.png
 
@@ -650,15 +667,15 @@ conversions lost and once with ``eoc`` stopping for good.
 The core holds about 40 pF of MIM decoupling on ``vref`` (22 plates of
 30 um by 30 um), which keeps the most significant step, about 0.6 pC, within
 15 mV, and the 10 ohm source of the benches restores it within a bit time.
-The reference must deliver 15.6 uA on average at 5 MS/s and 3.1 uA at 1 MS/s
-(typical), in pulses at every bit. A reference with more than 10 ohm of
+The reference must deliver 15.4 uA on average at 5 MS/s and 3.1 uA at 1 MS/s
+(typical, CI run of 4cd3488), in pulses at every bit. A reference with more than 10 ohm of
 source impedance, or with less on-chip decoupling, has not been simulated.
 
 8.2 Input source
 ----------------
 
-Each input charges about 2.85 pF through the bootstrapped switch (107 to
-121 ohm over the corners) while ``clks`` is high. The benches drive vip and
+Each input charges about 2.85 pF through the bootstrapped switch (108 to
+124 ohm over the corners) while ``clks`` is high. The benches drive vip and
 vin through 50 ohm, with which the plates follow the input to within 0.06 mV
 5 ns after tracking starts. For settling to a quarter LSB in the 50 ns
 tracking phase at 5 MS/s, the time constant must stay below about 6 ns,
@@ -672,11 +689,11 @@ of tracking, up to 2.85 pF times the change of the input between samples.
 
 The top-plate parasitic scales every DAC step by C/(C+Cp), and the
 bootstrapped switches return a signal-dependent part of their channel
-charge when they open, so the held difference is «GAIN» times the input
+charge when they open, so the held difference is 0.9970 to 0.9984 times the input
 over the corners. No arrangement of top-plate sampling with a 1.2 V
 reference reaches plus and minus 1.2 V: a capacitor whose bottom plate
 tracks its own input holds no input charge and cancels out of the trip
-condition. The fitted full scale is plus and minus «FS» over the corners
+condition. The fitted full scale is plus and minus 1.164 V to 1.176 V over the corners
 against the 1.2 V of the specification. Inputs beyond it give codes 0 or
 1023.
 
@@ -686,7 +703,12 @@ against the 1.2 V of the specification. Inputs beyond it give codes 0 or
 ``rst_n`` of ``beisar_cal`` must come from a reset synchroniser clocked on
 the rising edge of ``clks``, and ``clks`` must run at 5 MS/s or 1 MS/s
 during the search. Calibration at 8 MS/s is not supported, because a cal
-conversion at the slow corner (131.5 ns) does not fit the 93.75 ns window.
+conversion at the slow corner does not fit the 93.75 ns window. At 5 MS/s
+the slowest cal conversion of the five mismatch samples at ss_1v62_m40C ended
+6.95 ns before the trims were read (CI run of 4cd3488), a small margin that
+stands open in ``signoff/pending``. ``range_limit`` rises with ``done`` when
+a trim ended at code 0 or 63, so the offset may lie beyond the trim range and
+the residual is then not guaranteed.
 While ``busy`` is high the codes on ``q`` are calibration conversions and
 must be ignored. ``fail`` means that five conversions within one step gave no
 ``eoc``, which points to a stopped or too fast ``clks``.
@@ -697,15 +719,16 @@ found. Trims found at 27 C drift by up to 1.88 uV/C for every code away from
 worst residual of the calibration bench (0.57 mV), the residual stays within
 1.2 mV for about 10 C. Calibration must therefore be repeated whenever the
 die temperature has moved by more than 10 C since the last one. The rule is
-estimated from the drift per code of ``make hold-trim`` (schematic pair, five
-seeds, 2026-12-24) and has not been run as a held calibration over a 10 C step.
+estimated from the drift per code of ``make hold-trim`` (schematic pair of the
+earlier offset-binary trim bank, five seeds, 2026-12-24) and has not been run
+as a held calibration over a 10 C step, nor on the present bank.
 
 8.5 Digital interface
 ---------------------
 
 ``q`` and ``eoc`` are valid at the rising edge of ``clks`` and stay so until
-``clks`` falls. At the slow corner a conversion ends at least 47 ns before
-the next rising edge at 5 MS/s (with mismatch) and 206 ns at 1 MS/s. The
+``clks`` falls. At the slow corner a conversion ends at least 41 ns before
+the next rising edge at 5 MS/s (with mismatch) and 212 ns at 1 MS/s. The
 flow of ``beisar_cal`` assumes that ``eoc`` and ``q`` settle 15 ns before the
 rising edge and that ``cal`` and the trims may change up to 10 ns after it.
 
@@ -723,7 +746,8 @@ side at ``temp_k``, switches each half weight by charge conservation on its
 plate, and decides each bit against the comparator's trip point at its trim
 code, with ``noise_a_uv`` or ``noise_b_uv`` added to each decision. ``eoc``
 rises after the sum of the delays. The parameters of the nominal corners are
-given in the following table (CI run of 22f08c9, ``agree`` bench, drawn pair).
+given in the following table (CI run of 4cd3488, ``agree`` bench, drawn pair,
+comparator A).
 Names with s, c, k and N stand for the side (p, n), the comparator (a, b),
 the bit of a half weight (9 to 2) and the trim bit (0 to 5).
 
@@ -747,66 +771,66 @@ the bit of a half weight (9 to 2) and the trim bit (0 to 5).
      - 6.79
      - Weight-1 unit of a side, fF
    * - cap_p_rest_ff
-     - 64.3
-     - 65.3
-     - 67.6
+     - 78.8
+     - 79.7
+     - 82.1
      - Rest of the plate (dummy, switch, short, comparator input, wiring),
        both comparators in reset, fF
    * - ron_ohm
-     - 121.0
-     - 111.4
-     - 107.4
+     - 122.6
+     - 113.4
+     - 110.2
      - Switch on-resistance at mid-range, ohm
    * - sample_gain
-     - 0.99187
-     - 0.99491
-     - 0.99706
+     - 0.99703
+     - 0.99779
+     - 0.99842
      - Held plate difference over the input
    * - sample_offset_mv
-     - -0.027
-     - -0.006
-     - 0.003
+     - -0.001
+     - 0.005
+     - 0.005
      - Held difference at zero input, mV
    * - trip_c_mv
-     - 0.197
-     - -0.140
-     - -0.267
+     - -0.006
+     - 0.084
+     - 0.066
      - Trip point at code 32, mV
    * - trim_c_bit0_mv
-     - 0.795
-     - 0.599
-     - 0.455
+     - 0.867
+     - 0.649
+     - 0.484
      - Change of the trip point with trim bit 0 (trim_c_bitN_mv for each
        bit), mV
    * - noise_c_uv
-     - 388
-     - 305
-     - 242
+     - 348
+     - 280
+     - 227
      - Input-referred noise, estimate from .noise, uV rms
    * - tdec_c_1mv_ns, tdec_c_10mv_ns, tdec_c_100mv_ns
-     - 1.32, 1.14, 0.97
-     - 1.67, 1.46, 1.23
-     - 2.36, 2.15, 1.77
+     - 1.32, 1.16, 0.98
+     - 1.69, 1.50, 1.26
+     - 2.41, 2.22, 1.81
      - Decision time at 1, 10 and 100 mV beyond the trip, ns
    * - t_clka_ns, t_clka_cal_ns
-     - 1.31, 10.75
-     - 2.15, 14.91
+     - 1.30, 10.75
+     - 2.14, 14.91
      - 3.97, 27.21
      - clks falling to the first comparator clock, normal and cal, ns
    * - t_write_ns
-     - 0.33
-     - 0.48
-     - 0.85
+     - 0.23
+     - 0.50
+     - 0.91
      - Decision to ``written``, ns
    * - t_set_mode0_ns, t_set_mode1_ns
-     - 2.72, 17.6
+     - 2.67, 17.6
      - 3.96, 28.6
      - 7.22, 59.8
      - ``written`` to the next comparator clock, ns
    * - t_eoc_ns
-     - 1.29
+     - 1.28
      - 1.70
-     - 2.46
+     - 2.52
      - Last decision to ``eoc``, ns
    * - temp_k, vdd_v
      - 398.15, 1.98
@@ -826,10 +850,10 @@ with its reason, and CI prints that list.
    * - Item
      - State
    * - Full scale (project row)
-     - Plus and minus «FS», below the 1.2 V of the specification for any
+     - Plus and minus 1.164 V to 1.176 V, below the 1.2 V of the specification for any
        top-plate parasitic (section 8.3)
    * - Trim span (project row)
-     - «SPAN» at ss_1v62_m40C against the 31 mV that covers 4 sigma of the
+     - 25.75 mV at ss_1v62_m40C against the 31 mV that covers 4 sigma of the
        pre-trim offset each way
    * - Reset current of the comparator pair (project row)
      - The two bias branches draw 1.7 to 3.3 uA at code 32, and each code

@@ -485,7 +485,7 @@ calibration logic with its benches and flow, the documents and the pending
 list, beside a CI run of commit 4358754 on a clean clone. The loop, the
 register cells, the trim search, the model's equations, the spectrum measure,
 the calibration logic and the flow's parsing held up. The findings below were
-fixed in the fourth phase. Figures are from the CI run named in section 3 of
+fixed in the fourth phase. Figures are from the CI run named in section 1 of
 the README unless a row names another run.
 
 .. list-table::
@@ -539,8 +539,9 @@ the README unless a row names another run.
        search, so where a net landed was known only after running it.
      - high
      - ``layout/comppair_layout.py`` places and wires every shape explicitly,
-       with no router, classes or search. It is 800 lines, longer than the
-       generator, because every row, strap and shield is written out.
+       with no router, classes or search. It is about 800 lines, longer than
+       the generator, because every row, strap and shield is written out, so
+       it is explicit but not short.
      - ``tests/test_symmetry.py`` reads where the nets landed from the
        extracted netlist.
    * - MR1
@@ -601,8 +602,9 @@ the README unless a row names another run.
        behind it drew crowbar current (58 uA). A 0.42/2 um keeper now holds
        each rail (Design failures, 1.7). The trip bench shows the same
        0.52 ns from decision to write as before the keeper.
-     - ``ramp1`` and ``ramp5`` at every corner (vdd current at 1 MS/s below
-       that at 5 MS/s), ``trip_single_rail``.
+     - ``ramp1`` and ``ramp5`` at every corner: vdd current at 1 MS/s below
+       that at 5 MS/s (44.8 against 81.7 uA at ff_1v98_125C);
+       ``trip_single_rail``.
    * - DC1
      - ``make main`` failed on a fresh clone (no extracted pair, no
        matplotlib) and took about 8 minutes.
@@ -619,7 +621,7 @@ the README unless a row names another run.
      - Every figure of the README and the datasheet names its run, the
        schematic column is removed, and every plot is made again from a
        named run by its committed script.
-     - README section 3; datasheet section 4.
+     - README section 1; datasheet section 4.
    * - DC3
      - The specification's full scale of plus and minus 1.2 V is not met
        and was not listed.

@@ -930,6 +930,15 @@ named where one did.
    pre-trim sigmas are 3.40 and 3.87 mV, against 4.37 and 4.54 mV before,
    for that reason.
 
+6.12 The 1 MS/s run of the supply table stopped
+   ``make supply-table`` (commit fdf26da, tt_1v80_27C, 2026-12-25) ran its
+   5 MS/s deck, but its 1 MS/s deck stopped at 1.998 us with a time step too
+   small in the p-well diode xd3 of ``bootsw`` N, which the probed core
+   feeds from its own supply source. The ramps of the same core at 1 MS/s ran
+   at every corner in CI. The diode keeps its 1e-6 um2 stand-in area
+   (``bootsw_well_diodes`` in ``signoff/pending``), and the cause of the stall
+   in the probed deck has not been found.
+
 7 Corners
 =========
 

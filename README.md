@@ -31,7 +31,7 @@ register loads the code 1 ns later and `eoc` rises.
 
 The table below gives the figures of the specification's rows and of the
 project's own rows. Every figure comes from `.ci/run` on a clean clone of
-commit «CI» («DATE»), in which every bench simulates the drawn comparator
+commit 4cd3488 (2026-12-25), in which every bench simulates the drawn comparator
 pair (the project's own capacitance-only extraction, with the parallel units
 of each trim bit merged) and the other six leaf cells as schematics. The
 corner named is the worst one of that run. Rows marked open stand in
@@ -39,7 +39,36 @@ corner named is the worst one of that run. Rows marked open stand in
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-«ROWS»
+| ramp5 code error (function_tt, three corners) | 2 LSB | 0.63 LSB | tt_1v80_27C | met |
+| ramp5 slack | 0 ns | 48.9 ns | ss_1v62_m40C | met |
+| ramp1 code error | 2 LSB | 0.39 LSB | ff_1v98_125C | met |
+| ramp1 slack | 0 ns | 212.2 ns | ss_1v62_m40C | met |
+| Code error with mismatch after trim, 5 seeds | 2 LSB | 0.69 LSB | ss_1v62_m40C sample 5 | met |
+| Slack with mismatch, 5 seeds | 0 ns | 41.0 ns | ss_1v62_m40C sample 1 | met |
+| Cal-mode conversions without done, 5 seeds (project row) | 0 | 0, least margin 6.95 ns | ss_1v62_m40C sample 4 | met |
+| Supply at 5 MS/s | 500 uA | 64.8 uA | tt_1v80_27C | met |
+| Supply at 1 MS/s | 150 uA | 20.9 uA | tt_1v80_27C | met |
+| Supply budget at 5 MS/s and 1 MS/s (project rows) | 68 uA, 22 uA | 64.8 uA, 20.9 uA | tt_1v80_27C | met |
+| Comparator decision time | 2.5 ns | 2.335 ns | ss_1v62_m40C | met |
+| Comparator residual offset, 40 seeds | 1.2 mV | 0.52 mV | ss_1v62_m40C sample 8 | met |
+| Comparator pair yield, 40 seeds | 0.975 | 1.0 | ss_1v62_m40C | met |
+| Pre-trim offset sigma, A and B (reported) | none | 4.42 mV, 3.97 mV | ss_1v62_m40C | measured |
+| Trim step (project row) | 1 mV | 0.72 mV | ff_1v98_125C | met |
+| Trim direction, span from code 0 to 63 (project row) | above 0 | 25.75 mV | ss_1v62_m40C | met |
+| Trim span (project row) | 31 mV | 25.75 mV | ss_1v62_m40C | open |
+| Pair current while reset, code 32 (project row) | 0.5 uA | 3.27 uA | ff_1v98_125C | open |
+| Systematic trip at code 32 (project row) | 1 mV | 0.094 mV | every corner | met |
+| Switch on-resistance flatness | 15% | 3.00% | ss_1v62_m40C | met |
+| Thin-oxide device voltage of bootsw (project row) | 1.98 V | 1.879 V | ff_1v98_125C | met |
+| Thick-oxide device voltage of bootsw (project row) | 5 V | 2.343 V | ss_1v62_m40C | met |
+| Switch open after trk falls, gate boosted after trk rises (project rows) | 2 ns, 31.25 ns | 0.97 ns, 11.25 ns | ss_1v62_m40C | met |
+| calshort residue at the first clka (project row) | 100 uV | 0.43 uV | ss_1v62_m40C | met |
+| Weight ratio error (project row) | 0.01% | 7e-5% | ff_1v98_125C | met |
+| MSB settling error, block and converter (project rows) | 1.17 mV, 0.5 LSB | 0.10 mV, 0.020 LSB | ss_1v62_m40C | met |
+| Double-rail writes at the trip point (project row) | 0 | 0 | every corner | met |
+| outreg code and eoc hold checks (project rows) | 1 | 1 | every corner | met |
+| Full scale, fitted (project row) | 1.2 V | 1.164 V (up to 1.176 V) | ff_1v98_125C | open |
+| 8 MS/s slack (stretch) | 0 ns | conversions unfinished | ss_1v62_m40C | unmet |
 
 The rows of the model and the calibration logic are given below, from the
 same run. The model takes its parameters from block runs of the drawn pair
@@ -47,19 +76,44 @@ and the other schematics at the corner and mismatch sample of each run.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
-«MODELROWS»
+| Model SNDR, near-Nyquist sine at 5 MS/s, 5 seeds at three corners | 56 dB | 59.11 dB (up to 60.47 dB) | ff_1v98_125C sample 1 | met |
+| Model SNDR without mismatch at tt (project row) | 56 dB | 59.54 dB | tt_1v80_27C | met |
+| Model against transistors, 16-conversion ramp | 1 LSB | 1 LSB | every corner | met |
+| The same after the transistor trim search, 2 seeds (project row) | 1 LSB | 1 LSB | ss_1v62_m40C, both samples | met |
+| Failed checks of the calibration testbench, tt and ss, ff (project row) | 0 | 0 | | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | | met |
+| Setup slack of `beisar_cal`, slow and fast, 5% derate | 0 ns | 3.281 ns | | met |
+| Hold slack of `beisar_cal` | 0 ns | 0.093 ns | | met |
+| Violations after detailed routing | 0 | 0 | | met |
 
-«FAULTS»
+Every planted fault was caught in that run: the bootstrap slip by
+`switch_ron_flatness` (22,972%), the reversed trim by `trim_direction`
+(-45.25 mV), the weight slip by the model's SNDR (26.8 dB), the vote sign
+slip by `calibration_bench` (2,272 failed checks), and in the `comppair`
+configuration the floating dummy by LVS and the clock track beside one drain
+by `systematic_trip` (1.03 to 1.78 mV). The `comppair` configuration ended
+SIGNOFF PASS with no DRC error and an LVS match, and `beisar` SIGNOFF OPEN on
+`full_scale`, `trim_span` and `pair_reset_current` alone.
 
-The supply current of each block comes from `make supply-table`, which runs
-four conversions at 5 MS/s and three at 1 MS/s with one supply source a block
-(drawn pair, tt_1v80_27C, commit «CI», «DATE», every conversion but the
-first counted). The trims sit at code 32, where the trim bank carries no
-current.
+The supply current of each block at 5 MS/s comes from `make supply-table`,
+which runs four conversions with one supply source a block (drawn pair,
+tt_1v80_27C, commit fdf26da, 2026-12-25, every conversion but the first
+counted). Its total is within 0.7% of the ramp's figure. The trims sit at
+code 32, where the trim bank carries no current. The 1 MS/s run of the same
+target stopped with a time step too small in a p-well diode of `bootsw` 2 us
+into the run (Design failures, 6.12), so no 1 MS/s column is given.
 
-| Block | 5 MS/s, uA | 1 MS/s, uA |
-|---|---|---|
-«SUPPLY»
+| Block | 5 MS/s, uA |
+|---|---|
+| clkgen | 20.9 |
+| comppair | 19.5 |
+| sarreg | 5.8 |
+| cdac drivers | 1.8 |
+| outreg | 1.0 |
+| bootsw, both | 0.76 |
+| calshort | 0.0001 |
+| vref | 15.5 |
+| Total | 65.3 |
 
 The comparator pair draws only its two bias branches while reset at code 32.
 Each code away from 32 adds about 0.23 uA at tt to its comparator, so a die
@@ -125,7 +179,7 @@ tracking state, so every decision is the sign of a comparator's own offset.
 
 The top-plate parasitic scales every DAC step by C/(C+Cp), so the full scale
 is below the 1.2 V of the specification for any parasitic. The ramps give
-plus and minus «FS» over the corners.
+plus and minus 1.164 V to 1.176 V over the corners (CI of 4cd3488).
 
 At start-up `beisar_cal` holds `cal` high, ignores two conversions and
 searches both trims from the top bit down, nine conversions a bit, then
