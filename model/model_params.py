@@ -677,6 +677,20 @@ def environment():
     return {n: os.environ[n] for n in names}
 
 
+def run_check(paths, compare, agreed):
+    """Compare a log of cmp figures with a parameter file; 0 when they agree."""
+    try:
+        with open(paths[0]) as handle:
+            figures = read_cmp(handle.read())
+        for line in compare(figures, read_file(paths[1])):
+            print(line)
+    except (ParamError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    print(agreed)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs for the BEISAR model's parameters")
     parser.add_argument("--out", help="parameter file to write")
@@ -690,28 +704,11 @@ def main(argv=None):
                         help="print a few parameters as signoff figures")
     args = parser.parse_args(argv)
 
-    if args.check_cmp:
-        try:
-            with open(args.check_cmp[0]) as handle:
-                figures = read_cmp(handle.read())
-            for line in compare_cmp(figures, read_file(args.check_cmp[1])):
-                print(line)
-        except (ParamError, OSError) as error:
-            print(f"model_params: {error}", file=sys.stderr)
-            return 1
-        print("trip and trim steps agree with cmp")
-        return 0
-    if args.check_search:
-        try:
-            with open(args.check_search[0]) as handle:
-                figures = read_cmp(handle.read())
-            for line in compare_search(figures, read_file(args.check_search[1])):
-                print(line)
-        except (ParamError, OSError) as error:
-            print(f"model_params: {error}", file=sys.stderr)
-            return 1
-        print("trim codes agree with the converter's search")
-        return 0
+    checks = ((args.check_cmp, compare_cmp, "trip and trim steps agree with cmp"),
+              (args.check_search, compare_search, "trim codes agree with the converter's search"))
+    for paths, compare, agreed in checks:
+        if paths:
+            return run_check(paths, compare, agreed)
     if not args.out:
         parser.error("--out is needed")
 
