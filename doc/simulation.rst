@@ -417,3 +417,12 @@ devices against 174, about 24%, while the keepers cost nothing. Floating the
 idle sources (Design failures, 2.14) took the pair to 154 devices, and the
 same ramp then took 75.8 s against 91.1 s for the parked pair in two runs on
 a shared machine.
+
+The whole CI run took 173.0 CPU-minutes on a clean clone of 4cd3488 and
+151.0 on a clean clone of fdf26da (2026-12-25, both on 8 cores), with the same
+benches apart from one model run and the same figures. A ramp of the main job
+took 39.7 s of analysis alone on the quiet machine and 41 to 54 s in each of
+eight runs at once, against 119.4 s in the measurements of the table above,
+so the cost of a conversion varies by up to a factor of three with the load
+of the host.
+

@@ -77,7 +77,7 @@ and the other schematics at the corner and mismatch sample of each run.
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
 | Model SNDR, near-Nyquist sine at 5 MS/s, 5 seeds at three corners | 56 dB | 59.11 dB (up to 60.47 dB) | ff_1v98_125C sample 1 | met |
-| Model SNDR without mismatch at tt (project row) | 56 dB | 59.54 dB | tt_1v80_27C | met |
+| Model SNDR without mismatch at tt (project row, CI of fdf26da) | 56 dB | 59.54 dB | tt_1v80_27C | met |
 | Model against transistors, 16-conversion ramp | 1 LSB | 1 LSB | every corner | met |
 | The same after the transistor trim search, 2 seeds (project row) | 1 LSB | 1 LSB | ss_1v62_m40C, both samples | met |
 | Failed checks of the calibration testbench, tt and ss, ff (project row) | 0 | 0 | | met |
@@ -202,13 +202,38 @@ The comparator pair is simulated from the project's own extraction, in which
 the parallel units of each trim bit are one device (154 devices).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-«CI» on «DATE», on a machine of 8 cores. Each time runs from a run's deck
+fdf26da on 2026-12-25, on a machine of 8 cores. Each time runs from a run's deck
 (or a command bench's start) to its log. The planted faults' reruns are not in
 the table but are in the whole-run figure, which `.ci/run` takes from the
 shell's own `times`. `cal_flow` runs OpenROAD on two cores, so its CPU time is
 up to twice the time in the table.
 
-«CPU»
+| Bench | Runs | Longest run, s | CPU minutes |
+|---|---|---|---|
+| ramp5mm | 5 | 512 | 41.2 |
+| agree | 5 | 509 | 30.4 |
+| ramp5 | 3 | 549 | 24.4 |
+| ramp1 | 3 | 401 | 15.6 |
+| model | 16 | 58 | 12.6 |
+| cmp | 43 | 23 | 7.6 |
+| ramp8 | 1 | 394 | 6.6 |
+| trip | 3 | 85 | 3.9 |
+| cal_flow | 1 | 166 | 2.8 |
+| cal_tb | 3 | 70 | 2.7 |
+| calshort | 3 | 23 | 1.1 |
+| comppair/cmp | 3 | 19 | 0.9 |
+| cdac | 3 | 13 | 0.6 |
+| outreg | 3 | 5 | 0.2 |
+| ron | 3 | 3 | 0.2 |
+| Total | 98 | | 150.7 |
+
+The whole run took 151.0 CPU-minutes and 24 minutes on 8 cores, so on 2
+cores it needs about 80 minutes, within the 120 minutes that CI allows. That
+is 11 CPU-minutes over the budget of 140 for this phase, which stands open in
+`signoff/pending`. The figures of this run equal those of the run of 4cd3488
+in every row. The same benches took 173.0 CPU-minutes in that run, on a more
+loaded machine: the cost of a conversion on this machine varies by up to
+half with the load of its host (Simulation cost, section 7).
 
 ## 5 Use
 
