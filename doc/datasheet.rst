@@ -262,10 +262,12 @@ signoff/beisar.toml``) unless the row names another run.
      - extracted, 32 conversions, limit 2
    * - Code error after best-fit gain and offset, 1 MS/s
      -
-     - 0.0004
+     -
      - 0.39
      - LSB
-     - extracted, 8 conversions, limit 2
+     - extracted, 8 conversions, limit 2; no typical is given, because at tt
+       the eight levels lie a whole number of codes apart, so quantisation
+       error cancels in the fit
    * - Code error with mismatch, after trim
      - 0.44
      -
@@ -576,10 +578,12 @@ the calibration testbench (1.15 mV without the step, 0.57 mV with it). ``cal`` t
 falls with both codes held, and ``done`` rises.
 
 The logic samples ``eoc`` and ``q`` on the rising edge of ``clks`` and changes
-its outputs only there, so the trims settle during tracking. A conversion
-whose ``eoc`` did not come is repeated. After the fifth such conversion within
-one trim bit, the search stops with ``fail`` high and ``cal`` low, and the
-trims hold the trial code of that moment.
+its outputs only there. A step of many codes is not settled within one
+tracking phase, because the trim bias node recovers slowly, so the conversions
+that follow such a step see part of the previous trim. A conversion whose
+``eoc`` did not come is repeated. After the fifth such conversion within one
+trim bit, the search stops with ``fail`` high and ``cal`` low, and the trims
+hold the trial code of that moment.
 
 The parameters of the logic are given in the following table.
 
@@ -727,10 +731,13 @@ as a held calibration over a 10 C step, nor on the present bank.
 ---------------------
 
 ``q`` and ``eoc`` are valid at the rising edge of ``clks`` and stay so until
-``clks`` falls. At the slow corner a conversion ends at least 41 ns before
-the next rising edge at 5 MS/s (with mismatch) and 212 ns at 1 MS/s. The
-flow of ``beisar_cal`` assumes that ``eoc`` and ``q`` settle 15 ns before the
-rising edge and that ``cal`` and the trims may change up to 10 ns after it.
+``clks`` falls. The first conversion after power-up gives a wrong code
+although ``eoc`` rises, because the bootstrap capacitors charge only while
+holding, so the first two codes must be ignored, as ``beisar_cal`` does. At
+the slow corner a conversion ends at least 41 ns before the next rising edge
+at 5 MS/s (with mismatch) and 212 ns at 1 MS/s. The flow of ``beisar_cal``
+assumes that ``eoc`` and ``q`` settle 15 ns before the rising edge and that
+``cal`` and the trims may change up to 10 ns after it.
 
 8.6 Real-number model
 ---------------------

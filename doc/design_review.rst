@@ -785,8 +785,10 @@ calculation, and reported the findings below.
      - A trim change moves unit sources and so charge on the bias node; the
        conversion after a change may decide on a disturbed bias.
      - low
-     - None yet. ``beisar_cal`` changes trims only while ``clks`` is high.
-     - Not covered.
+     - Stated in the datasheet (Calibration): a step of many codes is not
+       settled within one tracking phase. ``beisar_cal`` changes trims only
+       while ``clks`` is high.
+     - Not covered by a committed run.
    * - CR9
      - The input buses of the redrawn pair add about 12 fF a side, about
        0.4% of full scale.

@@ -98,10 +98,10 @@ module beisar_cal #(
   // ===========================================================================
   // Search
   // ===========================================================================
-  // Everything moves on the rising edge of clks, while the switches track, so
-  // the trims and cal have the whole tracking phase to settle before the next
-  // conversion. eoc is held until clks falls, so a conversion that ended is
-  // always seen here.
+  // Everything moves on the rising edge of clks, while the switches track. A
+  // trim step of many codes is not settled within one tracking phase, because
+  // the trim bias node recovers slowly. eoc is held until clks falls, so a
+  // conversion that ended is always seen here.
 
   always_ff @(posedge clks or negedge rst_n) begin
     if (!rst_n) begin
