@@ -202,7 +202,7 @@ The comparator pair is simulated from the project's own extraction, in which
 the parallel units of each trim bit are one device (154 devices).
 
 The table below is what `.ci/run` printed for the clean clone of commit
-fdf26da on 2026-12-25, on a machine of 8 cores. Each time runs from a run's deck
+32c5d9c on 2026-12-25, on a machine of 8 cores. Each time runs from a run's deck
 (or a command bench's start) to its log. The planted faults' reruns are not in
 the table but are in the whole-run figure, which `.ci/run` takes from the
 shell's own `times`. `cal_flow` runs OpenROAD on two cores, so its CPU time is
@@ -210,30 +210,29 @@ up to twice the time in the table.
 
 | Bench | Runs | Longest run, s | CPU minutes |
 |---|---|---|---|
-| ramp5mm | 5 | 512 | 41.2 |
-| agree | 5 | 509 | 30.4 |
-| ramp5 | 3 | 549 | 24.4 |
-| ramp1 | 3 | 401 | 15.6 |
-| model | 16 | 58 | 12.6 |
-| cmp | 43 | 23 | 7.6 |
-| ramp8 | 1 | 394 | 6.6 |
-| trip | 3 | 85 | 3.9 |
-| cal_flow | 1 | 166 | 2.8 |
-| cal_tb | 3 | 70 | 2.7 |
-| calshort | 3 | 23 | 1.1 |
-| comppair/cmp | 3 | 19 | 0.9 |
-| cdac | 3 | 13 | 0.6 |
-| outreg | 3 | 5 | 0.2 |
-| ron | 3 | 3 | 0.2 |
-| Total | 98 | | 150.7 |
+| ramp5mm | 5 | 722 | 53.2 |
+| agree | 5 | 767 | 45.8 |
+| ramp5 | 3 | 688 | 29.9 |
+| ramp1 | 3 | 526 | 17.9 |
+| model | 16 | 76 | 17.2 |
+| ramp8 | 1 | 714 | 11.9 |
+| cmp | 43 | 21 | 9.8 |
+| trip | 3 | 121 | 5.8 |
+| cal_tb | 3 | 87 | 3.3 |
+| cal_flow | 1 | 193 | 3.2 |
+| calshort | 3 | 24 | 1.1 |
+| comppair/cmp | 3 | 21 | 1.0 |
+| cdac | 3 | 18 | 0.8 |
+| outreg | 3 | 6 | 0.3 |
+| ron | 3 | 4 | 0.2 |
+| Total | 98 | | 201.5 |
 
-The whole run took 151.0 CPU-minutes and 24 minutes on 8 cores, so on 2
-cores it needs about 80 minutes, within the 120 minutes that CI allows. That
-is 11 CPU-minutes over the budget of 140 for this phase, which stands open in
-`signoff/pending`. The figures of this run equal those of the run of 4cd3488
-in every row. The same benches took 173.0 CPU-minutes in that run, on a more
-loaded machine: the cost of a conversion on this machine varies by up to
-half with the load of its host (Simulation cost, section 7).
+The whole run took 201.7 CPU-minutes and 32 minutes on 8 cores, so on 2
+cores it needs about 101 minutes, within the 120 minutes that CI allows. That
+is 61.7 CPU-minutes over the budget of 140 for this phase, which stands open
+in `signoff/pending`. The same benches took 151.0 CPU-minutes on a clean clone
+of fdf26da and 173.0 on one of 4cd3488: the cost of a conversion on this
+machine varies with the load of its host (Simulation cost, section 7).
 
 ## 5 Use
 
